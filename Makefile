@@ -1,0 +1,52 @@
+#----------------------------------------------------------------------
+# Makefile  majvtx build, benches and sign-off
+#----------------------------------------------------------------------
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/majvtx.toml
+BENCHES := wakeup error gain startup pm trim drift
+
+.PHONY: all deps rtl test unit seq-test signoff sim pending clean
+
+all: rtl
+
+#------------------------------------------------------------------ tools
+deps:
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+
+#------------------------------------------------------------------ sequencer
+rtl: build/rtl/mvx_seq.vvp
+
+build/rtl/mvx_seq.vvp: rtl/mvx_seq.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ rtl/mvx_seq.sv
+
+build/rtl/tb_mvx_seq.vvp: rtl/mvx_seq.sv tests/rtl/tb_mvx_seq.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -s tb_mvx_seq -o $@ rtl/mvx_seq.sv tests/rtl/tb_mvx_seq.sv
+
+seq-test: build/rtl/tb_mvx_seq.vvp
+	vvp -n build/rtl/tb_mvx_seq.vvp > build/rtl/tb_mvx_seq.log; status=$$?; \
+	cat build/rtl/tb_mvx_seq.log; exit $$status
+
+#------------------------------------------------------------------ tests
+unit: deps seq-test
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+# Sign-off runs every bench at every corner, the mismatch run and the
+# planted faults. Its verdict is its last line.
+signoff: rtl
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: unit signoff pending
+
+#------------------------------------------------------------------ benches at typical
+sim: deps rtl
+	for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+clean:
+	rm -rf build

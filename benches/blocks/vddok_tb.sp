@@ -1,0 +1,67 @@
+mvx_vddok block testbench
+*-------------------------------------------------------------------------------
+* vddok_tb.sp  VDD detector thresholds, current and power-up order
+*-------------------------------------------------------------------------------
+.include ../../cells/mvx_vddok.spice
+.include ../../cells/mvx_ls.spice
+
+.csparam vdda_v={vdd} vdd_v={vdd_dig}
+
+* supplies
+* VDDA comes up with VDD off, VDD then ramps slowly up and down for the
+* thresholds, steps for the response times, and stays up while VDDA is
+* cycled once more.
+vdda   vdda   0      pwl(0 0  100u {vdd}  89m {vdd}  89.01m 0  89.5m 0  89.6m {vdd})
+vddd   vddd   0      pwl(0 0  2m 0  42m {vdd_dig}  44m {vdd_dig}  84m 0
++                            86m 0  86.001m {vdd_dig}  87m {vdd_dig}  87.001m 0
++                            88m 0  88.001m {vdd_dig})
+vsense vdda   vcell  0
+
+xdut   vddd   vcell  0  ok  mvx_vddok
+
+* load, eight level shifters and 50 fF of wire
+xls1   vddd   vdda   0  0  o1  ob1  ok  mvx_ls
+xls2   vddd   vdda   0  0  o2  ob2  ok  mvx_ls
+xls3   vddd   vdda   0  0  o3  ob3  ok  mvx_ls
+xls4   vddd   vdda   0  0  o4  ob4  ok  mvx_ls
+xls5   vddd   vdda   0  0  o5  ob5  ok  mvx_ls
+xls6   vddd   vdda   0  0  o6  ob6  ok  mvx_ls
+xls7   vddd   vdda   0  0  o7  ob7  ok  mvx_ls
+xls8   vddd   vdda   0  0  o8  ob8  ok  mvx_ls
+xcw    ok     0      cap_cmim w=5.77u l=5.77u
+.save v(ok) v(vddd) v(vdda) i(vsense)
+
+.control
+tran 5u 91m 0 5u
+
+* VDD off while VDDA rises
+meas tran ok_off   max v(ok)  from=0 to=2m
+meas tran i_off1   avg i(vsense) from=1.5m to=2m
+
+* thresholds on 40 ms ramps
+meas tran thr_up   find v(vddd) when v(ok)='0.5*vdda_v' rise=1
+meas tran thr_dn   find v(vddd) when v(ok)='0.5*vdda_v' fall=1
+meas tran i_on     avg i(vsense) from=43m to=44m
+meas tran i_off2   avg i(vsense) from=85m to=86m
+
+* response to VDD steps
+meas tran t_up     when v(ok)='0.5*vdda_v' rise=1 td=86m
+meas tran t_dn     when v(ok)='0.5*vdda_v' fall=1 td=87m
+
+* VDDA cycled with VDD up
+meas tran ok_again find v(ok) at=90.5m
+
+let threshold_v      = thr_up
+let threshold_fall_v = thr_dn
+let hysteresis_mv    = (thr_up - thr_dn)*1e3
+let idda_off_na      = abs(i_off1)*1e9
+let idda_on_na       = abs(i_on)*1e9
+compose i_all values i_off1 i_on i_off2
+let idda_na          = vecmax(abs(i_all))*1e9
+let ok_off_mv        = ok_off*1e3
+let t_on_us          = (t_up - 86.0005m)*1e6
+let t_off_us         = (t_dn - 87.0005m)*1e6
+let ok_restart_v     = ok_again
+print threshold_v threshold_fall_v hysteresis_mv idda_off_na idda_on_na idda_na ok_off_mv t_on_us t_off_us ok_restart_v
+.endc
+.end

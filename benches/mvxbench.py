@@ -1,0 +1,363 @@
+#----------------------------------------------------------------------
+# mvxbench.py  shared set-up for the majvtx command benches
+#----------------------------------------------------------------------
+"""Decks, runs and figures shared by the majvtx command benches.
+
+A bench runs under signoff, which sets SIGNOFF_DIR, SIGNOFF_HEADER,
+SIGNOFF_NETLIST and the corner's SIGNOFF_TEMP, SIGNOFF_VDD and
+SIGNOFF_VDD_DIG. Every failure raises BenchError, and main() turns it
+into a non-zero exit, so no figure is printed from a broken run.
+"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+if ROOT not in sys.path:
+    sys.path.insert(0, ROOT)
+
+from measure.uicm import FitError, fit_file  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+# Dose emulation: the kit's hv PMOS flat-band factor, 1.0 at every corner
+VFBO_NOMINAL = 1.0
+VFBO_SHIFTED = 0.7201
+
+# Sweep of the reference sensor for the UICM fit
+SWEEP_SPAN_V = 1.8
+SWEEP_STEP_V = 0.005
+
+# Errors printed by ngspice that void a run
+FATAL = re.compile(
+    r"^\s*(error|fatal)|timestep too small|no such vector|"
+    r"measure .* failed|unable to open|could not find|unknown subckt|"
+    r"simulation\(s\) aborted",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
+class BenchError(Exception):
+    pass
+
+
+#----------------------------------------------------------------------
+# corner
+#----------------------------------------------------------------------
+
+class Corner:
+    def __init__(self):
+        names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                 "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_VDD_DIG"]
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise BenchError("not run by signoff: missing " + ", ".join(missing))
+        self.folder = os.environ["SIGNOFF_DIR"]
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.name = os.environ.get("SIGNOFF_CORNER", "corner")
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
+        self.vdda = float(os.environ["SIGNOFF_VDD"])
+        self.vdd = float(os.environ["SIGNOFF_VDD_DIG"])
+        for path in (self.header, self.netlist):
+            if not os.path.isfile(path):
+                raise BenchError("missing " + path)
+
+
+def phit(temp_c):
+    return BOLTZMANN * (temp_c + 273.15) / CHARGE
+
+
+#----------------------------------------------------------------------
+# decks
+#----------------------------------------------------------------------
+
+def compose(corner, title, body, temp=None, upper=("mvx_ota", "mvx_analog")):
+    lines = [title, f".include {corner.header}", f".include {corner.netlist}"]
+    for cell in upper:
+        lines.append(f".include {ROOT}/cells/{cell}.spice")
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    lines.append(body.strip())
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def run(corner, name, text):
+    """Run one deck in the corner's folder and return its log."""
+    deck = os.path.join(corner.folder, name + ".sp")
+    log = os.path.join(corner.folder, name + ".log")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=corner.folder,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    with open(log) as handle:
+        output = handle.read()
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited {result.returncode}, see {log}")
+    match = FATAL.search(output)
+    if match:
+        raise BenchError(f"{name}: '{match.group(0).strip()}' in {log}")
+    return output
+
+
+def values(output, names):
+    """Figures printed as 'name = number' by print or meas."""
+    found = {}
+    for line in output.splitlines():
+        match = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)(\s|$)", line)
+        if match and match.group(1).lower() in names:
+            found[match.group(1).lower()] = float(match.group(2))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError("not printed: " + ", ".join(missing))
+    return found
+
+
+def table(corner, name):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = os.path.join(corner.folder, name)
+    if not os.path.isfile(path):
+        raise BenchError("missing " + path)
+    with open(path) as handle:
+        head = handle.readline().split()
+        data = np.loadtxt(handle, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != len(head):
+        raise BenchError("garbled " + path)
+    if not np.all(np.isfinite(data)):
+        raise BenchError("non-finite values in " + path)
+    return {key: data[:, index] for index, key in enumerate(head)}
+
+
+def emit(name, value, digits=6):
+    if value is None or not math.isfinite(value):
+        raise BenchError(f"{name} is not a number")
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def main(bench):
+    try:
+        bench(Corner())
+    except (BenchError, FitError) as error:
+        print(f"bench error: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+#----------------------------------------------------------------------
+# macro fixture
+#----------------------------------------------------------------------
+
+def code_bits(code):
+    if not 0 <= code <= 63:
+        raise BenchError(f"trim code {code} out of range")
+    return [(code >> bit) & 1 for bit in range(6)]
+
+
+def macro_fixture(corner, code=32, release_us=2.0, start_us=4.0, load=True):
+    """mvx_analog driven as the sequencer drives it, without the sequencer.
+
+    RELEASE and START come from 1.2 V drivers of 1 kOhm with 5 ns edges,
+    and the output carries the 2 pF ADC sampling capacitor.
+    """
+    lines = [
+        "vdda vdda 0 {vdd}",
+        "vvdd vdd 0 {vdd_dig}",
+        f"vrel rel_src 0 pwl(0 0 {release_us}u 0 {release_us + 0.005}u {{vdd_dig}})",
+        "rrel rel_src rel 1k",
+        f"vst st_src 0 pwl(0 0 {start_us}u 0 {start_us + 0.005}u {{vdd_dig}}"
+        f" {start_us + 1}u {{vdd_dig}} {start_us + 1.005}u 0)",
+        "rst st_src st 1k",
+    ]
+    for bit, level in enumerate(code_bits(code)):
+        lines.append(f"vt{bit} trim_src{bit} 0 {'{vdd_dig}' if level else 0}")
+        lines.append(f"rt{bit} trim_src{bit} trim{bit} 1k")
+    lines.append("xdut vdda vdd 0 rel st trim0 trim1 trim2 trim3 trim4 trim5 vout mvx_analog")
+    if load:
+        lines.append("xadc vout 0 cap_cmim w=36.5u l=36.5u")
+    return "\n".join(lines)
+
+
+PAIR = "xdut.xloop.xpair"
+
+
+def settled_reading(corner, name, temp=None, code=32, vfbo=None, stop_us=60.0, headroom=False):
+    """VDDA - VOUT and the sensor's operating point after a settled wake-up.
+
+    With headroom, the loop pair's VDS less its saturation voltage, the
+    worse of its two devices.
+    """
+    extra_save = ""
+    extra_meas = ""
+    names = ["vout_end", "vdda_end", "vs_end", "vd_end", "vref_end", "vg_end"]
+    if headroom:
+        for side, drain in (("p", "db"), ("n", "da")):
+            device = f"@n.{PAIR}.x{side}.nsg13_hv_nmos[vdss]"
+            extra_save += f" {device} v(xdut.xloop.{drain}) v(xdut.xloop.tail)"
+            extra_meas += (f"let room_{side} = v(xdut.xloop.{drain}) - v(xdut.xloop.tail) - {device}\n"
+                           f"meas tran room_{side}_end avg room_{side} from={stop_us - 10}u to={stop_us}u\n")
+            names.append(f"room_{side}_end")
+    alter = ""
+    if vfbo is not None:
+        alter = f"alterparam sg13g2_hv_pmos_vfbo = {vfbo}\nreset\n"
+    body = f"""
+.param vdd={corner.vdda} vdd_dig={corner.vdd}
+{macro_fixture(corner, code=code)}
+.control
+{alter}save v(vout) v(vdda) v(xdut.s) v(xdut.d) v(xdut.vref) v(xdut.g){extra_save}
+tran 20n {stop_us}u 0 200n
+{extra_meas}
+meas tran vout_end avg v(vout) from={stop_us - 10}u to={stop_us}u
+meas tran vdda_end avg v(vdda) from={stop_us - 10}u to={stop_us}u
+meas tran vs_end avg v(xdut.s) from={stop_us - 10}u to={stop_us}u
+meas tran vd_end avg v(xdut.d) from={stop_us - 10}u to={stop_us}u
+meas tran vref_end avg v(xdut.vref) from={stop_us - 10}u to={stop_us}u
+meas tran vg_end avg v(xdut.g) from={stop_us - 10}u to={stop_us}u
+.endc
+"""
+    output = run(corner, name, compose(corner, f"* {name}", body, temp=temp))
+    found = values(output, names)
+    if headroom:
+        found["headroom"] = min(found["room_p_end"], found["room_n_end"])
+    return found
+
+
+#----------------------------------------------------------------------
+# UICM reference
+#----------------------------------------------------------------------
+
+def reference_vt(corner, name, temp=None, vfbo=None):
+    """Fit UICM to a second mvx_array whose sensor is swept alone.
+
+    Its source and well sit at VDDA and its drain one phit below, and its
+    reference units are parked with every terminal at VDDA.
+    """
+    temp_c = corner.temp if temp is None else temp
+    drop = phit(temp_c)
+    alter = ""
+    if vfbo is not None:
+        alter = f"alterparam sg13g2_hv_pmos_vfbo = {vfbo}\nreset\n"
+    body = f"""
+.param vdd={corner.vdda}
+vsrc fs 0 {{vdd}}
+vdrn fd 0 {{vdd - {drop:.9f}}}
+vgate fg 0 {{vdd}}
+xfit fs fd fg fs fs fs fs fs fs mvx_array
+.control
+{alter}set wr_singlescale
+set wr_vecnames
+dc vgate {corner.vdda} {corner.vdda - SWEEP_SPAN_V:.4f} -{SWEEP_STEP_V}
+let vgs_v = v(fg) - v(fs)
+let id_a = -i(vdrn)
+wrdata {name}.txt vgs_v id_a
+.endc
+"""
+    run(corner, name, compose(corner, f"* {name}", body, temp=temp, upper=()))
+    data = table(corner, name + ".txt")
+    path = os.path.join(corner.folder, name + ".uicm")
+    with open(path, "w") as handle:
+        handle.write("# type = pmos\n")
+        handle.write(f"# temp_c = {temp_c}\n")
+        handle.write(f"# vds_v = {-drop:.9f}\n")
+        handle.write("vgs_v id_a\n")
+        for vgs, current in zip(data["vgs_v"], data["id_a"]):
+            handle.write(f"{vgs:.6f} {current:.6e}\n")
+    return fit_file(path)
+
+
+#----------------------------------------------------------------------
+# core fixture
+#----------------------------------------------------------------------
+
+def core_fixture(code=32, release_us=2.0, start_us=4.0, restart_us=None, probes=False):
+    """The analog core wired as in mvx_analog, with its controls at VDDA level.
+
+    The controls come from 1 kOhm drivers with 5 ns edges in place of the
+    level shifters. An ammeter sits between the sink and the sensor's
+    drain. With probes, a 0 V source and a 0 A source break each loop for
+    Tian's method: the loop amplifier's output from the sensor gate, and
+    the buffer's output from its inverting input.
+    """
+    def step(name, rise_us, fall_us=None, invert=False):
+        low, high = ("{vdd}", "0") if invert else ("0", "{vdd}")
+        points = [f"0 {low}", f"{rise_us}u {low}", f"{rise_us + 0.005}u {high}"]
+        if fall_us is not None:
+            points += [f"{fall_us}u {high}", f"{fall_us + 0.005}u {low}"]
+        return f"v{name} {name}_src 0 pwl({' '.join(points)})\nr{name} {name}_src {name} 1k"
+
+    rel_fall = None
+    start_points = [(start_us, start_us + 1)]
+    if restart_us is not None:
+        rel_fall = restart_us - 2.0
+    lines = ["vdda vdda 0 {vdd}"]
+    if restart_us is None:
+        lines += [step("rel_h", release_us), step("relb_h", release_us, invert=True)]
+    else:
+        lines += [
+            f"vrel_h rel_h_src 0 pwl(0 0 {release_us}u 0 {release_us + 0.005}u {{vdd}}"
+            f" {rel_fall}u {{vdd}} {rel_fall + 0.005}u 0 {restart_us}u 0 {restart_us + 0.005}u {{vdd}})",
+            "rrel_h rel_h_src rel_h 1k",
+            f"vrelb_h relb_h_src 0 pwl(0 {{vdd}} {release_us}u {{vdd}} {release_us + 0.005}u 0"
+            f" {rel_fall}u 0 {rel_fall + 0.005}u {{vdd}} {restart_us}u {{vdd}} {restart_us + 0.005}u 0)",
+            "rrelb_h relb_h_src relb_h 1k",
+        ]
+        start_points.append((restart_us + 2.0, restart_us + 3.0))
+    high = "{vdd}"
+    rise = []
+    fall = []
+    for begin, end in start_points:
+        rise += [f"{begin}u 0", f"{begin + 0.005}u {high}", f"{end}u {high}", f"{end + 0.005}u 0"]
+        fall += [f"{begin}u {high}", f"{begin + 0.005}u 0", f"{end}u 0", f"{end + 0.005}u {high}"]
+    lines += [
+        f"vstart_h start_h_src 0 pwl(0 0 {' '.join(rise)})",
+        "rstart_h start_h_src start_h 1k",
+        f"vstartb_h startb_h_src 0 pwl(0 {high} {' '.join(fall)})",
+        "rstartb_h startb_h_src startb_h 1k",
+    ]
+    for bit, level in enumerate(code_bits(code)):
+        lines.append(f"vtrim{bit} trim_h{bit} 0 {'{vdd}' if level else 0}")
+
+    gate_out = "g_amp" if probes else "g"
+    buffer_in = "vout_fb" if probes else "vout"
+    lines += [
+        "xsw   vdda 0 rel_h relb_h start_h startb_h s d g mvx_sw",
+        "xarr  s d g vdda x gc gp dp dr mvx_array",
+        "xref  vdda 0 rel_h relb_h start_h startb_h trim_h0 trim_h1 trim_h2 trim_h3 trim_h4"
+        " trim_h5 x gc gp dp dr sink ib_phit ib_ota ib_buf mvx_ref",
+        "vsink d sink 0",
+        "xphit vdda 0 ib_phit vref relb_h mvx_phit",
+        f"xloop vdda 0 d vref {gate_out} ib_ota rel_h relb_h mvx_ota",
+        f"xbuf  vdda 0 g {buffer_in} vout ib_buf rel_h relb_h mvx_ota",
+        "xcwg g 0 cparasitic c=60f",
+        "xcwd d 0 cparasitic c=40f",
+        "xcwr vref 0 cparasitic c=30f",
+        "xcws s 0 cparasitic c=40f",
+        "xcwo vout 0 cparasitic c=80f",
+        "xadc vout 0 cap_cmim w=36.5u l=36.5u",
+    ]
+    if probes:
+        lines += [
+            "vinj_loop g_amp g dc 0 ac 0",
+            "iinj_loop 0 g dc 0 ac 0",
+            "vinj_buf vout vout_fb dc 0 ac 0",
+            "iinj_buf 0 vout_fb dc 0 ac 0",
+        ]
+    return "\n".join(lines)
+
+
+def settle_time(time, signal, begin, level):
+    """Time from begin until signal last leaves final +- level."""
+    outside = np.nonzero(np.abs(signal - level[0]) > level[1])[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= len(time):
+        raise BenchError("signal never settles inside the window")
+    return time[last + 1] - begin

@@ -1,0 +1,136 @@
+#----------------------------------------------------------------------
+# pm.py  phase margin of both loops by Tian's method
+#----------------------------------------------------------------------
+import os
+import re
+
+import numpy as np
+
+import mvxbench as bench
+
+SETTLE_US = 60.0
+
+
+def nodesets(corner, name):
+    """Every node voltage at the end of the settled transient."""
+    data = bench.table(corner, name)
+    lines = []
+    for key, column in data.items():
+        if key in ("time", "isink") or "#" in key:
+            continue
+        node = re.fullmatch(r"v\((.+)\)", key)
+        lines.append(f".nodeset v({node.group(1) if node else key})={column[-1]:.9g}")
+    if len(lines) < 20:
+        raise bench.BenchError("too few nodes to pin the operating point")
+    return "\n".join(lines), float(data["isink"][-1])
+
+
+def margin(frequency, loop):
+    """Phase margin at the first unity-gain crossing of a positive loop gain."""
+    magnitude = np.abs(loop)
+    if loop[0].real <= 0:
+        raise bench.BenchError("loop gain is not negative feedback at the lowest frequency")
+    if magnitude[0] < 10:
+        raise bench.BenchError(f"loop gain of {magnitude[0]:.3g} at the lowest frequency")
+    below = np.nonzero(magnitude < 1.0)[0]
+    if len(below) == 0:
+        raise bench.BenchError("loop gain never falls to 1")
+    k = below[0]
+    fraction = np.log(magnitude[k - 1]) / (np.log(magnitude[k - 1]) - np.log(magnitude[k]))
+    phase = np.unwrap(np.angle(loop))
+    crossing = phase[k - 1] + fraction * (phase[k] - phase[k - 1])
+    unity = np.exp(np.log(frequency[k - 1]) + fraction *
+                   (np.log(frequency[k]) - np.log(frequency[k - 1])))
+    return 180.0 + np.degrees(crossing), unity, magnitude[0]
+
+
+def loops(corner, label, vfbo):
+    fixture = bench.core_fixture(probes=True)
+    alter = "" if vfbo is None else f"alterparam sg13g2_hv_pmos_vfbo = {vfbo}\nreset\n"
+    settle = f"""
+.param vdd={corner.vdda}
+{fixture}
+.control
+{alter}set wr_singlescale
+set wr_vecnames
+tran 20n {SETTLE_US}u 0 200n
+let isink = i(vsink)
+wrdata pm_settle_{label}.txt all isink
+.endc
+"""
+    bench.run(corner, f"pm_settle_{label}", bench.compose(corner, "* pm settle", settle,
+                                                          upper=("mvx_ota",)))
+    pinned, isink_tran = nodesets(corner, f"pm_settle_{label}.txt")
+
+    # The controls sit at their settled levels for the AC runs
+    steady = fixture
+    for name, level in (("rel_h", "{vdd}"), ("relb_h", "0"), ("start_h", "0"),
+                        ("startb_h", "{vdd}")):
+        steady = re.sub(rf"^v{name} {name}_src 0 pwl\(.*\)$", f"v{name} {name}_src 0 {level}",
+                        steady, flags=re.M)
+    analysis = f"""
+.param vdd={corner.vdda}
+{steady}
+{pinned}
+.control
+{alter}set wr_singlescale
+set wr_vecnames
+op
+let isink_op = i(vsink)
+print isink_op
+alter vinj_loop acmag=1
+ac dec 40 0.01 100meg
+alter vinj_loop acmag=0
+alter iinj_loop acmag=1
+ac dec 40 0.01 100meg
+alter iinj_loop acmag=0
+alter vinj_buf acmag=1
+ac dec 40 0.01 100meg
+alter vinj_buf acmag=0
+alter iinj_buf acmag=1
+ac dec 40 0.01 100meg
+let tv_loop = -ac1.v(g_amp)/ac1.v(g)
+let ti_loop = -ac2.i(vinj_loop)/(1 + ac2.i(vinj_loop))
+let t_loop = (tv_loop*ti_loop - 1)/(tv_loop + ti_loop + 2)
+let tv_buf = -ac3.v(vout)/ac3.v(vout_fb)
+let ti_buf = -ac4.i(vinj_buf)/(1 + ac4.i(vinj_buf))
+let t_buf = (tv_buf*ti_buf - 1)/(tv_buf + ti_buf + 2)
+let t_loop_re = real(t_loop)
+let t_loop_im = imag(t_loop)
+let t_buf_re = real(t_buf)
+let t_buf_im = imag(t_buf)
+wrdata pm_loops_{label}.txt t_loop_re t_loop_im t_buf_re t_buf_im
+.endc
+"""
+    output = bench.run(corner, f"pm_ac_{label}", bench.compose(corner, "* pm ac", analysis,
+                                                              upper=("mvx_ota",)))
+    isink_op = bench.values(output, ["isink_op"])["isink_op"]
+    data = bench.table(corner, f"pm_loops_{label}.txt")
+    frequency = data["frequency"]
+    results = {}
+    for name in ("loop", "buf"):
+        loop = data[f"t_{name}_re"] + 1j * data[f"t_{name}_im"]
+        results[name] = margin(frequency, loop)
+
+    return results, isink_op, isink_tran
+
+
+def measure(corner):
+    fresh, isink_op, isink_tran = loops(corner, "fresh", None)
+    dosed, _, _ = loops(corner, "dosed", bench.VFBO_SHIFTED)
+
+    bench.emit("pm_loop_deg", fresh["loop"][0])
+    bench.emit("pm_buffer_deg", fresh["buf"][0])
+    bench.emit("pm_loop_dosed_deg", dosed["loop"][0])
+    bench.emit("pm_buffer_dosed_deg", dosed["buf"][0])
+    bench.emit("unity_loop_khz", 1e-3 * fresh["loop"][1])
+    bench.emit("unity_buffer_khz", 1e-3 * fresh["buf"][1])
+    bench.emit("dc_gain_loop_db", 20 * np.log10(fresh["loop"][2]))
+    bench.emit("dc_gain_buffer_db", 20 * np.log10(fresh["buf"][2]))
+    bench.emit("iref_ua", 1e6 * isink_op)
+    bench.emit("iref_tran_ua", 1e6 * isink_tran)
+    bench.emit("iref_error_pct", 100 * (isink_op / isink_tran - 1))
+
+
+if __name__ == "__main__":
+    bench.main(measure)

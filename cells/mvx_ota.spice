@@ -1,0 +1,51 @@
+*----------------------------------------------------------------------
+* mvx_ota.spice  two-stage Miller OTA, folded NMOS pair
+*----------------------------------------------------------------------
+* OUT rises with INP. IB is the diode of a PMOS mirror and must be fed
+* by a current sink (0.2 uA for the loop, 0.4 uA for the buffer).
+.subckt mvx_ota VDDA VSS INP INN OUT IB REL_H RELB_H
+
+*------------------------------------------------------------------ bias
+* PMOS reference diode, IB at strong inversion for mirror accuracy
+xpb  IB   IB   VDDA VDDA sg13_hv_pmos w=4u l=10u
+* Copy of IB into the NMOS bias diode
+xpv  vbn  IB   VDDA VDDA sg13_hv_pmos w=4u l=10u
+xnb  vbn  vbn  VSS  VSS  sg13_hv_nmos w=2u l=10u
+* Cascode bias diode, W/L of 0.1 puts it one overdrive below the cascodes
+xnc  vbc  vbn  VSS  VSS  sg13_hv_nmos w=2u l=10u
+xpc  vbc  vbc  VDDA VDDA sg13_hv_pmos w=1u l=10u
+
+*------------------------------------------------------------------ first stage
+* Tail at twice IB
+xnt  tail vbn  VSS  VSS  sg13_hv_nmos w=4u l=10u
+xpair INP INN db da tail VSS mvx_pair
+* Fold sources at twice IB, drains one VDSsat below VDDA
+xpa  da   IB   VDDA VDDA sg13_hv_pmos w=8u l=10u
+xpb2 db   IB   VDDA VDDA sg13_hv_pmos w=8u l=10u
+* Cascodes, short and wide to keep their VSG low
+xca  ca   vbc  da   VDDA sg13_hv_pmos w=8u l=2u
+xcb  o1   vbc  db   VDDA sg13_hv_pmos w=8u l=2u
+* Mirror load, two in series for strong inversion: its offset reaches
+* the input divided by the pair's gm/ID, so a low gm/ID here pays twice
+xma1 ca   ca   ma   VSS  sg13_hv_nmos w=2u l=10u
+xma2 ma   ca   VSS  VSS  sg13_hv_nmos w=2u l=10u
+xmb1 o1   ca   mb   VSS  sg13_hv_nmos w=2u l=10u
+xmb2 mb   ca   VSS  VSS  sg13_hv_nmos w=2u l=10u
+
+*------------------------------------------------------------------ second stage
+* Source at five times IB sets the pull-up slew and the output pole
+xpo  OUT  IB   VDDA VDDA sg13_hv_pmos w=20u l=10u
+xno  OUT  o1   VSS  VSS  sg13_hv_nmos w=10u l=2u
+
+*------------------------------------------------------------------ compensation
+xcc  cc   o1   cap_cmim w=26u l=26u
+xrz  OUT  cc   VSS rhigh w=0.5u l=50u
+
+*------------------------------------------------------------------ disable
+* Bias lines to their off rails and output to VSS while released is low
+xdp1 IB   REL_H  VDDA VDDA sg13_hv_pmos w=0.5u l=0.5u
+xdp2 vbc  REL_H  VDDA VDDA sg13_hv_pmos w=0.5u l=0.5u
+xdn1 vbn  RELB_H VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u
+xdn2 o1   RELB_H VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u
+xdn3 OUT  RELB_H VSS  VSS  sg13_hv_nmos w=1u   l=0.5u
+.ends mvx_ota

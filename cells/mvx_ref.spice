@@ -1,0 +1,67 @@
+*----------------------------------------------------------------------
+* mvx_ref.spice  self-biased self-cascode reference, sink and trim
+*----------------------------------------------------------------------
+* Works with the PMOS units of mvx_array (X, GC, GP, DP, DR). The PTAT
+* pair sets VDDA - X, the self-cascode turns it into I1 = 2.69 IS of one
+* unit, and I4 = I1/4 feeds the loop's NMOS mirror. The replica of M3
+* brings 2 I4 out of the loop to the output diode DR. NMOS fingers are
+* 1 um by 10 um throughout, one finger carrying I4/9 (about 10 nA).
+.subckt mvx_ref VDDA VSS REL_H RELB_H START_H STARTB_H
++ TRIM_H0 TRIM_H1 TRIM_H2 TRIM_H3 TRIM_H4 TRIM_H5
++ X GC GP DP DR ISINK IB_PHIT IB_OTA IB_BUF
+
+*------------------------------------------------------------------ loop mirror
+* DP is the NMOS diode (9 fingers), GP takes 2 I4, GC takes 4 I4
+xn4  DP   DP VSS VSS sg13_hv_nmos w=9u  l=10u ng=9
+xn3  GP   DP VSS VSS sg13_hv_nmos w=18u l=10u ng=18
+xn1  GC   DP VSS VSS sg13_hv_nmos w=36u l=10u ng=36
+
+*------------------------------------------------------------------ output diode
+xnr  DR   DR VSS VSS sg13_hv_nmos w=18u l=10u ng=18
+
+*------------------------------------------------------------------ bias outputs
+* Untrimmed, so a trim code never slows the amplifiers
+xnp  IB_PHIT DR VSS VSS sg13_hv_nmos w=3u  l=10u ng=3
+xno  IB_OTA  DR VSS VSS sg13_hv_nmos w=18u l=10u ng=18
+xnb  IB_BUF  DR VSS VSS sg13_hv_nmos w=36u l=10u ng=36
+
+*------------------------------------------------------------------ sink
+* 1.54 IS of the sensor is 82 fingers: 50 fixed plus code 32
+xk   sum  DR VSS VSS sg13_hv_nmos w=50u l=10u ng=50
+xt0  t0   DR VSS VSS sg13_hv_nmos w=1u  l=10u ng=1
+xt1  t1   DR VSS VSS sg13_hv_nmos w=2u  l=10u ng=2
+xt2  t2   DR VSS VSS sg13_hv_nmos w=4u  l=10u ng=4
+xt3  t3   DR VSS VSS sg13_hv_nmos w=8u  l=10u ng=8
+xt4  t4   DR VSS VSS sg13_hv_nmos w=16u l=10u ng=16
+xt5  t5   DR VSS VSS sg13_hv_nmos w=32u l=10u ng=32
+* Trim switches, deep triode at a few mV
+xs0  sum  TRIM_H0 t0 VSS sg13_hv_nmos w=1u l=0.5u
+xs1  sum  TRIM_H1 t1 VSS sg13_hv_nmos w=1u l=0.5u
+xs2  sum  TRIM_H2 t2 VSS sg13_hv_nmos w=2u l=0.5u
+xs3  sum  TRIM_H3 t3 VSS sg13_hv_nmos w=4u l=0.5u
+xs4  sum  TRIM_H4 t4 VSS sg13_hv_nmos w=8u l=0.5u
+xs5  sum  TRIM_H5 t5 VSS sg13_hv_nmos w=16u l=0.5u
+* Cascode holds sum near the diode's VGS, so the ratio ignores VDS
+xkc  ISINK vcas sum VSS sg13_hv_nmos w=10u l=1u
+
+*------------------------------------------------------------------ cascode bias
+* A small copy of the PTAT diode current into two stacked NMOS diodes
+xcp  vcas GP   VDDA VDDA sg13_hv_pmos w=1u l=10u
+xcd1 vcas vcas mid  VSS  sg13_hv_nmos w=1u l=10u
+xcd2 mid  mid  VSS  VSS  sg13_hv_nmos w=1u l=10u
+
+*------------------------------------------------------------------ start-up
+* Pumps the loop's NMOS diode while START is high, a few uA for one
+* cycle. The loop overshoots and relaxes with a time constant near 2 us.
+* A single device, since the node between two stacked off switches
+* floats and stalled the simulator at the kick.
+xsu  DP STARTB_H VDDA VDDA sg13_hv_pmos w=0.4u l=10u
+
+*------------------------------------------------------------------ disable
+* PMOS gate lines to VDDA and NMOS lines to VSS while released is low
+xo1  GC   REL_H  VDDA VDDA sg13_hv_pmos w=0.5u l=0.5u
+xo2  GP   REL_H  VDDA VDDA sg13_hv_pmos w=0.5u l=0.5u
+xo3  DP   RELB_H VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u
+xo4  vcas RELB_H VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u
+xo5  DR   RELB_H VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u
+.ends mvx_ref

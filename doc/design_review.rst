@@ -1,0 +1,124 @@
+=====================
+majvtx design review
+=====================
+
+1 Findings
+==========
+
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below
+gives the failing case, its severity, the fix taken into the design, and the test or run that
+covers it. A finding whose test is not built yet names the pending row that says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A mirror-loaded first stage leaves the loop pair in triode after a 300 mV dose shift, so
+       the gain row fails.
+     - high
+     - Both amplifiers fold the NMOS pair into PMOS current sources (mvx_ota), so the pair's
+       drains sit one VDSsat below VDDA whatever the PMOS threshold.
+     - Bench gain prints pair_headroom_fresh_mv and pair_headroom_dosed_mv at every corner.
+       Bench pm runs at the fresh threshold only; its run at the shifted point is pending
+       (majvtx:spec:pm_loop_dosed).
+   * - DR2
+     - With VDD off, the level shifters' inputs sit at 0 V and a latch can release the sensor
+       during irradiation.
+     - high
+     - mvx_vddok, a detector in the VDDA domain, forces every mvx_ls to its power-down state
+       while VDD is absent.
+     - Bench wakeup starts with VDDA up and VDD off, and rows idda_pd and pd_grounded take the
+       worst of windows with VDD off and on.
+   * - DR3
+     - A gate starting at 0 V crawls up by VDDA - \|VT\| and wake-up takes 33 to 63 us.
+     - high
+     - START also closes a switch from the sensor's source to its gate (mvx_sw), so the loop
+       slews the gate down by \|VT\| only. The sensor has 253 um2 of gate.
+     - Bench wakeup prints t_gate_fresh_us and t_gate_dosed_us at every corner.
+   * - DR4
+     - A fit in place reads the sink's current with the sensor's and returns a wrong VT.
+     - high
+     - The reference \|VT\| comes from a second mvx_array in the same run, swept alone.
+       mvx_phit hangs from VDDA, never from the sensor's source.
+     - Benches error, gain, wakeup, trim and drift fit the second instance. Bench error prints
+       n and vds_over_phit. The fit's tests refuse a curve with a 0.77 uA offset.
+   * - DR5
+     - In weak inversion alone, IS and VT trade against each other and VT can be 25 mV off.
+     - medium
+     - The fit uses if from 0.1 to 30 and refuses a curve that does not reach a decade either
+       side of if = 3, or a VT uncertainty above 0.5 mV.
+     - tests/test_uicm.py: weak-only and strong-only curves are refused. The doubled-IS fault
+       fails test_recovers_is.
+   * - DR6
+     - Settling judged against the value at READY passes by construction.
+     - medium
+     - EN is held 100 us after READY and the final value is the mean of its last 10 us.
+     - Bench wakeup. The planted half-strength start-up that must drive ready_margin_us below
+       zero is pending (fault_half_startup).
+   * - DR7
+     - AC analysis finds the self-biased reference's zero-current point.
+     - medium
+     - Bench pm pins every node with nodesets from a settled transient.
+     - Bench pm prints iref_ua, iref_tran_ua and iref_error_pct, held within 2 % by the
+       project's row pm_iref.
+   * - DR8
+     - A slope factor of 1.3 understates every error coefficient.
+     - medium
+     - Budgets use n = 1.5. The fit gives 1.50 for the sensor unit at tt.
+     - Bench error prints n at every corner, and row error_sigma runs 50 samples at tt.
+   * - DR9
+     - The ADC's switch kicks VOUT by about 2.5 V while READY is high.
+     - medium
+     - None yet.
+     - The sample bench is not built (sample_bench in signoff/pending).
+   * - DR10
+     - A 2.5 % trim step and a 0.05 mV/C drift target do not fit a +-3 mV trimmed error.
+     - medium
+     - TRIM[5:0] switches binary NMOS copies of 1.22 % each onto a fixed 61 % of the sink, so
+       code 32 is the untrimmed state and the range is -39 % to +38 %.
+     - Benches trim and drift at every corner, stretch rows.
+
+2 Cases from a second review
+============================
+
+A second reading of the plan raised five more cases. Each is kept below with its state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 28 28
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - R2.1
+     - Power-down is measured only before the first read, so a reference that never switches
+       off passes.
+     - Bench wakeup measures two more windows after EN falls and a 20 us discharge, with VDD
+       present and then off. The rows take the worst of the four windows.
+     - Rows idda_pd and pd_grounded.
+   * - R2.2
+     - VREF stays near VDDA in sleep, so the loop pair is irradiated with 0 V on one gate and
+       3.3 V on the other.
+     - mvx_phit opens its supply switch and grounds VREF and its gate line in power-down.
+     - Bench wakeup prints pd_vref_mv, held below 1 mV by the project's row pd_vref.
+   * - R2.3
+     - READY timing is never checked on an irradiated part.
+     - Bench wakeup runs at the fresh threshold and after the 300 mV shift and reports the
+       worst settling time, READY margin and read error.
+     - Rows wakeup, ready_after_settle and function.
+   * - R2.4
+     - A low trim code slows the amplifiers until READY comes before VOUT has settled.
+     - The trim acts on the sink alone. IB_PHIT, IB_OTA and IB_BUF are untrimmed copies.
+     - Bench wakeup_codes runs codes 0 and 63 at ss_cold (project row wakeup_codes).
+   * - R2.5
+     - The sequencer has no defined state if VDD returns with EN already high.
+     - EN must be low while VDD rises and for 10 us after VDD is in range. The rule is in the
+       pin table of the datasheet.
+     - The model's flag for a violation is not built (majvtx:spec:model in signoff/pending).
