@@ -34,6 +34,7 @@ VFBO_SHIFTED = 0.7201
 # Sweep of the reference sensor for the UICM fit
 SWEEP_SPAN_V = 1.8
 SWEEP_STEP_V = 0.005
+SWEEP_FLOOR_A = 1e-10
 
 # Errors printed by ngspice that void a run
 FATAL = re.compile(
@@ -261,13 +262,17 @@ wrdata {name}.txt vgs_v id_a
 """
     run(corner, name, compose(corner, f"* {name}", body, temp=temp, upper=()))
     data = table(corner, name + ".txt")
+
+    # The simulator's node shunt (33 fA) outweighs the sensor's own current
+    # near VGS = 0 when cold. Those rows lie decades below the fit window.
+    keep = data["id_a"] < -SWEEP_FLOOR_A
     path = os.path.join(corner.folder, name + ".uicm")
     with open(path, "w") as handle:
         handle.write("# type = pmos\n")
         handle.write(f"# temp_c = {temp_c}\n")
         handle.write(f"# vds_v = {-drop:.9f}\n")
         handle.write("vgs_v id_a\n")
-        for vgs, current in zip(data["vgs_v"], data["id_a"]):
+        for vgs, current in zip(data["vgs_v"][keep], data["id_a"][keep]):
             handle.write(f"{vgs:.6f} {current:.6e}\n")
     return fit_file(path)
 
@@ -333,8 +338,8 @@ def core_fixture(code=32, release_us=2.0, start_us=4.0, restart_us=None, probes=
         " trim_h5 x gc gp dp dr sink ib_phit ib_ota ib_buf mvx_ref",
         "vsink d sink 0",
         "xphit vdda 0 ib_phit vref relb_h mvx_phit",
-        f"xloop vdda 0 d vref {gate_out} ib_ota rel_h relb_h mvx_ota",
-        f"xbuf  vdda 0 g {buffer_in} vout ib_buf rel_h relb_h mvx_ota",
+        f"xloop vdda 0 d vref {gate_out} ib_ota rel_h relb_h start_h mvx_ota",
+        f"xbuf  vdda 0 g {buffer_in} vout ib_buf rel_h relb_h 0 mvx_ota",
         "xcwg g 0 cparasitic c=60f",
         "xcwd d 0 cparasitic c=40f",
         "xcwr vref 0 cparasitic c=30f",

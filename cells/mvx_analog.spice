@@ -31,9 +31,10 @@ xref  VDDA VSS rel_h relb_h start_h startb_h
 xphit VDDA VSS ib_phit vref relb_h mvx_phit
 
 *------------------------------------------------------------------ amplifiers
-* Loop: drain on the non-inverting input, so a high drain raises the gate
-xloop VDDA VSS d vref g ib_ota rel_h relb_h mvx_ota
-xbuf  VDDA VSS g VOUT VOUT ib_buf rel_h relb_h mvx_ota
+* Loop: drain on the non-inverting input, so a high drain raises the gate.
+* START holds its output stage off while the switch holds the gate.
+xloop VDDA VSS d vref g ib_ota rel_h relb_h start_h mvx_ota
+xbuf  VDDA VSS g VOUT VOUT ib_buf rel_h relb_h VSS mvx_ota
 
 *------------------------------------------------------------------ wire loads
 xcwg   g    VSS cparasitic c=60f

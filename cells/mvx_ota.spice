@@ -3,7 +3,7 @@
 *----------------------------------------------------------------------
 * OUT rises with INP. IB is the diode of a PMOS mirror and must be fed
 * by a current sink (0.2 uA for the loop, 0.4 uA for the buffer).
-.subckt mvx_ota VDDA VSS INP INN OUT IB REL_H RELB_H
+.subckt mvx_ota VDDA VSS INP INN OUT IB REL_H RELB_H HOLD_H
 
 *------------------------------------------------------------------ bias
 * PMOS reference diode, IB at strong inversion for mirror accuracy
@@ -48,4 +48,7 @@ xdp2 vbc  REL_H  VDDA VDDA sg13_hv_pmos w=0.5u l=0.5u
 xdn1 vbn  RELB_H VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u
 xdn2 o1   RELB_H VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u
 xdn3 OUT  RELB_H VSS  VSS  sg13_hv_nmos w=1u   l=0.5u
+* HOLD_H turns the output stage's NMOS off, so the output can only pull
+* up and never fights a switch that holds OUT at a high level
+xdn4 o1   HOLD_H VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u
 .ends mvx_ota
