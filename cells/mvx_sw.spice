@@ -11,6 +11,9 @@ xsrc   S        SRCG     VDDA     VDDA     sg13_hv_pmos w=80u   l=0.45u $ under 
 * start switch, holds the gate at the source
 xstp   G        STARTB_H S        VDDA     sg13_hv_pmos w=5u    l=0.5u  $ about 1.5 kOhm, 3 mV against 2 uA
 xstn   G        START_H  S        VSS      sg13_hv_nmos w=2u    l=0.5u  $ speeds the first part of the gate rise
+* Drain held at the source too, or the gate's step couples it above the
+* well through the sensor's Cgd and forward-biases the drain junction
+xstd   D     STARTB_H S     VDDA  sg13_hv_pmos w=1u   l=0.5u   $ sensor is off, so it carries only the coupled charge
 
 * grounding switches, on in power-down
 xgnds  S        RELB_H   VSS      VSS      sg13_hv_nmos w=2u    l=0.5u  $ holds source and well against the source switch leakage
