@@ -45,6 +45,10 @@ FATAL = re.compile(
 )
 
 
+STALL = re.compile(r"timestep too small", re.IGNORECASE)
+RETRY_STEP_SCALES = (1.0, 0.85, 0.65)
+
+
 class BenchError(Exception):
     pass
 
@@ -92,7 +96,37 @@ def compose(corner, title, body, temp=None, upper=("mvx_ota", "mvx_analog")):
 
 
 def run(corner, name, text):
-    """Run one deck in the corner's folder and return its log."""
+    """Run one deck in the corner's folder and return its log.
+
+    A transient that stalls with "timestep too small" is run again with a
+    smaller maximum step, at most twice. The stall comes and goes with the
+    step sequence alone (design failure notes, section 4), and the circuit, models
+    and options stay the same. Each retry is written to the log.
+    """
+    for attempt, scale in enumerate(RETRY_STEP_SCALES):
+        output = run_once(corner, name, retime(text, scale))
+        if not STALL.search(output) or attempt == len(RETRY_STEP_SCALES) - 1:
+            break
+        print(f"{name}: transient stalled, run again with the maximum step times "
+              f"{RETRY_STEP_SCALES[attempt + 1]}", file=sys.stderr)
+    match = FATAL.search(output)
+    if match:
+        raise BenchError(f"{name}: '{match.group(0).strip()}' in {corner.folder}/{name}.log")
+    return output
+
+
+def retime(text, scale):
+    if scale == 1.0:
+        return text
+
+    def shorter(match):
+        step = float(match.group(3).rstrip("n")) * scale
+        return f"tran {match.group(1)} {match.group(2)} 0 {step:.4g}n"
+
+    return re.sub(r"^tran (\S+) (\S+) 0 (\S+n)$", shorter, text, flags=re.M)
+
+
+def run_once(corner, name, text):
     deck = os.path.join(corner.folder, name + ".sp")
     log = os.path.join(corner.folder, name + ".log")
     with open(deck, "w") as handle:
@@ -102,11 +136,8 @@ def run(corner, name, text):
                                 stdout=handle, stderr=subprocess.STDOUT)
     with open(log) as handle:
         output = handle.read()
-    if result.returncode != 0:
+    if result.returncode != 0 and not STALL.search(output):
         raise BenchError(f"{name}: ngspice exited {result.returncode}, see {log}")
-    match = FATAL.search(output)
-    if match:
-        raise BenchError(f"{name}: '{match.group(0).strip()}' in {log}")
     return output
 
 
@@ -168,9 +199,10 @@ def macro_fixture(corner, code=32, release_us=2.0, start_us=4.0, load=True):
     RELEASE and START come from 1.2 V drivers of 1 kOhm with 5 ns edges,
     and the output carries the 2 pF ADC sampling capacitor.
     """
+    # Supplies ramp from zero, so the first operating point is trivial
     lines = [
-        "vdda vdda 0 {vdd}",
-        "vvdd vdd 0 {vdd_dig}",
+        "vdda vdda 0 pwl(0 0 1u {vdd})",
+        "vvdd vdd 0 pwl(0 0 1u {vdd_dig})",
         f"vrel rel_src 0 pwl(0 0 {release_us}u 0 {release_us + 0.005}u {{vdd_dig}})",
         "rrel rel_src rel 1k",
         f"vst st_src 0 pwl(0 0 {start_us}u 0 {start_us + 0.005}u {{vdd_dig}}"
@@ -301,7 +333,7 @@ def core_fixture(code=32, release_us=2.0, start_us=4.0, restart_us=None, probes=
     start_points = [(start_us, start_us + 1)]
     if restart_us is not None:
         rel_fall = restart_us - 2.0
-    lines = ["vdda vdda 0 {vdd}"]
+    lines = ["vdda vdda 0 pwl(0 0 1u {vdd})"]
     if restart_us is None:
         lines += [step("rel_h", release_us), step("relb_h", release_us, invert=True)]
     else:

@@ -63,7 +63,7 @@ wrdata pm_settle_{label}.txt all isink
     pinned, isink_tran = nodesets(corner, f"pm_settle_{label}.txt")
 
     # The controls sit at their settled levels for the AC runs
-    steady = fixture
+    steady = re.sub(r"^vdda vdda 0 pwl\(.*\)$", "vdda vdda 0 {vdd}", fixture, flags=re.M)
     for name, level in (("rel_h", "{vdd}"), ("relb_h", "0"), ("start_h", "0"),
                         ("startb_h", "{vdd}")):
         steady = re.sub(rf"^v{name} {name}_src 0 pwl\(.*\)$", f"v{name} {name}_src 0 {level}",

@@ -50,6 +50,9 @@ xs2n   Y1      X       SN      VSS     sg13_hv_nmos w=0.3u  l=4u    $ as xs1n
 xs1n   SN      X       VSS     VSS     sg13_hv_nmos w=0.3u  l=4u    $ long, limits the current while X passes mid-rail
 xs3n   SN      Y1      VDDA    VSS     sg13_hv_nmos w=0.3u  l=1u    $ feedback, trips near 0.75 V and 2.4 V at tt
 
+* Slows the trigger's snap to tens of ns, which the simulator needs
+xcy    Y1    VSS   cap_cmim w=6u l=6u
+
 * output buffer
 xi2p   Y2      Y1      VDDA    VDDA    sg13_hv_pmos w=0.5u  l=0.5u  $ drives xi3 only
 xi2n   Y2      Y1      VSS     VSS     sg13_hv_nmos w=0.5u  l=0.5u  $ drives xi3 only

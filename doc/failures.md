@@ -29,19 +29,39 @@ The first pm bench subtracted the loop gain's phase at 10 Hz, but the dominant p
 
 ## 4 Transient stalls in the whole-macro benches
 
-Two kinds of stall were seen, each as "timestep too small".
+Three kinds of stall were seen, each as "timestep too small".
 
 - With the default maximum step of a 310 us run (6.2 us), the wake-up transient stopped at the
   VDD ramp. Every transient now has a 200 ns maximum step.
-- During the reference's kick, runs at some trim codes stopped with the Newton iteration failing
-  at a node carrying only gate charge. A floating node between two stacked start-up switches made
-  it more likely, and the start-up switch became one device (mvx_ref, xsu). The stall remained at
-  other codes. It went away with a larger absolute current tolerance, a larger gmin, or a shunt
-  conductance on every node. The configuration sets rshunt = 1e14 ohm, which adds 33 fA per node at
-  3.3 V (tens of pA for the whole macro, against the 100 nA power-down limit) and removed the stall
-  at codes 0, 15, 31, 47 and 63 and in the dosed wake-up run.
+- The first operating point of a run that starts with both supplies up failed at -20 C (bench
+  drift at tt). The fixtures now ramp VDDA and VDD from zero over 1 us, as a real power-up does.
+- During the reference's kick, runs at some codes and corners stopped with the Newton iteration
+  failing. A floating node between two stacked start-up switches made it more likely, and the
+  start-up switch became one device (mvx_ref, xsu). The stall still came and went with small
+  changes of the step sequence (a larger absolute tolerance, a larger gmin, another pivot
+  threshold or the KLU solver each removed it at one code and not at another), and the settled
+  waveforms of the runs that passed show nothing out of the ordinary. The configuration sets
+  rshunt = 1e14 ohm, which adds 33 fA per node at 3.3 V (tens of pA for the whole macro, against
+  the 100 nA power-down limit), and the command benches run a stalled transient again with the
+  maximum step times 0.85 and then 0.65. The circuit, models and options stay the same, and a
+  run that still stalls fails its bench.
+- A dump of every node at a stall at ff_hot (bench error, 1.44 us) showed the cause. The VDD
+  detector's input X crosses mid-rail at nA some microseconds after power-up, and its Schmitt
+  trigger then snaps with nothing but gate capacitance on its inner node. The stall time followed
+  that crossing, which explains why it seemed random. A 54 fF MIM capacitor on the trigger's
+  inner node (mvx_vddok, xcy) slows the snap to tens of ns. Four decks that had stalled (error at
+  ff_hot and ss_cold, trim at tt at codes 30 and 31) then ran at maximum steps of 200, 170, 130
+  and 100 ns, 16 runs with no stall.
 
-## 5 Power-down figures below the sign-off unit check
+## 5 Sensor drain pushed above its well during START
+
+With the gate pulled to the source at START, the sensor's Cgd coupled its floating drain up to
+0.5 V above VDDA at sf_cold (bench pm, 4.01 us), forward-biasing the drain junction until the
+sink started. At ss_cold the loop amplifier's output stage also fought the START switch and held
+the gate 1 V below the source. START now closes a third switch from the source to the drain
+(mvx_sw, xstd), and HOLD_H of the loop amplifier (its START input) turns its output NMOS off.
+
+## 6 Power-down figures below the sign-off unit check
 
 pd_sensor_mv and pd_vref_mv come out near 0.1 uV, which the sign-off reads as a missing unit
 prefix on a 1 mV row. They are the true figures, so the wakeup bench lists them in as_printed.
