@@ -5,8 +5,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/majvtx.toml
 BENCHES := wakeup error gain startup pm trim drift
+CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 
-.PHONY: all deps rtl test unit seq-test signoff sim pending clean
+.PHONY: all deps rtl test unit seq-test signoff sim corners plots pending clean
 
 all: rtl
 
@@ -47,6 +48,21 @@ test: unit signoff pending
 #------------------------------------------------------------------ benches at typical
 sim: deps rtl
 	for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+# Every bench at every corner, one run at a time, for the results table.
+# Not part of CI, which runs the same benches through signoff run.
+corners: deps rtl
+	mkdir -p build/corners
+	for bench in $(BENCHES); do for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 \
+	    > build/corners/$${bench}_$${corner}.log 2>&1; done; done
+	$(SIGNOFF) sim $(CONFIG) wakeup_codes --corner ss_cold > build/corners/wakeup_codes_ss_cold.log 2>&1
+	$(SIGNOFF) sim $(CONFIG) error --corner tt --samples 50 > build/corners/error_sigma_tt.log 2>&1
+	$(PYTHON) doc/results.py build/corners/*.log > doc/results.md
+
+plots: deps rtl
+	$(SIGNOFF) sim $(CONFIG) wakeup --corner tt
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

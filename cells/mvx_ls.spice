@@ -3,9 +3,9 @@
 *-------------------------------------------------------------------------------
 .subckt mvx_ls VDD VDDA VSS IN OUT OUTB VDDOK_H
 
-* input inverter on VDD
-xinvp  INB     IN      VDD     VDD     sg13_hv_pmos w=1.0u  l=0.45u $ drives one pull-down gate, fast enough at VDD 1.08 V
-xinvn  INB     IN      VSS     VSS     sg13_hv_nmos w=0.5u  l=0.45u $ drives one pull-down gate
+* input inverter on VDD, 1.2 V devices like the logic that drives it
+xinvp  INB     IN      VDD     VDD     sg13_lv_pmos w=1.0u  l=0.13u $ drives one pull-down gate, fast enough at VDD 1.08 V
+xinvn  INB     IN      VSS     VSS     sg13_lv_nmos w=0.5u  l=0.13u $ drives one pull-down gate
 
 * enable inverter on VDDA
 xokp   OKB     VDDOK_H VDDA    VDDA    sg13_hv_pmos w=0.5u  l=0.5u  $ drives the force gate only
@@ -18,11 +18,11 @@ xlatp2 OUT     OUTB    VDDA    VDDA    sg13_hv_pmos w=0.5u  l=1.0u  $ weak so th
 * pull-downs
 * The set side goes through xdnen, so a high IN cannot fight the force while
 * VDD is up and VDDOK_H is still low.
-xdnset MID     IN      VSS     VSS     sg13_hv_nmos w=4.0u  l=0.45u $ flips 100 fF in about 10 ns at sf, -20 C, VDD 1.08 V
-xdnen  OUTB    VDDOK_H MID     VSS     sg13_hv_nmos w=4.0u  l=0.45u $ series enable at full VDDA drive, adds little
-xdnrst OUT     INB     VSS     VSS     sg13_hv_nmos w=4.0u  l=0.45u $ flips 100 fF in about 5 ns at sf, -20 C, VDD 1.08 V
+xdnset MID     IN      VSS     VSS     sg13_hv_nmos w=4.0u  l=0.5u  $ flips 100 fF in about 10 ns at sf, -20 C, VDD 1.08 V
+xdnen  OUTB    VDDOK_H MID     VSS     sg13_hv_nmos w=4.0u  l=0.5u  $ series enable at full VDDA drive, adds little
+xdnrst OUT     INB     VSS     VSS     sg13_hv_nmos w=4.0u  l=0.5u  $ flips 100 fF in about 5 ns at sf, -20 C, VDD 1.08 V
 
 * power-down force
-xforce OUT     OKB     VSS     VSS     sg13_hv_nmos w=1.0u  l=0.45u $ full VDDA drive, overpowers xlatp2 in about 2 ns
+xforce OUT     OKB     VSS     VSS     sg13_hv_nmos w=1.0u  l=0.5u  $ full VDDA drive, overpowers xlatp2 in about 2 ns
 
 .ends mvx_ls

@@ -4,9 +4,9 @@
 .subckt mvx_sw VDDA VSS REL_H RELB_H START_H STARTB_H S D G
 
 * source switch and its gate driver
-xdrvp  SRCG     REL_H    VDDA     VDDA     sg13_hv_pmos w=2u    l=0.45u $ turns the switch off within a few ns at power-down
+xdrvp  SRCG     REL_H    VDDA     VDDA     sg13_hv_pmos w=2u    l=0.5u  $ turns the switch off within a few ns at power-down
 xdrvn  SRCG     REL_H    VSS      VSS      sg13_hv_nmos w=0.3u  l=4u    $ weak, a softer S edge kicks less charge into D
-xsrc   S        SRCG     VDDA     VDDA     sg13_hv_pmos w=80u   l=0.45u $ under 0.1 mV at 0.8 uA at every corner, about 2 nA off at ff, 85 C
+xsrc   S        SRCG     VDDA     VDDA     sg13_hv_pmos w=80u   l=0.5u  $ under 0.1 mV at 0.8 uA at every corner, about 2 nA off at ff, 85 C
 
 * start switch, holds the gate at the source
 xstp   G        STARTB_H S        VDDA     sg13_hv_pmos w=5u    l=0.5u  $ about 1.5 kOhm, 3 mV against 2 uA

@@ -1,0 +1,202 @@
+================
+majvtx datasheet
+================
+
+1 Description
+=============
+
+majvtx reads the threshold voltage of a thick-oxide sg13_hv_pmos sensor on IHP SG13G2 and presents
+it as VOUT = VDDA - \|VT\| to a 2 pF ADC sampling load. The sensor's gate oxide is the kit's 3.3 V
+oxide (6.9 nm typical for sg13_hv_pmos). It sleeps with every terminal, its own n-well included, at
+ground while it is irradiated, because an unbiased PMOS is the most linear dose sensor. The macro
+wakes for about 45 us to read it, and READY marks a valid reading. It is the total-dose monitor of
+a microcontroller.
+
+2 Extraction principle
+======================
+
+The extraction follows the unified current control model (UICM), as given in Table I of "Low
+power and low voltage VT extractor circuit and MOSFET radiation dosimeter" (Siebel, Schneider and
+Galup-Montoro). The sensor's source is tied to its well, its drain is held one thermal voltage
+phit below its source, and it carries 1.54 IS. Equation (4) then gives a forward level if = 3 and
+a reverse level ir = 1.46, where the pinch-off voltage is zero and the gate sits exactly \|VT\|
+below the source.
+
+Three circuits set up that condition.
+
+- A self-biased self-cascode reference of sensor-identical PMOS units (mvx_ref with the units in
+  mvx_array) gives a current that is a fixed multiple of one unit's IS. A trimmed NMOS copy sinks
+  1.54 IS of the sensor from its drain.
+- A weak-inversion self-cascode of the same units (mvx_phit) gives VREF = VDDA - phit, independent
+  of the slope factor.
+- A two-stage Miller amplifier (mvx_ota) drives the sensor's gate until the drain sits at VREF, and
+  a second one, as a follower, copies the gate to VOUT.
+
+The error terms that set the design are listed below for n = 1.5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cause
+     - VOUT moves by
+   * - 1 % error of the sink current against the sensor's IS
+     - 0.69 mV
+   * - 1 mV error of the sensor's drain-source voltage
+     - 1.97 mV
+   * - 1 mV of buffer offset or of drop between VDDA and the source
+     - 1.0 mV
+
+3 Pins
+======
+
+EN, CLK, TRIM and READY are at VDD level. The pins are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDDA
+     - supply
+     - 3.0 to 3.6 V, analog supply and reference of VOUT
+   * - VDD
+     - supply
+     - 1.08 to 1.32 V, sequencer and level-shifter inputs, may be off in sleep
+   * - VSS
+     - supply
+     - ground
+   * - EN
+     - input
+     - high to read, low for power-down (asynchronous). EN must be low while VDD rises and for
+       10 us after VDD is in range.
+   * - CLK
+     - input
+     - 1 MHz
+   * - TRIM[5:0]
+     - input
+     - static sink-current trim, 1.22 % a step, code 32 is the untrimmed state
+   * - VOUT
+     - output
+     - VDDA - \|VT\| into 2 pF, pulled to VSS in power-down
+   * - READY
+     - output
+     - high while VOUT is valid
+
+4 Operation
+===========
+
+4.1 Power-down
+--------------
+
+While EN is low, the sensor's source, well, drain and gate are switched to VSS, VREF and both
+inputs of the loop amplifier sit at VSS, and every bias is off. The level shifters hold their state
+without current. When VDD is off, the VDD-present detector (mvx_vddok) forces every level shifter
+to its power-down state, whatever it held.
+
+4.2 Wake-up
+-----------
+
+EN is synchronised to CLK by two flops. On the third CLK edge after EN rises, RELEASE opens the
+grounding switches, connects the sensor's source and well to VDDA and enables the bias. START is
+high for the next cycle. It kicks the reference, holds the sensor's gate and drain at its source
+and turns the loop amplifier's output stage off, so that the loop only has to slew the gate down by
+\|VT\| when START ends. READY rises on the 45th CLK edge after EN rises and stays high until EN
+falls. EN falling returns the macro to power-down at once.
+
+5 Characteristics
+=================
+
+The table gives each row of the specification with its limit and the worst figure over the five
+corners of section 6. Every figure is from the schematic with estimated wire loads, from the
+`signoff sim` runs of each bench at each corner named in section 7.
+
+CHARACTERISTICS_TABLE
+
+6 Conditions
+============
+
+Each row holds at the corners below unless it names fewer. The corner's VDDA is the sign-off
+tool's vdd, and VDD is its parameter vdd_dig.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDDA
+     - VDD
+     - Temperature
+     - Passives
+   * - tt
+     - tt
+     - 3.3 V
+     - 1.2 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 3.0 V
+     - 1.08 V
+     - -20 C
+     - wcs
+   * - ff_hot
+     - ff
+     - 3.6 V
+     - 1.32 V
+     - 85 C
+     - bcs
+   * - sf_cold
+     - sf
+     - 3.6 V
+     - 1.08 V
+     - -20 C
+     - typical
+   * - fs_hot
+     - fs
+     - 3.0 V
+     - 1.08 V
+     - 85 C
+     - typical
+
+7 Verification
+==============
+
+Every bench is a command bench that writes plain ngspice decks around the kit's models and the
+cells, and prints its figures as `name = value`. The benches are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Method
+   * - wakeup
+     - whole macro with the sequencer in Icarus through d_cosim: VDDA up with VDD off, VDD up,
+       EN, READY, a 100 us hold, EN low, VDD off. Run at the fresh threshold and after the
+       300 mV shift. Four power-down windows, two before and two after the read.
+   * - wakeup_codes
+     - wakeup at trim codes 0 and 63 at ss_cold
+   * - error
+     - mvx_analog settled by a transient, against the UICM fit of a second mvx_array swept alone
+   * - gain
+     - error's method at the fresh threshold and after the 300 mV shift
+   * - startup
+     - the analog core with its real loads, a start from power-down and a restart 2 us after
+       RELEASE falls
+   * - pm
+     - Tian's method on both loops of the analog core, operating point pinned by nodesets from a
+       settled transient, fresh and shifted
+   * - trim
+     - trim code searched at 27 C, then the error at the corner's temperature
+   * - drift
+     - error at -20, 0, 27, 55 and 85 C, (max - min) / 105 C
+
+Dose is emulated by setting the kit's sg13g2_hv_pmos_vfbo to 0.7201, which shifts every
+sg13_hv_pmos alike by about 0.30 V. The imposed shift is the change of the sensor's fitted \|VT\|.
+
+8 Open items
+============
+
+The drawn core, the real-number model, the sequencer's bench around the model, the OpenROAD flow
+and the ADC kick bench are not built yet. signoff/pending lists them with every row that is not
+met, and CI prints that list.

@@ -1,0 +1,67 @@
+#----------------------------------------------------------------------
+# results.py  table of worst figures from signoff sim logs
+#----------------------------------------------------------------------
+"""Print a Markdown table of every row from `signoff sim` logs.
+
+Usage: python3 doc/results.py LOG [LOG ...] > doc/results.md
+
+Each log is the output of one `signoff sim` run (make corners writes
+them to build/corners/). A row's worst figure is the one furthest
+toward its limit. A row that a log reports as missed or not measured
+is printed as such, never dropped.
+"""
+
+import re
+import sys
+
+ROW = re.compile(r"^row (\w+), (met|missed) on the (\w+): (\S+) (\S+) \((.*)\) at (\w+)")
+UNMEASURED = re.compile(r"^row (\w+), not measured: (.*)$")
+
+
+def bounds(text):
+    low = re.search(r"at least ([-+0-9.eE]+)", text)
+    high = re.search(r"at most ([-+0-9.eE]+)", text)
+    return (float(low.group(1)) if low else None, float(high.group(1)) if high else None)
+
+
+def slack(value, low, high):
+    margins = []
+    if low is not None:
+        margins.append(value - low)
+    if high is not None:
+        margins.append(high - value)
+    return min(margins) if margins else 0.0
+
+
+def main(paths):
+    if not paths:
+        sys.exit("usage: results.py LOG [LOG ...]")
+    rows = {}
+    for path in paths:
+        with open(path) as handle:
+            for line in handle:
+                match = ROW.match(line)
+                if match:
+                    name, state, netlist, value, unit, limit, corner = match.groups()
+                    low, high = bounds(limit)
+                    entry = (slack(float(value), low, high), float(value), unit, limit, corner,
+                             state, netlist)
+                    if name not in rows or entry[0] < rows[name][0]:
+                        rows[name] = entry
+                    continue
+                match = UNMEASURED.match(line)
+                if match:
+                    rows[match.group(1)] = (float("-inf"), None, "", "", "", "not measured", "")
+    if not rows:
+        sys.exit("results.py: no row found in the logs")
+
+    print("| Row | Limit | Worst | Unit | Corner | State | Netlist |")
+    print("|---|---|---|---|---|---|---|")
+    for name in sorted(rows):
+        _, value, unit, limit, corner, state, netlist = rows[name]
+        shown = "" if value is None else f"{value:.4g}"
+        print(f"| {name} | {limit} | {shown} | {unit} | {corner} | {state} | {netlist} |")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -52,6 +52,13 @@ Three kinds of stall were seen, each as "timestep too small".
   inner node (mvx_vddok, xcy) slows the snap to tens of ns. Four decks that had stalled (error at
   ff_hot and ss_cold, trim at tt at codes 30 and 31) then ran at maximum steps of 200, 170, 130
   and 100 ns, 16 runs with no stall.
+- One stall did not move with any of that: gain at sf_cold after the 300 mV shift stopped at
+  0.207 us, during the supply ramp, at the RELEASE input. Changing the length of the level
+  shifter's hv PMOS input inverter moved it, so the shifted hv PMOS model at that bias was the
+  trigger. The input inverter lives on VDD, so it now uses the kit's 1.2 V devices
+  (sg13_lv_pmos and sg13_lv_nmos), which the dose emulation does not touch, and the devices drawn
+  at the hv NMOS's shortest length (0.45 um) in mvx_ls and mvx_sw moved to 0.5 um. Six decks that
+  had stalled, each at maximum steps of 200, 170 and 130 ns, then ran with no stall.
 
 ## 5 Sensor drain pushed above its well during START
 
