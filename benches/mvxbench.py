@@ -46,7 +46,7 @@ FATAL = re.compile(
 
 
 STALL = re.compile(r"timestep too small", re.IGNORECASE)
-RETRY_STEP_SCALES = (1.0, 0.85, 0.65)
+RETRIES = (("sparse", 1.0), ("klu", 1.0), ("klu", 0.85), ("klu", 0.65))
 
 
 class BenchError(Exception):
@@ -98,32 +98,36 @@ def compose(corner, title, body, temp=None, upper=("mvx_ota", "mvx_analog")):
 def run(corner, name, text):
     """Run one deck in the corner's folder and return its log.
 
-    A transient that stalls with "timestep too small" is run again with a
-    smaller maximum step, at most twice. The stall comes and goes with the
-    step sequence alone (design failure notes, section 4), and the circuit, models
-    and options stay the same. Each retry is written to the log.
+    A transient that stalls with "timestep too small" is run again, first
+    with the KLU solver and then with KLU and a smaller maximum step. The
+    stall comes and goes with the pivoting and the step sequence alone
+    (design failure notes, section 4), and the circuit, models and device
+    options stay the same. Each retry is written to the log.
     """
-    for attempt, scale in enumerate(RETRY_STEP_SCALES):
-        output = run_once(corner, name, retime(text, scale))
-        if not STALL.search(output) or attempt == len(RETRY_STEP_SCALES) - 1:
+    for attempt, (solver, scale) in enumerate(RETRIES):
+        output = run_once(corner, name, retime(text, solver, scale))
+        if not STALL.search(output) or attempt == len(RETRIES) - 1:
             break
-        print(f"{name}: transient stalled, run again with the maximum step times "
-              f"{RETRY_STEP_SCALES[attempt + 1]}", file=sys.stderr)
+        print(f"{name}: transient stalled, run again with {RETRIES[attempt + 1][0]} and the "
+              f"maximum step times {RETRIES[attempt + 1][1]}", file=sys.stderr)
     match = FATAL.search(output)
     if match:
         raise BenchError(f"{name}: '{match.group(0).strip()}' in {corner.folder}/{name}.log")
     return output
 
 
-def retime(text, scale):
-    if scale == 1.0:
-        return text
-
+def retime(text, solver, scale):
     def shorter(match):
         step = float(match.group(3).rstrip("n")) * scale
         return f"tran {match.group(1)} {match.group(2)} 0 {step:.4g}n"
 
-    return re.sub(r"^tran (\S+) (\S+) 0 (\S+n)$", shorter, text, flags=re.M)
+    if scale != 1.0:
+        text = re.sub(r"^tran (\S+) (\S+) 0 (\S+n)$", shorter, text, flags=re.M)
+    if solver == "klu":
+        lines = text.split("\n")
+        lines.insert(1, ".option klu")
+        text = "\n".join(lines)
+    return text
 
 
 def run_once(corner, name, text):

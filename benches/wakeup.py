@@ -26,11 +26,22 @@ WINDOWS = (("before_vdd_off", 20.0, 40.0), ("before_vdd_on", 55.0, 75.0),
 VVP = os.path.join(bench.ROOT, "build", "rtl", "mvx_seq.vvp")
 
 
+def stdcells():
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise bench.BenchError("PDK_ROOT is not set")
+    path = os.path.join(kit, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice",
+                        "sg13g2_stdcell.spice")
+    if not os.path.isfile(path):
+        raise bench.BenchError("missing " + path)
+    return path
+
+
 def deck(corner, code):
     """mvx_analog and the sequencer in Icarus, with 1.2 V output gates."""
     return f"""
 .param vdd={corner.vdda} vdd_dig={corner.vdd}
-.include {os.environ.get("PDK_ROOT", "/opt/pdk")}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include {stdcells()}
 
 *------------------------------------------------------------------ supplies
 vdda vdda 0 pwl(0 0 10u {{vdd}})

@@ -24,9 +24,9 @@ covers it. A finding whose test is not built yet names the pending row that says
      - high
      - Both amplifiers fold the NMOS pair into PMOS current sources (mvx_ota), so the pair's
        drains sit one VDSsat below VDDA whatever the PMOS threshold.
-     - Bench gain prints pair_headroom_fresh_mv and pair_headroom_dosed_mv at every corner.
-       Bench pm runs at the fresh threshold only; its run at the shifted point is pending
-       (majvtx:spec:pm_loop_dosed).
+     - Bench gain prints pair_headroom_fresh_mv and pair_headroom_dosed_mv at every corner, held
+       above zero by the project's row pair_headroom. Bench pm also runs after the shift (rows
+       pm_loop_dosed and pm_buffer_dosed).
    * - DR2
      - With VDD off, the level shifters' inputs sit at 0 V and a latch can release the sensor
        during irradiation.
@@ -38,8 +38,10 @@ covers it. A finding whose test is not built yet names the pending row that says
    * - DR3
      - A gate starting at 0 V crawls up by VDDA - \|VT\| and wake-up takes 33 to 63 us.
      - high
-     - START also closes a switch from the sensor's source to its gate (mvx_sw), so the loop
-       slews the gate down by \|VT\| only. The sensor has 253 um2 of gate.
+     - START also closes switches from the sensor's source to its gate and drain (mvx_sw) and
+       turns the loop amplifier's output NMOS off, so the loop slews the gate down by \|VT\|
+       only. The sensor has 253 um2 of gate. The drain switch was added when the gate's step was
+       seen to push the drain above the well (design failure notes, section 5).
      - Bench wakeup prints t_gate_fresh_us and t_gate_dosed_us at every corner.
    * - DR4
      - A fit in place reads the sink's current with the sensor's and returns a wrong VT.
@@ -122,3 +124,36 @@ A second reading of the plan raised five more cases. Each is kept below with its
      - EN must be low while VDD rises and for 10 us after VDD is in range. The rule is in the
        pin table of the datasheet.
      - The model's flag for a violation is not built (majvtx:spec:model in signoff/pending).
+
+3 Departures from the plan
+==========================
+
+The design departs from the reviewed plan where the table below says. None of them changes a
+limit or the architecture's blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 60
+
+   * - Departure
+     - Reason
+   * - mvx_array holds four more units, a replica of the PTAT diode, with its drain on port DR.
+     - The output mirrors first hung on the reference loop's own NMOS diode, about 11 pF, and the
+       loop took 25 us to settle after its kick. The replica takes them out of the loop
+       (design failure notes, section 1).
+   * - mvx_ota has a fifth control port, HOLD_H, tied to START_H in the loop amplifier and to VSS
+       in the buffer.
+     - At ss_cold the loop amplifier's output stage fought the START switch and held the gate 1 V
+       below the source (design failure notes, section 5).
+   * - mvx_sw takes STARTB_H as well as START_H, and START also connects the drain to the source.
+     - The START switch is a transmission gate, and the drain must not float above the well while
+       the gate steps up.
+   * - The trim acts on the sink current alone.
+     - Second review, case R2.4: the amplifiers' bias must not slow down at a low code.
+   * - Every bench is a command bench.
+     - Each row needs the UICM fit or a settled operating point, so each bench writes its decks
+       and reads their results itself. The decks are plain ngspice.
+   * - The sensor is four units of 18.6 um by 3.4 um (253 um2, IS 0.54 uA at tt) rather than one
+       device of L = 10 um.
+     - A 10 um length gives IS near 0.5 uA only at a W/L of 22, which is 2200 um2 of gate and
+       9 times the gate capacitance that the loop drives.

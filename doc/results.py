@@ -11,8 +11,12 @@ toward its limit. A row that a log reports as missed or not measured
 is printed as such, never dropped.
 """
 
+import os
 import re
 import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 ROW = re.compile(r"^row (\w+), (met|missed) on the (\w+): (\S+) (\S+) \((.*)\) at (\w+)")
 UNMEASURED = re.compile(r"^row (\w+), not measured: (.*)$")
@@ -33,9 +37,21 @@ def slack(value, low, high):
     return min(margins) if margins else 0.0
 
 
+def row_corners():
+    """Rows that name their corners, from the configuration and its include."""
+    corners = {}
+    for name in ("majvtx.limits.toml", "majvtx.toml"):
+        with open(os.path.join(ROOT, "signoff", name), "rb") as handle:
+            for spec in tomllib.load(handle).get("spec", []):
+                if "corners" in spec:
+                    corners[spec["name"]] = set(spec["corners"])
+    return corners
+
+
 def main(paths):
     if not paths:
         sys.exit("usage: results.py LOG [LOG ...]")
+    limited = row_corners()
     rows = {}
     for path in paths:
         with open(path) as handle:
@@ -43,6 +59,8 @@ def main(paths):
                 match = ROW.match(line)
                 if match:
                     name, state, netlist, value, unit, limit, corner = match.groups()
+                    if name in limited and corner not in limited[name]:
+                        continue
                     low, high = bounds(limit)
                     entry = (slack(float(value), low, high), float(value), unit, limit, corner,
                              state, netlist)

@@ -239,17 +239,30 @@ def fit_curve(device, temp_c, vds, vgs, id_):
     params = starting_point(vsg, log_id, vsd, phit)
     params = solve(params, vsg, log_id, vsd, phit)
     window = None
+    seen = []
     for _ in range(WINDOW_PASSES):
         level = forward_level(params, vsg, phit)
         selected = (level >= WINDOW_IF_LOW) & (level <= WINDOW_IF_HIGH)
         if window is not None and np.array_equal(selected, window):
             break
+
+        # A row on the window's edge can flip in and out on every pass. The
+        # rows common to the windows of the cycle are then fitted once more.
+        repeat = [index for index, earlier in enumerate(seen) if np.array_equal(selected, earlier)]
+        if repeat:
+            selected = np.logical_and.reduce(seen[repeat[0]:])
+            cycled = True
+        else:
+            cycled = False
+        seen.append(selected)
         window = selected
         if window.sum() < MIN_WINDOW_ROWS:
             raise FitError(f"{window.sum()} rows lie in the fit window "
                            f"if = {WINDOW_IF_LOW:g} to {WINDOW_IF_HIGH:g}, "
                            f"at least {MIN_WINDOW_ROWS} needed")
         params = solve(params, vsg[window], log_id[window], vsd, phit)
+        if cycled:
+            break
     else:
         raise FitError(f"fit window did not settle in {WINDOW_PASSES} passes")
 

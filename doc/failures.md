@@ -43,8 +43,8 @@ Three kinds of stall were seen, each as "timestep too small".
   waveforms of the runs that passed show nothing out of the ordinary. The configuration sets
   rshunt = 1e14 ohm, which adds 33 fA per node at 3.3 V (tens of pA for the whole macro, against
   the 100 nA power-down limit), and the command benches run a stalled transient again with the
-  maximum step times 0.85 and then 0.65. The circuit, models and options stay the same, and a
-  run that still stalls fails its bench.
+  KLU solver, then with KLU and the maximum step times 0.85 and 0.65. The circuit, models and
+  device options stay the same, and a run that still stalls fails its bench.
 - A dump of every node at a stall at ff_hot (bench error, 1.44 us) showed the cause. The VDD
   detector's input X crosses mid-rail at nA some microseconds after power-up, and its Schmitt
   trigger then snaps with nothing but gate capacitance on its inner node. The stall time followed
@@ -59,6 +59,11 @@ Three kinds of stall were seen, each as "timestep too small".
   (sg13_lv_pmos and sg13_lv_nmos), which the dose emulation does not touch, and the devices drawn
   at the hv NMOS's shortest length (0.45 um) in mvx_ls and mvx_sw moved to 0.5 um. Six decks that
   had stalled, each at maximum steps of 200, 170 and 130 ns, then ran with no stall.
+- The next sweep over the corners still stalled in four runs of 30 (error and gain at fs_hot,
+  drift at ff_hot and ss_cold), each time at the first node of the netlist. Taking out any one
+  block of mvx_analog removed the stall, so no single device caused it. The KLU solver ran three
+  of the four decks, and KLU with a maximum step of 170 or 130 ns ran the fourth. That is the
+  retry order of the command benches.
 
 ## 5 Sensor drain pushed above its well during START
 
@@ -72,3 +77,10 @@ the gate 1 V below the source. START now closes a third switch from the source t
 
 pd_sensor_mv and pd_vref_mv come out near 0.1 uV, which the sign-off reads as a missing unit
 prefix on a 1 mV row. They are the true figures, so the wakeup bench lists them in as_printed.
+
+## 7 UICM fit window cycling
+
+At ss_cold and 55 C (bench drift) the fit's window of if = 0.1 to 30 never settled: one row on
+its edge fell in and out on alternate passes, and the fit refused the curve after 20 passes. The
+fit now detects a repeated window and fits once more over the rows common to every window of the
+cycle.
