@@ -59,6 +59,7 @@ corners: deps rtl
 	$(SIGNOFF) sim $(CONFIG) wakeup_codes --corner ss_cold > build/corners/wakeup_codes_ss_cold.log 2>&1
 	$(SIGNOFF) sim $(CONFIG) error --corner tt --samples 50 > build/corners/error_sigma_tt.log 2>&1
 	$(PYTHON) doc/results.py build/corners/*.log > doc/results.md
+	$(PYTHON) doc/results.py --rst build/corners/*.log > doc/results.rst
 
 plots: deps rtl
 	$(SIGNOFF) sim $(CONFIG) wakeup --corner tt

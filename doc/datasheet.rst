@@ -107,11 +107,51 @@ falls. EN falling returns the macro to power-down at once.
 5 Characteristics
 =================
 
-The table gives each row of the specification with its limit and the worst figure over the five
-corners of section 6. Every figure is from the schematic with estimated wire loads, from the
-`signoff sim` runs of each bench at each corner named in section 7.
+The table gives each row with its limit and the worst figure over the five corners of section 6.
+Every figure is from the schematic with estimated wire loads, made by the `signoff sim` runs of
+`make corners` (each bench of section 7 at each corner, error with 50 mismatch samples at tt).
+The rows pd_vref, pm_iref, pm_loop_dosed, pm_buffer_dosed, pair_headroom and wakeup_codes are the
+project's own. error_sigma is not measured, because one of the 50 samples stalls in the
+simulator at the reference's kick; the other 49 give 4.68 mV.
 
-CHARACTERISTICS_TABLE
+.. include:: results.rst
+
+Further figures at tt from the same runs are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Bench
+   * - \|VT\| of the sensor, fitted
+     - 0.6766 V
+     - error
+   * - slope factor n, fitted
+     - 1.502
+     - error
+   * - IS of the sensor (four units)
+     - 0.545 uA
+     - wakeup (fit)
+   * - sink current, 1.54 IS
+     - 0.847 uA
+     - startup
+   * - drain-source voltage over phit
+     - 0.987
+     - error
+   * - loop amplifier unity-gain frequency
+     - 327 kHz
+     - pm
+   * - buffer unity-gain frequency
+     - 1.14 MHz
+     - pm
+   * - READY after EN
+     - 44.2 us
+     - wakeup
+
+.. image:: wakeup_tt.png
+
+.. image:: uicm_fit_tt.png
 
 6 Conditions
 ============
