@@ -43,12 +43,12 @@ xrz  OUT  cc   VSS rhigh w=0.5u l=50u
 
 *------------------------------------------------------------------ disable
 * Bias lines to their off rails and output to VSS while released is low
-xdp1 IB   REL_H  VDDA VDDA sg13_hv_pmos w=0.5u l=0.5u
-xdp2 vbc  REL_H  VDDA VDDA sg13_hv_pmos w=0.5u l=0.5u
-xdn1 vbn  RELB_H VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u
-xdn2 o1   RELB_H VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u
-xdn3 OUT  RELB_H VSS  VSS  sg13_hv_nmos w=1u   l=0.5u
+xdp1 IB   REL_H  VDDA VDDA sg13_hv_pmos w=0.5u l=0.5u      $ small, it only holds a gate line at a rail
+xdp2 vbc  REL_H  VDDA VDDA sg13_hv_pmos w=0.5u l=0.5u      $ as xdp1
+xdn1 vbn  RELB_H VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u      $ as xdp1
+xdn2 o1   RELB_H VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u      $ as xdp1
+xdn3 OUT  RELB_H VSS  VSS  sg13_hv_nmos w=1u   l=0.5u      $ wider, it also discharges the 2 pF load
 * HOLD_H turns the output stage's NMOS off, so the output can only pull
 * up and never fights a switch that holds OUT at a high level
-xdn4 o1   HOLD_H VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u
+xdn4 o1   HOLD_H VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u      $ as xdp1, o1 carries only the first stage current
 .ends mvx_ota

@@ -30,6 +30,6 @@ xd2  VDDA VDDA VDDA VDDA sg13_hv_pmos w=18.6u l=3.4u
 *------------------------------------------------------------------ power-down
 * Both inputs of the loop pair must sleep at VSS, so VREF and the
 * gate line are grounded while the supply switch is open
-xg1  VREF RELB_H VSS VSS sg13_hv_nmos w=1u l=0.5u
-xg2  IB   RELB_H VSS VSS sg13_hv_nmos w=1u l=0.5u
+xg1  VREF RELB_H VSS VSS sg13_hv_nmos w=1u l=0.5u          $ small, it only holds a node at VSS
+xg2  IB   RELB_H VSS VSS sg13_hv_nmos w=1u l=0.5u          $ as xg1
 .ends mvx_phit

@@ -42,26 +42,26 @@ xs3  sum  TRIM_H3 t3 VSS sg13_hv_nmos w=4u l=0.5u
 xs4  sum  TRIM_H4 t4 VSS sg13_hv_nmos w=8u l=0.5u
 xs5  sum  TRIM_H5 t5 VSS sg13_hv_nmos w=16u l=0.5u
 * Cascode holds sum near the diode's VGS, so the ratio ignores VDS
-xkc  ISINK vcas sum VSS sg13_hv_nmos w=10u l=1u
+xkc  ISINK vcas sum VSS sg13_hv_nmos w=10u l=1u            $ holds the sink drains near the diode VGS
 
 *------------------------------------------------------------------ cascode bias
 * A small copy of the PTAT diode current into two stacked NMOS diodes
-xcp  vcas GP   VDDA VDDA sg13_hv_pmos w=1u l=10u
-xcd1 vcas vcas mid  VSS  sg13_hv_nmos w=1u l=10u
-xcd2 mid  mid  VSS  VSS  sg13_hv_nmos w=1u l=10u
+xcp  vcas GP   VDDA VDDA sg13_hv_pmos w=1u l=10u           $ a small copy, enough for a static cascode bias
+xcd1 vcas vcas mid  VSS  sg13_hv_nmos w=1u l=10u           $ long, two VGS stack to about 1.3 V
+xcd2 mid  mid  VSS  VSS  sg13_hv_nmos w=1u l=10u           $ as xcd1
 
 *------------------------------------------------------------------ start-up
 * Pumps the loop's NMOS diode while START is high, a few uA for one
 * cycle. The loop overshoots and relaxes with a time constant near 2 us.
 * A single device, since the node between two stacked off switches
 * floats and stalled the simulator at the kick.
-xsu  DP STARTB_H VDDA VDDA sg13_hv_pmos w=0.4u l=10u
+xsu  DP STARTB_H VDDA VDDA sg13_hv_pmos w=0.4u l=10u       $ W/L of 0.04 gives a few uA at full drive, enough to leave the zero state
 
 *------------------------------------------------------------------ disable
 * PMOS gate lines to VDDA and NMOS lines to VSS while released is low
-xo1  GC   REL_H  VDDA VDDA sg13_hv_pmos w=0.5u l=0.5u
-xo2  GP   REL_H  VDDA VDDA sg13_hv_pmos w=0.5u l=0.5u
-xo3  DP   RELB_H VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u
-xo4  vcas RELB_H VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u
-xo5  DR   RELB_H VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u
+xo1  GC   REL_H  VDDA VDDA sg13_hv_pmos w=0.5u l=0.5u      $ small, it only holds a gate line at a rail
+xo2  GP   REL_H  VDDA VDDA sg13_hv_pmos w=0.5u l=0.5u      $ as xo1
+xo3  DP   RELB_H VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u      $ as xo1
+xo4  vcas RELB_H VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u      $ as xo1
+xo5  DR   RELB_H VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u      $ as xo1
 .ends mvx_ref

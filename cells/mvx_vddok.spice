@@ -51,7 +51,7 @@ xs1n   SN      X       VSS     VSS     sg13_hv_nmos w=0.3u  l=4u    $ long, limi
 xs3n   SN      Y1      VDDA    VSS     sg13_hv_nmos w=0.3u  l=1u    $ feedback, trips near 0.75 V and 2.4 V at tt
 
 * Slows the trigger's snap to tens of ns, which the simulator needs
-xcy    Y1    VSS   cap_cmim w=6u l=6u
+xcy    Y1    VSS   cap_cmim w=6u l=6u                      $ 54 fF, slows only the trigger's snap
 
 * output buffer
 xi2p   Y2      Y1      VDDA    VDDA    sg13_hv_pmos w=0.5u  l=0.5u  $ drives xi3 only

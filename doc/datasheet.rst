@@ -109,7 +109,8 @@ falls. EN falling returns the macro to power-down at once.
 
 The table gives each row with its limit and the worst figure over the five corners of section 6.
 Every figure is from the schematic with estimated wire loads, made by the `signoff sim` runs of
-`make corners` (each bench of section 7 at each corner, error with 50 mismatch samples at tt).
+`make corners` on the cells of commit 909f211, whose circuits are unchanged since (each bench of
+section 7 at each corner, error with 50 mismatch samples at tt).
 The rows pd_vref, pm_iref, pm_loop_dosed, pm_buffer_dosed, pair_headroom and wakeup_codes are the
 project's own. error_sigma is not measured, because one of the 50 samples stalls in the
 simulator at the reference's kick; the other 49 give 4.68 mV.

@@ -72,7 +72,7 @@ covers it. A finding whose test is not built yet names the pending row that says
    * - DR8
      - A slope factor of 1.3 understates every error coefficient.
      - medium
-     - Budgets use n = 1.5. The fit gives 1.50 for the sensor unit at tt.
+     - Budgets use n = 1.5. The fit gives 1.50 for the sensor at tt (bench error at tt, make corners).
      - Bench error prints n at every corner, and row error_sigma runs 50 samples at tt.
    * - DR9
      - The ADC's switch kicks VOUT by about 2.5 V while READY is high.

@@ -36,9 +36,10 @@ The table gives each row of the specification and of the project's own configura
 worst figure. Every figure is from the schematic with estimated wire loads. No cell is drawn yet,
 so no figure comes from an extracted layout.
 
-The figures were made by the `signoff sim` runs of `make corners` on the circuits of this
-release: every bench at each of the five corners, the error bench with 50 fixed-seed mismatch
-samples at tt, and wakeup_codes at ss_cold. The table is a copy of doc/results.md, which
+The figures were made by `signoff sim` runs, the commands of `make corners`, on the cells of
+commit 909f211. The circuits have not changed since (later edits to cells/ are comments only).
+The runs cover every bench at each of the five corners, the error bench with 50 fixed-seed
+mismatch samples at tt, and wakeup_codes at ss_cold. The table is a copy of doc/results.md, which
 doc/results.py generates from those runs' logs. error_sigma is not measured because one of the 50
 samples stalls in the simulator; the other 49 give 4.68 mV (signoff/pending says more).
 
