@@ -84,7 +84,7 @@ def phit(temp_c):
 # decks
 #----------------------------------------------------------------------
 
-def compose(corner, title, body, temp=None, upper=("mvx_ota", "mvx_analog")):
+def compose(corner, title, body, temp=None, upper=("mvx_ota", "mvx_core", "mvx_analog")):
     lines = [title, f".include {corner.header}", f".include {corner.netlist}"]
     for cell in upper:
         lines.append(f".include {ROOT}/cells/{cell}.spice")
@@ -222,7 +222,7 @@ def macro_fixture(corner, code=32, release_us=2.0, start_us=4.0, load=True):
     return "\n".join(lines)
 
 
-PAIR = "xdut.xloop.xpair"
+PAIR = "xdut.xcore.xloop.xpair"
 
 
 def settled_reading(corner, name, temp=None, code=32, vfbo=None, stop_us=60.0, headroom=False):
@@ -237,8 +237,8 @@ def settled_reading(corner, name, temp=None, code=32, vfbo=None, stop_us=60.0, h
     if headroom:
         for side, drain in (("p", "db"), ("n", "da")):
             device = f"@n.{PAIR}.x{side}.nsg13_hv_nmos[vdss]"
-            extra_save += f" {device} v(xdut.xloop.{drain}) v(xdut.xloop.tail)"
-            extra_meas += (f"let room_{side} = v(xdut.xloop.{drain}) - v(xdut.xloop.tail) - {device}\n"
+            extra_save += f" {device} v(xdut.xcore.xloop.{drain}) v(xdut.xcore.xloop.tail)"
+            extra_meas += (f"let room_{side} = v(xdut.xcore.xloop.{drain}) - v(xdut.xcore.xloop.tail) - {device}\n"
                            f"meas tran room_{side}_end avg room_{side} from={stop_us - 10}u to={stop_us}u\n")
             names.append(f"room_{side}_end")
     alter = ""
@@ -248,14 +248,14 @@ def settled_reading(corner, name, temp=None, code=32, vfbo=None, stop_us=60.0, h
 .param vdd={corner.vdda} vdd_dig={corner.vdd}
 {macro_fixture(corner, code=code)}
 .control
-{alter}save v(vout) v(vdda) v(xdut.s) v(xdut.d) v(xdut.vref) v(xdut.g){extra_save}
+{alter}save v(vout) v(vdda) v(xdut.xcore.s) v(xdut.d) v(xdut.xcore.vref) v(xdut.g){extra_save}
 tran 20n {stop_us}u 0 200n
 {extra_meas}
 meas tran vout_end avg v(vout) from={stop_us - 10}u to={stop_us}u
 meas tran vdda_end avg v(vdda) from={stop_us - 10}u to={stop_us}u
-meas tran vs_end avg v(xdut.s) from={stop_us - 10}u to={stop_us}u
+meas tran vs_end avg v(xdut.xcore.s) from={stop_us - 10}u to={stop_us}u
 meas tran vd_end avg v(xdut.d) from={stop_us - 10}u to={stop_us}u
-meas tran vref_end avg v(xdut.vref) from={stop_us - 10}u to={stop_us}u
+meas tran vref_end avg v(xdut.xcore.vref) from={stop_us - 10}u to={stop_us}u
 meas tran vg_end avg v(xdut.g) from={stop_us - 10}u to={stop_us}u
 .endc
 """
@@ -286,7 +286,7 @@ def reference_vt(corner, name, temp=None, vfbo=None):
 vsrc fs 0 {{vdd}}
 vdrn fd 0 {{vdd - {drop:.9f}}}
 vgate fg 0 {{vdd}}
-xfit fs fd fg fs fs fs fs fs fs mvx_array
+xfit fs fd fg fs 0 fs fs fs fs fs mvx_array
 .control
 {alter}set wr_singlescale
 set wr_vecnames
@@ -317,70 +317,55 @@ wrdata {name}.txt vgs_v id_a
 # core fixture
 #----------------------------------------------------------------------
 
-def core_fixture(code=32, release_us=2.0, start_us=4.0, restart_us=None, probes=False):
-    """The analog core wired as in mvx_analog, with its controls at VDDA level.
+def core_fixture(code=32, release_us=2.0, start_us=4.0, restart_us=None, probes=False,
+                 steady=False):
+    """mvx_core behind its VDD detector and level shifters, as in mvx_analog.
 
-    The controls come from 1 kOhm drivers with 5 ns edges in place of the
-    level shifters. An ammeter sits between the sink and the sensor's
-    drain. With probes, a 0 V source and a 0 A source break each loop for
-    Tian's method: the loop amplifier's output from the sensor gate, and
-    the buffer's output from its inverting input.
+    RELEASE, START and TRIM come from 1.2 V drivers of 1 kOhm with 5 ns
+    edges. An ammeter (vsink) sits between the sink and the sensor's drain.
+    With restart_us, RELEASE falls 2 us before it and rises again there,
+    and START follows 2 us later. With probes, a 0 V source and a 0 A
+    source break each loop for Tian's method: the loop amplifier's output
+    from the sensor gate, and the buffer's output from its inverting input.
+    With steady, every supply and control sits at its released level.
     """
-    def step(name, rise_us, fall_us=None, invert=False):
-        low, high = ("{vdd}", "0") if invert else ("0", "{vdd}")
-        points = [f"0 {low}", f"{rise_us}u {low}", f"{rise_us + 0.005}u {high}"]
-        if fall_us is not None:
-            points += [f"{fall_us}u {high}", f"{fall_us + 0.005}u {low}"]
+    def pulses(name, edges):
+        points = ["0 0"]
+        for rise, fall in edges:
+            points += [f"{rise}u 0", f"{rise + 0.005}u {{vdd_dig}}"]
+            if fall is not None:
+                points += [f"{fall}u {{vdd_dig}}", f"{fall + 0.005}u 0"]
         return f"v{name} {name}_src 0 pwl({' '.join(points)})\nr{name} {name}_src {name} 1k"
 
-    rel_fall = None
-    start_points = [(start_us, start_us + 1)]
-    if restart_us is not None:
-        rel_fall = restart_us - 2.0
-    lines = ["vdda vdda 0 pwl(0 0 1u {vdd})"]
-    if restart_us is None:
-        lines += [step("rel_h", release_us), step("relb_h", release_us, invert=True)]
+    if steady:
+        lines = ["vdda vdda 0 {vdd}", "vvdd vdd 0 {vdd_dig}",
+                 "vrelease release_src 0 {vdd_dig}", "rrelease release_src release 1k",
+                 "vstart start_src 0 0", "rstart start_src start 1k"]
     else:
-        lines += [
-            f"vrel_h rel_h_src 0 pwl(0 0 {release_us}u 0 {release_us + 0.005}u {{vdd}}"
-            f" {rel_fall}u {{vdd}} {rel_fall + 0.005}u 0 {restart_us}u 0 {restart_us + 0.005}u {{vdd}})",
-            "rrel_h rel_h_src rel_h 1k",
-            f"vrelb_h relb_h_src 0 pwl(0 {{vdd}} {release_us}u {{vdd}} {release_us + 0.005}u 0"
-            f" {rel_fall}u 0 {rel_fall + 0.005}u {{vdd}} {restart_us}u {{vdd}} {restart_us + 0.005}u 0)",
-            "rrelb_h relb_h_src relb_h 1k",
-        ]
-        start_points.append((restart_us + 2.0, restart_us + 3.0))
-    high = "{vdd}"
-    rise = []
-    fall = []
-    for begin, end in start_points:
-        rise += [f"{begin}u 0", f"{begin + 0.005}u {high}", f"{end}u {high}", f"{end + 0.005}u 0"]
-        fall += [f"{begin}u {high}", f"{begin + 0.005}u 0", f"{end}u 0", f"{end + 0.005}u {high}"]
-    lines += [
-        f"vstart_h start_h_src 0 pwl(0 0 {' '.join(rise)})",
-        "rstart_h start_h_src start_h 1k",
-        f"vstartb_h startb_h_src 0 pwl(0 {high} {' '.join(fall)})",
-        "rstartb_h startb_h_src startb_h 1k",
-    ]
+        release = [(release_us, None)]
+        start = [(start_us, start_us + 1.0)]
+        if restart_us is not None:
+            release = [(release_us, restart_us - 2.0), (restart_us, None)]
+            start.append((restart_us + 2.0, restart_us + 3.0))
+        lines = ["vdda vdda 0 pwl(0 0 1u {vdd})", "vvdd vdd 0 pwl(0 0 1u {vdd_dig})",
+                 pulses("release", release), pulses("start", start)]
     for bit, level in enumerate(code_bits(code)):
-        lines.append(f"vtrim{bit} trim_h{bit} 0 {'{vdd}' if level else 0}")
+        lines.append(f"vtrim{bit} trim_src{bit} 0 {'{vdd_dig}' if level else 0}")
+        lines.append(f"rtrim{bit} trim_src{bit} trim{bit} 1k")
 
     gate_out = "g_amp" if probes else "g"
     buffer_in = "vout_fb" if probes else "vout"
     lines += [
-        "xsw   vdda 0 rel_h relb_h start_h startb_h s d g mvx_sw",
-        "xarr  s d g vdda x gc gp dp dr mvx_array",
-        "xref  vdda 0 rel_h relb_h start_h startb_h trim_h0 trim_h1 trim_h2 trim_h3 trim_h4"
-        " trim_h5 x gc gp dp dr sink ib_phit ib_ota ib_buf mvx_ref",
+        "xok   vdd vdda 0 vddok mvx_vddok",
+        "xlrel vdd vdda 0 release rel_h   relb_h   vddok mvx_ls",
+        "xlst  vdd vdda 0 start   start_h startb_h vddok mvx_ls",
+    ]
+    for bit in range(6):
+        lines.append(f"xlt{bit}  vdd vdda 0 trim{bit} trim_h{bit} trimb{bit} vddok mvx_ls")
+    lines += [
+        "xcore vdda 0 rel_h relb_h start_h startb_h trim_h0 trim_h1 trim_h2 trim_h3 trim_h4"
+        f" trim_h5 g {gate_out} d sink vout {buffer_in} mvx_core",
         "vsink d sink 0",
-        "xphit vdda 0 ib_phit vref relb_h mvx_phit",
-        f"xloop vdda 0 d vref {gate_out} ib_ota rel_h relb_h start_h mvx_ota",
-        f"xbuf  vdda 0 g {buffer_in} vout ib_buf rel_h relb_h 0 mvx_ota",
-        "xcwg g 0 cparasitic c=60f",
-        "xcwd d 0 cparasitic c=40f",
-        "xcwr vref 0 cparasitic c=30f",
-        "xcws s 0 cparasitic c=40f",
-        "xcwo vout 0 cparasitic c=80f",
         "xadc vout 0 cap_cmim w=36.5u l=36.5u",
     ]
     if probes:

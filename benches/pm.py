@@ -45,11 +45,10 @@ def margin(frequency, loop):
 
 
 def loops(corner, label, vfbo):
-    fixture = bench.core_fixture(probes=True)
     alter = "" if vfbo is None else f"alterparam sg13g2_hv_pmos_vfbo = {vfbo}\nreset\n"
     settle = f"""
-.param vdd={corner.vdda}
-{fixture}
+.param vdd={corner.vdda} vdd_dig={corner.vdd}
+{bench.core_fixture(probes=True)}
 .control
 {alter}set wr_singlescale
 set wr_vecnames
@@ -59,18 +58,12 @@ wrdata pm_settle_{label}.txt all isink
 .endc
 """
     bench.run(corner, f"pm_settle_{label}", bench.compose(corner, "* pm settle", settle,
-                                                          upper=("mvx_ota",)))
+                                                          upper=("mvx_ota", "mvx_core")))
     pinned, isink_tran = nodesets(corner, f"pm_settle_{label}.txt")
 
-    # The controls sit at their settled levels for the AC runs
-    steady = re.sub(r"^vdda vdda 0 pwl\(.*\)$", "vdda vdda 0 {vdd}", fixture, flags=re.M)
-    for name, level in (("rel_h", "{vdd}"), ("relb_h", "0"), ("start_h", "0"),
-                        ("startb_h", "{vdd}")):
-        steady = re.sub(rf"^v{name} {name}_src 0 pwl\(.*\)$", f"v{name} {name}_src 0 {level}",
-                        steady, flags=re.M)
     analysis = f"""
-.param vdd={corner.vdda}
-{steady}
+.param vdd={corner.vdda} vdd_dig={corner.vdd}
+{bench.core_fixture(probes=True, steady=True)}
 {pinned}
 .control
 {alter}set wr_singlescale
@@ -103,7 +96,7 @@ wrdata pm_loops_{label}.txt t_loop_re t_loop_im t_buf_re t_buf_im
 .endc
 """
     output = bench.run(corner, f"pm_ac_{label}", bench.compose(corner, "* pm ac", analysis,
-                                                              upper=("mvx_ota",)))
+                                                              upper=("mvx_ota", "mvx_core")))
     isink_op = bench.values(output, ["isink_op"])["isink_op"]
     data = bench.table(corner, f"pm_loops_{label}.txt")
     frequency = data["frequency"]

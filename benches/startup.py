@@ -12,7 +12,7 @@ STOP_US = 110.0
 
 def measure(corner):
     body = f"""
-.param vdd={corner.vdda}
+.param vdd={corner.vdda} vdd_dig={corner.vdd}
 {bench.core_fixture(start_us=START_US, restart_us=RESTART_US)}
 .control
 set wr_singlescale
@@ -23,7 +23,7 @@ let isink = i(vsink)
 wrdata startup.txt isink
 .endc
 """
-    bench.run(corner, "startup", bench.compose(corner, "* startup", body, upper=("mvx_ota",)))
+    bench.run(corner, "startup", bench.compose(corner, "* startup", body, upper=("mvx_ota", "mvx_core")))
     data = bench.table(corner, "startup.txt")
     time, current = data["time"], data["isink"]
 

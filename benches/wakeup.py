@@ -78,13 +78,13 @@ def one_run(corner, label, vfbo, code):
 .control
 {alter}set wr_singlescale
 set wr_vecnames
-save v(vout) v(vdda) v(en) v(ready) v(xdut.s) v(xdut.d) v(xdut.g) v(xdut.vref) i(vdda)
+save v(vout) v(vdda) v(en) v(ready) v(xdut.xcore.s) v(xdut.d) v(xdut.g) v(xdut.xcore.vref) i(vdda)
 tran 50n {STOP}u 0 200n
 let idda = -i(vdda)
-let vs = v(xdut.s)
+let vs = v(xdut.xcore.s)
 let vd = v(xdut.d)
 let vg = v(xdut.g)
-let vref = v(xdut.vref)
+let vref = v(xdut.xcore.vref)
 wrdata wakeup_{label}.txt v(vout) v(vdda) v(en) v(ready) vs vd vg vref idda
 .endc
 """

@@ -9,12 +9,13 @@
 *   SW     sensor source and its own n-well
 *   SD SG  sensor drain and gate
 *   VDDA   reference units' sources and wells
+*   VSS    substrate
 *   X      self-cascode middle node
 *   GC     self-cascode gate (diode node)
 *   GP     PTAT pair gate (diode node)
 *   DP     PTAT pair output drain
 *   DR     drain of the PTAT diode's replica
-.subckt mvx_array SW SD SG VDDA X GC GP DP DR
+.subckt mvx_array SW SD SG VDDA VSS X GC GP DP DR
 
 *------------------------------------------------------------------ sensor
 * Four units in parallel in one well, IS about 0.54 uA, gate area 253 um2

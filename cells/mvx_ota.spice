@@ -6,10 +6,13 @@
 .subckt mvx_ota VDDA VSS INP INN OUT IB REL_H RELB_H HOLD_H
 
 *------------------------------------------------------------------ bias
-* PMOS reference diode, IB at strong inversion for mirror accuracy
-xpb  IB   IB   VDDA VDDA sg13_hv_pmos w=4u l=10u
+* Every PMOS mirror device is two 10 um units in series. In strong
+* inversion a source's offset at the input falls only with its length.
+xpb1 ib1  IB   VDDA VDDA sg13_hv_pmos w=4u l=10u
+xpb2 IB   IB   ib1  VDDA sg13_hv_pmos w=4u l=10u
 * Copy of IB into the NMOS bias diode
-xpv  vbn  IB   VDDA VDDA sg13_hv_pmos w=4u l=10u
+xpv1 pv1  IB   VDDA VDDA sg13_hv_pmos w=4u l=10u
+xpv2 vbn  IB   pv1  VDDA sg13_hv_pmos w=4u l=10u
 xnb  vbn  vbn  VSS  VSS  sg13_hv_nmos w=2u l=10u
 * Cascode bias diode, W/L of 0.1 puts it one overdrive below the cascodes
 xnc  vbc  vbn  VSS  VSS  sg13_hv_nmos w=2u l=10u
@@ -20,13 +23,17 @@ xpc  vbc  vbc  VDDA VDDA sg13_hv_pmos w=1u l=10u
 xnt  tail vbn  VSS  VSS  sg13_hv_nmos w=4u l=10u
 xpair INP INN db da tail VSS mvx_pair
 * Fold sources at twice IB, drains one VDSsat below VDDA
-xpa  da   IB   VDDA VDDA sg13_hv_pmos w=8u l=10u
-xpb2 db   IB   VDDA VDDA sg13_hv_pmos w=8u l=10u
+xpa1 pa1  IB   VDDA VDDA sg13_hv_pmos w=8u l=10u
+xpa2 da   IB   pa1  VDDA sg13_hv_pmos w=8u l=10u
+xpd1 pd1  IB   VDDA VDDA sg13_hv_pmos w=8u l=10u
+xpd2 db   IB   pd1  VDDA sg13_hv_pmos w=8u l=10u
 * Cascodes, short and wide to keep their VSG low
 xca  ca   vbc  da   VDDA sg13_hv_pmos w=8u l=2u
 xcb  o1   vbc  db   VDDA sg13_hv_pmos w=8u l=2u
 * Mirror load, two in series for strong inversion: its offset reaches
-* the input divided by the pair's gm/ID, so a low gm/ID here pays twice
+* the input divided by the pair's gm/ID, so a low gm/ID here pays twice.
+* Four in series halved its share but put the mirror pole near the
+* crossover.
 xma1 ca   ca   ma   VSS  sg13_hv_nmos w=2u l=10u
 xma2 ma   ca   VSS  VSS  sg13_hv_nmos w=2u l=10u
 xmb1 o1   ca   mb   VSS  sg13_hv_nmos w=2u l=10u
@@ -34,7 +41,8 @@ xmb2 mb   ca   VSS  VSS  sg13_hv_nmos w=2u l=10u
 
 *------------------------------------------------------------------ second stage
 * Source at five times IB sets the pull-up slew and the output pole
-xpo  OUT  IB   VDDA VDDA sg13_hv_pmos w=20u l=10u
+xpo1 po1  IB   VDDA VDDA sg13_hv_pmos w=20u l=10u
+xpo2 OUT  IB   po1  VDDA sg13_hv_pmos w=20u l=10u
 xno  OUT  o1   VSS  VSS  sg13_hv_nmos w=10u l=2u
 
 *------------------------------------------------------------------ compensation

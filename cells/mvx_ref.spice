@@ -4,17 +4,19 @@
 * Works with the PMOS units of mvx_array (X, GC, GP, DP, DR). The PTAT
 * pair sets VDDA - X, the self-cascode turns it into I1 = 2.69 IS of one
 * unit, and I4 = I1/4 feeds the loop's NMOS mirror. The replica of M3
-* brings 2 I4 out of the loop to the output diode DR. NMOS fingers are
-* 1 um by 10 um throughout, one finger carrying I4/9 (about 10 nA).
+* brings 2 I4 out of the loop to the output diode DR. Output NMOS fingers
+* are 1 um by 10 um, one finger carrying I4/9 (about 10 nA).
 .subckt mvx_ref VDDA VSS REL_H RELB_H START_H STARTB_H
 + TRIM_H0 TRIM_H1 TRIM_H2 TRIM_H3 TRIM_H4 TRIM_H5
 + X GC GP DP DR ISINK IB_PHIT IB_OTA IB_BUF
 
 *------------------------------------------------------------------ loop mirror
-* DP is the NMOS diode (9 fingers), GP takes 2 I4, GC takes 4 I4
-xn4  DP   DP VSS VSS sg13_hv_nmos w=9u  l=10u ng=9
-xn3  GP   DP VSS VSS sg13_hv_nmos w=18u l=10u ng=18
-xn1  GC   DP VSS VSS sg13_hv_nmos w=36u l=10u ng=36
+* DP is the NMOS diode (9 fingers), GP takes 2 I4, GC takes 4 I4. Their
+* ratio sets the PTAT pair's current ratio, so their mismatch led the
+* error sigma. Fingers of 4 um by 10 um halve it.
+xn4  DP   DP VSS VSS sg13_hv_nmos w=36u  l=10u ng=9
+xn3  GP   DP VSS VSS sg13_hv_nmos w=72u  l=10u ng=18
+xn1  GC   DP VSS VSS sg13_hv_nmos w=144u l=10u ng=36
 
 *------------------------------------------------------------------ output diode
 xnr  DR   DR VSS VSS sg13_hv_nmos w=18u l=10u ng=18
