@@ -4,10 +4,15 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/majvtx.toml
-BENCHES := wakeup error gain startup pm trim drift
+CORE   := signoff/core.toml
+BENCHES := wakeup error gain startup pm sample trim drift
+BLOCK_BENCHES := startup pm error sample
+CROSSINGS := ss_cold_high ff_hot_low ss_bcs ff_wcs
+comma := ,
+space := $(empty) $(empty)
 CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 
-.PHONY: all deps rtl test unit seq-test signoff sim corners plots pending clean
+.PHONY: all deps rtl test unit seq-test signoff sim corners crossings plots pending layout clean
 
 all: rtl
 
@@ -30,13 +35,20 @@ seq-test: build/rtl/tb_mvx_seq.vvp
 	vvp -n build/rtl/tb_mvx_seq.vvp > build/rtl/tb_mvx_seq.log; status=$$?; \
 	cat build/rtl/tb_mvx_seq.log; exit $$status
 
+#------------------------------------------------------------------ layout
+# The kit's PCells need KLayout's Python module, which $PYTHON_EXE carries.
+layout:
+	$(or $(PYTHON_EXE),python3) layout/core.py
+
 #------------------------------------------------------------------ tests
 unit: deps seq-test
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # Sign-off runs every bench at every corner, the mismatch run and the
-# planted faults. Its verdict is its last line.
-signoff: rtl
+# planted faults, first on the drawn core cells alone. Each verdict is
+# the last line of its run.
+signoff: rtl layout
+	$(SIGNOFF) run $(CORE)
 	$(SIGNOFF) run $(CONFIG)
 
 pending:
@@ -46,22 +58,31 @@ pending:
 test: unit signoff pending
 
 #------------------------------------------------------------------ benches at typical
-sim: deps rtl
+sim: deps rtl layout
 	for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
 
-# Every bench at every corner, one run at a time, for the results table.
-# Not part of CI, which runs the same benches through signoff run.
-corners: deps rtl
+# Every bench at its five corners, a bench at a time, for the results
+# table. Not part of CI, which runs the same benches through signoff run.
+corners: deps rtl layout
 	mkdir -p build/corners
-	for bench in $(BENCHES); do for corner in $(CORNERS); do \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 \
-	    > build/corners/$${bench}_$${corner}.log 2>&1; done; done
+	for bench in $(BENCHES) vddloss; do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 \
+	    > build/corners/$${bench}.log 2>&1; done
 	$(SIGNOFF) sim $(CONFIG) wakeup_codes --corner ss_cold > build/corners/wakeup_codes_ss_cold.log 2>&1
 	$(SIGNOFF) sim $(CONFIG) error --corner tt --samples 50 > build/corners/error_sigma_tt.log 2>&1
 	$(PYTHON) doc/results.py build/corners/*.log > doc/results.md
 	$(PYTHON) doc/results.py --rst build/corners/*.log > doc/results.rst
 
-plots: deps rtl
+# Each block's shortest bench at the crossings of the specification's
+# ranges, outside CI; the logs are the record for doc/results.md.
+crossings: deps rtl layout
+	mkdir -p build/crossings
+	for bench in $(BLOCK_BENCHES) vddloss; do for corner in $(CROSSINGS); do \
+	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+	    --out build/crossings/run_$${bench}_$${corner} \
+	    > build/crossings/$${bench}_$${corner}.log 2>&1; done; done
+
+plots: deps rtl layout
 	$(SIGNOFF) sim $(CONFIG) wakeup --corner tt
 	$(PYTHON) doc/plots.py
 

@@ -16,6 +16,7 @@ def measure(corner):
     bench.emit("vds_over_phit", (reading["vs_end"] - reading["vd_end"]) / drop)
     bench.emit("vref_over_phit", (reading["vdda_end"] - reading["vref_end"]) / drop)
     bench.emit("buffer_offset_mv", 1e3 * (reading["vout_end"] - reading["vg_end"]))
+    bench.emit("isink_over_is", reading["isink_end"] / fit.is_)
 
 
 if __name__ == "__main__":

@@ -224,6 +224,35 @@ def macro_fixture(corner, code=32, release_us=2.0, start_us=4.0, load=True):
 
 PAIR = "xdut.xcore.xloop.xpair"
 
+# The sink's cascode carries the whole sink current, and mvx_ref is never
+# extracted, so its device keeps this name
+SINK = "@n.xdut.xcore.xref.xkc.nsg13_hv_nmos[ids]"
+
+
+def pair_devices(corner):
+    """Instance names of the pair's devices, from the netlist simulated.
+
+    An extracted mvx_pair has other names and splits each device in two.
+    Each is returned with the loop amplifier's node on its drain side.
+    """
+    with open(corner.netlist) as handle:
+        text = handle.read().lower()
+    match = re.search(r"^\.subckt mvx_pair (.*?)^\.ends", text, re.M | re.S)
+    if not match:
+        raise BenchError("mvx_pair not found in " + corner.netlist)
+    drains = {"inp": ("dp", "db"), "inn": ("dn", "da")}
+    devices = []
+    for line in match.group(1).replace("\n+", " ").splitlines():
+        fields = line.split()
+        if len(fields) < 6 or not fields[0].startswith("x") or fields[2] not in drains:
+            continue
+        pin, node = drains[fields[2]]
+        if pin in (fields[1], fields[3]):
+            devices.append((fields[0], node))
+    if sorted({node for _, node in devices}) != ["da", "db"]:
+        raise BenchError("pair devices not found in mvx_pair")
+    return devices
+
 
 def settled_reading(corner, name, temp=None, code=32, vfbo=None, stop_us=60.0, headroom=False):
     """VDDA - VOUT and the sensor's operating point after a settled wake-up.
@@ -233,14 +262,15 @@ def settled_reading(corner, name, temp=None, code=32, vfbo=None, stop_us=60.0, h
     """
     extra_save = ""
     extra_meas = ""
-    names = ["vout_end", "vdda_end", "vs_end", "vd_end", "vref_end", "vg_end"]
+    names = ["vout_end", "vdda_end", "vs_end", "vd_end", "vref_end", "vg_end", "isink_end"]
     if headroom:
-        for side, drain in (("p", "db"), ("n", "da")):
-            device = f"@n.{PAIR}.x{side}.nsg13_hv_nmos[vdss]"
-            extra_save += f" {device} v(xdut.xcore.xloop.{drain}) v(xdut.xcore.xloop.tail)"
-            extra_meas += (f"let room_{side} = v(xdut.xcore.xloop.{drain}) - v(xdut.xcore.xloop.tail) - {device}\n"
-                           f"meas tran room_{side}_end avg room_{side} from={stop_us - 10}u to={stop_us}u\n")
-            names.append(f"room_{side}_end")
+        for index, (device, drain) in enumerate(pair_devices(corner)):
+            probe = f"@n.{PAIR}.{device}.nsg13_hv_nmos[vdss]"
+            extra_save += f" {probe} v(xdut.xcore.xloop.{drain}) v(xdut.xcore.xloop.tail)"
+            extra_meas += (f"let room_{index} = v(xdut.xcore.xloop.{drain}) - v(xdut.xcore.xloop.tail)"
+                           f" - {probe}\n"
+                           f"meas tran room_{index}_end avg room_{index} from={stop_us - 10}u to={stop_us}u\n")
+            names.append(f"room_{index}_end")
     alter = ""
     if vfbo is not None:
         alter = f"alterparam sg13g2_hv_pmos_vfbo = {vfbo}\nreset\n"
@@ -248,7 +278,7 @@ def settled_reading(corner, name, temp=None, code=32, vfbo=None, stop_us=60.0, h
 .param vdd={corner.vdda} vdd_dig={corner.vdd}
 {macro_fixture(corner, code=code)}
 .control
-{alter}save v(vout) v(vdda) v(xdut.xcore.s) v(xdut.d) v(xdut.xcore.vref) v(xdut.g){extra_save}
+{alter}save v(vout) v(vdda) v(xdut.xcore.s) v(xdut.d) v(xdut.xcore.vref) v(xdut.g) {SINK}{extra_save}
 tran 20n {stop_us}u 0 200n
 {extra_meas}
 meas tran vout_end avg v(vout) from={stop_us - 10}u to={stop_us}u
@@ -257,12 +287,13 @@ meas tran vs_end avg v(xdut.xcore.s) from={stop_us - 10}u to={stop_us}u
 meas tran vd_end avg v(xdut.d) from={stop_us - 10}u to={stop_us}u
 meas tran vref_end avg v(xdut.xcore.vref) from={stop_us - 10}u to={stop_us}u
 meas tran vg_end avg v(xdut.g) from={stop_us - 10}u to={stop_us}u
+meas tran isink_end avg {SINK} from={stop_us - 10}u to={stop_us}u
 .endc
 """
     output = run(corner, name, compose(corner, f"* {name}", body, temp=temp))
     found = values(output, names)
     if headroom:
-        found["headroom"] = min(found["room_p_end"], found["room_n_end"])
+        found["headroom"] = min(value for key, value in found.items() if key.startswith("room_"))
     return found
 
 
@@ -318,7 +349,7 @@ wrdata {name}.txt vgs_v id_a
 #----------------------------------------------------------------------
 
 def core_fixture(code=32, release_us=2.0, start_us=4.0, restart_us=None, probes=False,
-                 steady=False):
+                 steady=False, load=True):
     """mvx_core behind its VDD detector and level shifters, as in mvx_analog.
 
     RELEASE, START and TRIM come from 1.2 V drivers of 1 kOhm with 5 ns
@@ -328,6 +359,7 @@ def core_fixture(code=32, release_us=2.0, start_us=4.0, restart_us=None, probes=
     source break each loop for Tian's method: the loop amplifier's output
     from the sensor gate, and the buffer's output from its inverting input.
     With steady, every supply and control sits at its released level.
+    Without load, VOUT carries its wire alone and no ADC capacitor.
     """
     def pulses(name, edges):
         points = ["0 0"]
@@ -366,8 +398,9 @@ def core_fixture(code=32, release_us=2.0, start_us=4.0, restart_us=None, probes=
         "xcore vdda 0 rel_h relb_h start_h startb_h trim_h0 trim_h1 trim_h2 trim_h3 trim_h4"
         f" trim_h5 g {gate_out} d sink vout {buffer_in} mvx_core",
         "vsink d sink 0",
-        "xadc vout 0 cap_cmim w=36.5u l=36.5u",
     ]
+    if load:
+        lines.append("xadc vout 0 cap_cmim w=36.5u l=36.5u")
     if probes:
         lines += [
             "vinj_loop g_amp g dc 0 ac 0",

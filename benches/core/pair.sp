@@ -4,6 +4,7 @@ mvx_pair input offset
 *----------------------------------------------------------------------
 .include ../../cells/mvx_pair.spice
 
+* inputs at VREF, one phit below VDDA
 .param vcm={vdd - 0.026} vdrain={vdd - 0.3}
 
 *------------------------------------------------------------------ bias
