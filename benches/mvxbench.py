@@ -388,7 +388,7 @@ def core_fixture(code=32, release_us=2.0, start_us=4.0, restart_us=None, probes=
     gate_out = "g_amp" if probes else "g"
     buffer_in = "vout_fb" if probes else "vout"
     lines += [
-        "xok   vdd vdda 0 vddok mvx_vddok",
+        "xok   vdd vdda 0 rel_h vddok mvx_vddok",
         "xlrel vdd vdda 0 release rel_h   relb_h   vddok mvx_ls",
         "xlst  vdd vdda 0 start   start_h startb_h vddok mvx_ls",
     ]

@@ -125,7 +125,76 @@ A second reading of the plan raised five more cases. Each is kept below with its
        pin table of the datasheet.
      - The model's flag for a violation is not built (majvtx:spec:model in signoff/pending).
 
-3 Departures from the plan
+3 Cases from the review of the first macro
+==========================================
+
+The netlists, benches and waveforms of the first whole macro were read, and its 50-sample error
+run was repeated at tt. Each case below gives the failing case, its severity, the fix and the test
+or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - error_sigma had no margin (4.68 mV on 49 samples) and one sample never ran. The loop
+       mirror's ratio, the loop amplifier's offset and the buffer's offset led the sum.
+     - high
+     - @RV1_FIX@
+     - Row error_sigma, 50 samples at tt. Bench error prints vds_over_phit, buffer_offset_mv
+       and isink_over_is for every sample.
+   * - RV2
+     - The reference's kick was about forty times its settled current, the simulator stalled on
+       its edge in some samples, and nothing restarted a reference that fell to zero after
+       START.
+     - high
+     - @RV2_FIX@
+     - Row startup at every corner, with a second case in bench startup that pulls GC to VDDA for
+       1 us through 1 kOhm 20 us after START. The 50-sample error run needs no retry.
+   * - RV3
+     - VDD lost during a reading left the sensor biased for 261 us at tt and 303 us at ss_cold.
+     - high
+     - @RV3_FIX@
+     - Bench vddloss at every corner prints vdd_loss_us and idda_loss_peak_ua, with the
+       project's row vdd_loss (at most 10 us).
+   * - RV4
+     - The core was wired twice, in mvx_analog and in the benches' fixture, and startup and pm
+       drove its controls from 1 kOhm sources.
+     - medium
+     - One subcircuit, mvx_core, holds the core. mvx_analog and every bench use it, and startup,
+       pm and sample drive it through mvx_vddok and mvx_ls. Its sensor gate, drain and the
+       buffer's output each come out as two ports, which mvx_analog joins and a bench can break.
+     - Benches startup, pm and sample.
+   * - RV5
+     - The buffer's phase margin of 58.4 degrees at ff_hot on the schematic left little for the
+       drawn pair and the ADC's switch.
+     - medium
+     - The pair is drawn and extracted in every bench. A pair of twice the area was tried for
+       RV1 and cost the buffer 8 degrees at ff_hot, so it was kept at 160 um2 a device.
+     - Row pm_buffer at every corner on the extracted core. Bench sample prints overshoot_mv.
+   * - RV6
+     - VOUT's noise is not known.
+     - medium
+     - None yet.
+     - A .noise bench at the settled point, listed in signoff/pending (noise_bench).
+   * - RV7
+     - benches/blocks/ holds three plain decks that nothing runs.
+     - low
+     - None yet.
+     - Listed in signoff/pending (block_decks).
+   * - RV8
+     - VDDA draws 0.5 to 0.66 mA for about 20 ns when the detector releases the level shifters
+       as VDD comes up.
+     - low
+     - None yet.
+     - Listed in signoff/pending (vdd_up_spike).
+
+4 Departures from the plan
 ==========================
 
 The design departs from the reviewed plan where the table below says. None of them changes a
