@@ -37,7 +37,7 @@ def stdcells():
     return path
 
 
-def deck(corner, code):
+def deck(corner, code, en_fall=EN_FALL, vdd_down=VDD_DOWN):
     """mvx_analog and the sequencer in Icarus, with 1.2 V output gates."""
     return f"""
 .param vdd={corner.vdda} vdd_dig={corner.vdd}
@@ -45,14 +45,14 @@ def deck(corner, code):
 
 *------------------------------------------------------------------ supplies
 vdda vdda 0 pwl(0 0 10u {{vdd}})
-vvdd vdd 0 pwl(0 0 {VDD_UP}u 0 {VDD_UP + 5}u {{vdd_dig}} {VDD_DOWN}u {{vdd_dig}} {VDD_DOWN + 5}u 0)
+vvdd vdd 0 pwl(0 0 {VDD_UP}u 0 {VDD_UP + 5}u {{vdd_dig}} {vdd_down}u {{vdd_dig}} {vdd_down + 5}u 0)
 
 *------------------------------------------------------------------ EN, CLK and TRIM from the MCU
-ven en_src 0 pwl(0 0 {EN_RISE}u 0 {EN_RISE + 0.005}u {{vdd_dig}} {EN_FALL}u {{vdd_dig}} {EN_FALL + 0.005}u 0)
+ven en_src 0 pwl(0 0 {EN_RISE}u 0 {EN_RISE + 0.005}u {{vdd_dig}} {en_fall}u {{vdd_dig}} {en_fall + 0.005}u 0)
 ren en_src en 1k
-vclk clk_src 0 pulse(0 {{vdd_dig}} {VDD_UP + 10.5}u 5n 5n 495n 1u {int(VDD_DOWN - VDD_UP - 10)})
+vclk clk_src 0 pulse(0 {{vdd_dig}} {VDD_UP + 10.5}u 5n 5n 495n 1u {int(vdd_down - VDD_UP - 10)})
 rclk clk_src clk 1k
-{chr(10).join(f"vt{bit} trim_src{bit} 0 pwl(0 0 {VDD_UP}u 0 {VDD_UP + 5}u {'{vdd_dig}' if level else 0} {VDD_DOWN}u {'{vdd_dig}' if level else 0} {VDD_DOWN + 5}u 0)" + chr(10) + f"rt{bit} trim_src{bit} trim{bit} 1k" for bit, level in enumerate(bench.code_bits(code)))}
+{chr(10).join(f"vt{bit} trim_src{bit} 0 pwl(0 0 {VDD_UP}u 0 {VDD_UP + 5}u {'{vdd_dig}' if level else 0} {vdd_down}u {'{vdd_dig}' if level else 0} {vdd_down + 5}u 0)" + chr(10) + f"rt{bit} trim_src{bit} trim{bit} 1k" for bit, level in enumerate(bench.code_bits(code)))}
 
 *------------------------------------------------------------------ sequencer
 ainputs [clk en] [clk_d en_d] pin_in

@@ -8,7 +8,7 @@
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VOUT
 
 *------------------------------------------------------------------ VDD presence
-xok   VDD VDDA VSS vddok mvx_vddok
+xok   VDD VDDA VSS rel_h vddok mvx_vddok
 
 *------------------------------------------------------------------ level shifters
 xlrel VDD VDDA VSS RELEASE rel_h   relb_h   vddok mvx_ls

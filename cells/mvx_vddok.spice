@@ -1,7 +1,7 @@
 *-------------------------------------------------------------------------------
 * mvx_vddok.spice  VDD-present detector on VDDA, about 1 nA
 *-------------------------------------------------------------------------------
-.subckt mvx_vddok VDD VDDA VSS VDDOK_H
+.subckt mvx_vddok VDD VDDA VSS REL_H VDDOK_H
 
 * PTAT pair, phit ln 8 across the bottom of the self-cascode
 xp3    G3      G3      VDDA    VDDA    sg13_hv_pmos w=2u    l=2u    $ deep weak inversion at 0.3 nA
@@ -39,6 +39,18 @@ xvdh1  XH      VDD     XH2     VSS     sg13_hv_nmos w=0.15u l=10u   $ two units,
 xvdh2  XH2     VDD     VSS     VSS     sg13_hv_nmos w=0.15u l=10u   $ hysteresis unit
 xvdhe  X       VDDOK_H XH      VSS     sg13_hv_nmos w=0.3u  l=1u    $ switch only
 xcx    VDDA    X       cap_cmim w=3u l=3u                           $ 14 fF, holds X up while VDDA ramps with VDD off
+
+* fast path while released
+* REL_H adds a pull-up of tens of nA on X and a wide pull-down on VDD, so X
+* crosses the trigger within a few us of VDD falling. The pull-down is wide
+* enough that this threshold stays below the rising one, and it draws nothing
+* in power-down.
+xbn    GB      N4      NS      VSS     sg13_hv_nmos w=20u   l=1u ng=20 $ about 40 times xna, little gate on N4 so start-up stays quick
+xbns   NS      REL_H   VSS     VSS     sg13_hv_nmos w=1u    l=1u    $ switch only
+xbp    GB      GB      VDDA    VDDA    sg13_hv_pmos w=2u    l=1u    $ diode, carries the whole mirrored current
+xbx    X       GB      VDDA    VDDA    sg13_hv_pmos w=6u    l=1u    $ three times xbp, 40 to 90 nA into X
+xbd    X       VDD     ND      VSS     sg13_hv_nmos w=10u   l=10u   $ threshold at least 85 mV below the rising one at every corner
+xbds   ND      REL_H   VSS     VSS     sg13_hv_nmos w=1u    l=1u    $ switch only
 
 * Schmitt trigger on X
 * X crosses mid-rail slowly at nA, so the first stage needs its own snap to

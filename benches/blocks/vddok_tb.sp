@@ -17,7 +17,7 @@ vddd   vddd   0      pwl(0 0  2m 0  42m {vdd_dig}  44m {vdd_dig}  84m 0
 +                            88m 0  88.001m {vdd_dig})
 vsense vdda   vcell  0
 
-xdut   vddd   vcell  0  ok  mvx_vddok
+xdut   vddd   vcell  0  0  ok  mvx_vddok
 
 * load, eight level shifters and 50 fF of wire
 xls1   vddd   vdda   0  0  o1  ob1  ok  mvx_ls

@@ -1,0 +1,113 @@
+#----------------------------------------------------------------------
+# vddloss.py  whole macro, VDD lost while released
+#----------------------------------------------------------------------
+import os
+import shutil
+
+import numpy as np
+
+import mvxbench as bench
+import wakeup
+
+#------------------------------------------------------------------ timeline, us
+VDD_DOWN = 140.0
+STOP = 180.0
+VDD_LOW = 1.08
+GROUNDED = 1e-3
+WINDOW = 50e-9
+GRID = 5e-9
+
+SENSOR = ("vs", "vd", "vg")
+
+
+def one_run(corner, label, vfbo, code):
+    alter = "" if vfbo is None else f"alterparam sg13g2_hv_pmos_vfbo = {vfbo}\nreset\n"
+    body = wakeup.deck(corner, code, en_fall=STOP + 100.0, vdd_down=VDD_DOWN) + f"""
+.control
+{alter}set wr_singlescale
+set wr_vecnames
+save v(vdda) v(vdd) v(en) v(ready) v(xdut.vddok) v(xdut.xcore.s) v(xdut.d) v(xdut.g) i(vdda)
+tran 50n {STOP}u 0 200n
+let idda = -i(vdda)
+let vs = v(xdut.xcore.s)
+let vd = v(xdut.d)
+let vg = v(xdut.g)
+let vddok = v(xdut.vddok)
+wrdata vddloss_{label}.txt v(vdda) v(vdd) v(en) v(ready) vddok vs vd vg idda
+.endc
+"""
+    bench.run(corner, f"vddloss_{label}", bench.compose(corner, f"* vddloss {label}", body))
+    return figures(corner, bench.table(corner, f"vddloss_{label}.txt"))
+
+
+def falling(time, signal, level, after):
+    return wakeup.crossing(time, -signal, -level, after)
+
+
+def moving_peak(time, signal, begin, end):
+    """Peak of a WINDOW-long moving average between begin and end."""
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (signal[1:] + signal[:-1]) * np.diff(time))))
+    grid = np.arange(begin, end + GRID, GRID)
+    if len(grid) < 2:
+        raise bench.BenchError("loss interval too short")
+    mean = (np.interp(grid, time, charge) - np.interp(grid - WINDOW, time, charge)) / WINDOW
+    return float(np.max(mean))
+
+
+def figures(corner, data):
+    time = data["time"]
+    vdda, vdd, vddok, idda = data["v(vdda)"], data["v(vdd)"], data["vddok"], data["idda"]
+    t_en = wakeup.crossing(time, data["v(en)"], corner.vdd / 2, 1e-6 * (wakeup.EN_RISE - 1))
+    t_ready = wakeup.crossing(time, data["v(ready)"], corner.vdd / 2, t_en)
+    if t_ready + 10e-6 > 1e-6 * VDD_DOWN:
+        raise bench.BenchError("READY rises less than 10 us before VDD falls")
+
+    # Loss: VDD below its range until every sensor terminal is grounded
+    t_loss = falling(time, vdd, VDD_LOW, 1e-6 * (VDD_DOWN - 1))
+    at_loss = np.interp(t_loss, time, data["vs"]) / np.interp(t_loss, time, vdda)
+    if at_loss < 0.5:
+        raise bench.BenchError("sensor source not released when VDD falls")
+    sensor = np.max(np.abs(np.vstack([data[node] for node in SENSOR])), axis=0)
+    above = np.nonzero((time >= t_loss) & (sensor >= GROUNDED))[0]
+    if len(above) == 0 or above[-1] + 1 >= len(time):
+        raise bench.BenchError("sensor not grounded before the run ends")
+    k = above[-1]
+    fraction = (sensor[k] - GROUNDED) / (sensor[k] - sensor[k + 1])
+    t_grounded = time[k] + fraction * (time[k + 1] - time[k])
+    t_vddok = falling(time, vddok, corner.vdda / 2, t_loss - 1e-6)
+
+    # VDDOK_H must rise once at power-up and fall once at the loss
+    level = vddok > corner.vdda / 2
+    edges = np.count_nonzero(level[1:] != level[:-1])
+
+    return {
+        "vdd_loss_us": 1e6 * (t_grounded - t_loss),
+        "idda_loss_peak_ua": 1e6 * moving_peak(time, idda, t_loss, t_grounded),
+        "idda_crossing_peak_ua": 1e6 * moving_peak(time, idda, t_loss, t_vddok - WINDOW),
+        "vddok_fall_us": 1e6 * (t_vddok - t_loss),
+        "vdd_at_trip_v": float(np.interp(t_vddok, time, vdd)),
+        "idda_active_ua": 1e6 * wakeup.average(time, idda, 1e-6 * (VDD_DOWN - 10), 1e-6 * VDD_DOWN),
+        "idda_after_na": 1e9 * wakeup.average(time, idda, 1e-6 * (STOP - 10), 1e-6 * STOP),
+        "vddok_edges": float(edges),
+    }
+
+
+def measure(corner, code=32):
+    if not os.path.isfile(wakeup.VVP):
+        raise bench.BenchError(f"missing {wakeup.VVP}: run make first")
+    shutil.copy(wakeup.VVP, os.path.join(corner.folder, "mvx_seq.vvp"))
+
+    runs = {"fresh": one_run(corner, "fresh", None, code),
+            "dosed": one_run(corner, "dosed", bench.VFBO_SHIFTED, code)}
+
+    # Worst of both threshold states
+    for name in ("vdd_loss_us", "idda_loss_peak_ua", "idda_crossing_peak_ua", "vddok_fall_us",
+                 "idda_after_na", "vddok_edges"):
+        bench.emit(name, max(run[name] for run in runs.values()))
+    for label, run in runs.items():
+        for name, value in run.items():
+            bench.emit(f"{name.rsplit('_', 1)[0]}_{label}_{name.rsplit('_', 1)[1]}", value)
+
+
+if __name__ == "__main__":
+    bench.main(measure)

@@ -84,3 +84,22 @@ At ss_cold and 55 C (bench drift) the fit's window of if = 0.1 to 30 never settl
 its edge fell in and out on alternate passes, and the fit refused the curve after 20 passes. The
 fit now detects a repeated window and fits once more over the rows common to every window of the
 cycle.
+
+## 8 Sensor left released for hundreds of microseconds after VDD loss
+
+The VDD detector's input X is pulled up by a copy of its 0.3 nA bias against about 33 fF. With EN
+high after READY and VDD falling to 0 over 5 us, VDDOK_H fell 261 us later at tt and 303 us later
+at ss_cold. Until then the level shifters held the sensor released, VDDA drew 8.5 uA, and up to
+22 uA while X crossed the trigger's mid-rail.
+
+mvx_vddok now takes REL_H from the RELEASE level shifter. While the macro is released, a mirror
+from the detector's own bias (xbn, xbp, xbx) adds 40 to 90 nA of pull-up on X, and a wide NMOS on
+VDD (xbd) adds pull-down, both switched by REL_H. X then crosses the trigger within about 3 us of
+VDD falling below the detector's threshold. The extra pull-down keeps the released threshold at
+least 85 mV below the rising threshold at every corner (scratch transient of the detector and
+eight level shifters, REL_H high, VDD falling over 1 ms), so the detector cannot release the macro
+again once it has forced power-down. Both switches are open in power-down. Bench vddloss gives
+5.8 us at tt and 6.1 us at ss_cold, the worst corner, from VDD crossing 1.08 V to every sensor
+terminal below 1 mV. The peak of its 50 ns average VDDA current (103 uA at ff_hot) comes from the
+core's own power-down edge. While the trigger crosses, VDDA draws up to 28 uA at sf_cold, active
+current included, for about 1 us.
