@@ -53,11 +53,26 @@ xcd1 vcas vcas mid  VSS  sg13_hv_nmos w=1u l=10u           $ long, two VGS stack
 xcd2 mid  mid  VSS  VSS  sg13_hv_nmos w=1u l=10u           $ as xcd1
 
 *------------------------------------------------------------------ start-up
-* Pumps the loop's NMOS diode while START is high, a few uA for one
-* cycle. The loop overshoots and relaxes with a time constant near 2 us.
-* A single device, since the node between two stacked off switches
-* floats and stalled the simulator at the kick.
-xsu  DP STARTB_H VDDA VDDA sg13_hv_pmos w=0.4u l=10u       $ W/L of 0.04 gives a few uA at full drive, enough to leave the zero state
+* Armed while REL_H is high. A long PMOS sources a kick of about 1.4 uA,
+* the order of the loop's own supply current, which reaches DP only while
+* the loop is near its zero state. Copies of M2 and M3 in series sense the
+* loop, and their current, mirrored up 72 times, takes the kick to VSS
+* once both carry about a quarter of their settled current. The loop then
+* finishes on its own, and the kick diode leaks only picoamperes into DP.
+* Because GC must conduct too, a loop stopped at GC gets the whole kick.
+* The kick flows to VSS while released. START is not used here.
+* The kick source is 50 um long in five devices, since the model stops at
+* 10 um. Only the top one switches, so no node between them floats.
+xsb1 kick1 RELB_H VDDA  VDDA sg13_hv_pmos w=1u l=10u       $ switch, and a fifth of the source's length
+xsb2 kick2 VSS    kick1 VDDA sg13_hv_pmos w=1u l=10u       $ always on, five in series give 1.4 uA at full drive
+xsb3 kick3 VSS    kick2 VDDA sg13_hv_pmos w=1u l=10u       $ as xsb2
+xsb4 kick4 VSS    kick3 VDDA sg13_hv_pmos w=1u l=10u       $ as xsb2
+xsb5 kick  VSS    kick4 VDDA sg13_hv_pmos w=1u l=10u       $ as xsb2
+xsi  kick  kick   DP   VSS  sg13_hv_nmos w=0.5u l=2u       $ one-way path into DP, small, it carries the kick only
+xsc  both  GC     VDDA VDDA sg13_hv_pmos w=2u   l=3.4u     $ unit length, as xss
+xss  sense GP     both VDDA sg13_hv_pmos w=2u   l=3.4u     $ 0.43 of M3 at the unit length, about 80 nA settled
+xsd  sense sense  VSS  VSS  sg13_hv_nmos w=1u   l=4u       $ narrow, a dense diode keeps xsn small
+xsn  kick  sense  VSS  VSS  sg13_hv_nmos w=72u  l=4u       $ 72 xsd, equals the kick at a quarter of the settled sense current
 
 *------------------------------------------------------------------ disable
 * PMOS gate lines to VDDA and NMOS lines to VSS while released is low
@@ -66,4 +81,7 @@ xo2  GP   REL_H  VDDA VDDA sg13_hv_pmos w=0.5u l=0.5u      $ as xo1
 xo3  DP   RELB_H VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u      $ as xo1
 xo4  vcas RELB_H VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u      $ as xo1
 xo5  DR   RELB_H VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u      $ as xo1
+xo6  kick  RELB_H VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u     $ as xo1
+xo7  sense RELB_H VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u     $ as xo1, or xsd keeps its last level through power-down
+xo8  both  REL_H  VDDA VDDA sg13_hv_pmos w=0.5u l=0.5u     $ as xo1, the node between two off sense devices
 .ends mvx_ref

@@ -20,6 +20,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 ROW = re.compile(r"^row (\w+), (met|missed) on the (\w+): (\S+) (\S+) \((.*)\) at (\w+)")
 UNMEASURED = re.compile(r"^row (\w+), not measured: (.*)$")
+SCHEMATIC = re.compile(r"^Not a sign-off\. Schematic of (.*?); runs in")
+DRAWN = ("mvx_array", "mvx_pair", "mvx_phit")
 
 
 def bounds(text):
@@ -57,21 +59,29 @@ def main(arguments):
     rows = {}
     for path in paths:
         with open(path) as handle:
-            for line in handle:
-                match = ROW.match(line)
-                if match:
-                    name, state, netlist, value, unit, limit, corner = match.groups()
-                    if name in limited and corner not in limited[name]:
-                        continue
-                    low, high = bounds(limit)
-                    entry = (slack(float(value), low, high), float(value), unit, limit, corner,
-                             state, netlist)
-                    if name not in rows or entry[0] < rows[name][0]:
-                        rows[name] = entry
+            lines = handle.readlines()
+        netlist = "schematic"
+        for line in lines:
+            match = SCHEMATIC.match(line)
+            if match and "more" not in match.group(1):
+                listed = [cell.strip() for cell in match.group(1).split(",")]
+                if not any(cell in listed for cell in DRAWN):
+                    netlist = "extracted core"
+        for line in lines:
+            match = ROW.match(line)
+            if match:
+                name, state, _, value, unit, limit, corner = match.groups()
+                if name in limited and corner not in limited[name]:
                     continue
-                match = UNMEASURED.match(line)
-                if match:
-                    rows[match.group(1)] = (float("-inf"), None, "", "", "", "not measured", "")
+                low, high = bounds(limit)
+                entry = (slack(float(value), low, high), float(value), unit, limit, corner,
+                         state, netlist)
+                if name not in rows or entry[0] < rows[name][0]:
+                    rows[name] = entry
+                continue
+            match = UNMEASURED.match(line)
+            if match:
+                rows[match.group(1)] = (float("-inf"), None, "", "", "", "not measured", "")
     if not rows:
         sys.exit("results.py: no row found in the logs")
 
