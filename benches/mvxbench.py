@@ -45,6 +45,14 @@ FATAL = re.compile(
 )
 
 
+# Power-up of the fixtures: VDDA, then VDD, then RELEASE 11 us after VDD is
+# in range and START a cycle later, as the pin rules of the datasheet ask
+VDDA_RAMP_US = 10.0
+VDD_RAMP_US = (10.0, 15.0)
+RELEASE_US = 26.0
+START_US = 27.0
+SETTLED_US = START_US + 58.0
+
 STALL = re.compile(r"timestep too small", re.IGNORECASE)
 RETRIES = (("sparse", 1.0), ("klu", 1.0), ("klu", 0.85), ("klu", 0.65))
 
@@ -191,22 +199,37 @@ def main(bench):
 # macro fixture
 #----------------------------------------------------------------------
 
+def supplies():
+    """VDDA and VDD ramps from zero, so the first operating point is trivial.
+
+    Supplies that ramped together in 1 us, with RELEASE 1 us after VDD,
+    made the level shifters' enable and the VDD detector's trigger snap
+    within one time step and stalled the transient (design failure notes).
+    """
+    return [f"vdda vdda 0 pwl(0 0 {VDDA_RAMP_US}u {{vdd}})",
+            f"vvdd vdd 0 pwl(0 0 {VDD_RAMP_US[0]}u 0 {VDD_RAMP_US[1]}u {{vdd_dig}})"]
+
+
+def with_vdd(level):
+    """A static input that follows VDD up, since its driver sits on VDD."""
+    if not level:
+        return "0"
+    return f"pwl(0 0 {VDD_RAMP_US[0]}u 0 {VDD_RAMP_US[1]}u {{vdd_dig}})"
+
+
 def code_bits(code):
     if not 0 <= code <= 63:
         raise BenchError(f"trim code {code} out of range")
     return [(code >> bit) & 1 for bit in range(6)]
 
 
-def macro_fixture(corner, code=32, release_us=2.0, start_us=4.0, load=True):
+def macro_fixture(corner, code=32, release_us=RELEASE_US, start_us=START_US, load=True):
     """mvx_analog driven as the sequencer drives it, without the sequencer.
 
-    RELEASE and START come from 1.2 V drivers of 1 kOhm with 5 ns edges,
-    and the output carries the 2 pF ADC sampling capacitor.
+    RELEASE, START and TRIM come from 1.2 V drivers of 1 kOhm with 5 ns
+    edges, and the output carries the 2 pF ADC sampling capacitor.
     """
-    # Supplies ramp from zero, so the first operating point is trivial
-    lines = [
-        "vdda vdda 0 pwl(0 0 1u {vdd})",
-        "vvdd vdd 0 pwl(0 0 1u {vdd_dig})",
+    lines = supplies() + [
         f"vrel rel_src 0 pwl(0 0 {release_us}u 0 {release_us + 0.005}u {{vdd_dig}})",
         "rrel rel_src rel 1k",
         f"vst st_src 0 pwl(0 0 {start_us}u 0 {start_us + 0.005}u {{vdd_dig}}"
@@ -214,7 +237,7 @@ def macro_fixture(corner, code=32, release_us=2.0, start_us=4.0, load=True):
         "rst st_src st 1k",
     ]
     for bit, level in enumerate(code_bits(code)):
-        lines.append(f"vt{bit} trim_src{bit} 0 {'{vdd_dig}' if level else 0}")
+        lines.append(f"vt{bit} trim_src{bit} 0 {with_vdd(level)}")
         lines.append(f"rt{bit} trim_src{bit} trim{bit} 1k")
     lines.append("xdut vdda vdd 0 rel st trim0 trim1 trim2 trim3 trim4 trim5 vout mvx_analog")
     if load:
@@ -254,7 +277,7 @@ def pair_devices(corner):
     return devices
 
 
-def settled_reading(corner, name, temp=None, code=32, vfbo=None, stop_us=60.0, headroom=False):
+def settled_reading(corner, name, temp=None, code=32, vfbo=None, stop_us=SETTLED_US, headroom=False):
     """VDDA - VOUT and the sensor's operating point after a settled wake-up.
 
     With headroom, the loop pair's VDS less its saturation voltage, the
@@ -348,14 +371,14 @@ wrdata {name}.txt vgs_v id_a
 # core fixture
 #----------------------------------------------------------------------
 
-def core_fixture(code=32, release_us=2.0, start_us=4.0, restart_us=None, probes=False,
+def core_fixture(code=32, release_us=RELEASE_US, start_us=START_US, restart_us=None, probes=False,
                  steady=False, load=True):
     """mvx_core behind its VDD detector and level shifters, as in mvx_analog.
 
     RELEASE, START and TRIM come from 1.2 V drivers of 1 kOhm with 5 ns
     edges. An ammeter (vsink) sits between the sink and the sensor's drain.
     With restart_us, RELEASE falls 2 us before it and rises again there,
-    and START follows 2 us later. With probes, a 0 V source and a 0 A
+    and START follows as after the first release. With probes, a 0 V source and a 0 A
     source break each loop for Tian's method: the loop amplifier's output
     from the sensor gate, and the buffer's output from its inverting input.
     With steady, every supply and control sits at its released level.
@@ -378,11 +401,11 @@ def core_fixture(code=32, release_us=2.0, start_us=4.0, restart_us=None, probes=
         start = [(start_us, start_us + 1.0)]
         if restart_us is not None:
             release = [(release_us, restart_us - 2.0), (restart_us, None)]
-            start.append((restart_us + 2.0, restart_us + 3.0))
-        lines = ["vdda vdda 0 pwl(0 0 1u {vdd})", "vvdd vdd 0 pwl(0 0 1u {vdd_dig})",
-                 pulses("release", release), pulses("start", start)]
+            start.append((restart_us + start_us - release_us, restart_us + start_us - release_us + 1.0))
+        lines = supplies() + [pulses("release", release), pulses("start", start)]
     for bit, level in enumerate(code_bits(code)):
-        lines.append(f"vtrim{bit} trim_src{bit} 0 {'{vdd_dig}' if level else 0}")
+        source = ("{vdd_dig}" if level else "0") if steady else with_vdd(level)
+        lines.append(f"vtrim{bit} trim_src{bit} 0 {source}")
         lines.append(f"rtrim{bit} trim_src{bit} trim{bit} 1k")
 
     gate_out = "g_amp" if probes else "g"

@@ -8,7 +8,7 @@ import numpy as np
 
 import mvxbench as bench
 
-SETTLE_US = 60.0
+SETTLE_US = bench.SETTLED_US
 
 
 def nodesets(corner, name):
@@ -65,9 +65,9 @@ wrdata pm_settle_{label}.txt all isink
 .param vdd={corner.vdda} vdd_dig={corner.vdd}
 {bench.core_fixture(probes=True, steady=True)}
 {pinned}
-* Newton needs more than its default 100 iterations to hold the extracted
+* Newton needs far more than its default 100 iterations to hold the extracted
 * reference at its nodesets, and otherwise falls back to the zero state
-.option itl1=1000
+.option itl1=5000
 .control
 {alter}set wr_singlescale
 set wr_vecnames

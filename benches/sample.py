@@ -6,8 +6,8 @@ import numpy as np
 import mvxbench as bench
 
 #------------------------------------------------------------------ timeline, us
-RELEASE = 2.0
-START = 3.0
+RELEASE = bench.RELEASE_US
+START = bench.START_US
 READY = RELEASE + 42.0
 KICK = READY + 1.0
 STOP = KICK + 40.0

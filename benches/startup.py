@@ -5,14 +5,14 @@ import numpy as np
 
 import mvxbench as bench
 
-START_US = 4.0
-RESTART_US = 52.0
-STOP_US = 110.0
+START_US = bench.START_US
+RESTART_US = START_US + 48.0
+STOP_US = RESTART_US + 58.0
 
 # GC is pulled to VDDA through 1 kOhm, which stops the reference
 DISTURB_US = START_US + 20.0
 DISTURB_LENGTH_US = 1.0
-DISTURB_STOP_US = 75.0
+DISTURB_STOP_US = DISTURB_US + 51.0
 DISTURB_OHM = 1e3
 
 
@@ -44,7 +44,7 @@ wrdata startup.txt isink
     data = bench.table(corner, "startup.txt")
     time, current = data["time"], data["isink"]
     cold = settled(time, current, START_US, RESTART_US - 2.0)
-    restart = settled(time, current, RESTART_US + 2.0, STOP_US)
+    restart = settled(time, current, RESTART_US + START_US - bench.RELEASE_US, STOP_US)
     return cold, restart
 
 

@@ -10,6 +10,7 @@ xinvn  INB     IN      VSS     VSS     sg13_lv_nmos w=0.5u  l=0.13u $ drives one
 * enable inverter on VDDA
 xokp   OKB     VDDOK_H VDDA    VDDA    sg13_hv_pmos w=0.5u  l=0.5u  $ drives the force gate only
 xokn   OKB     VDDOK_H VSS     VSS     sg13_hv_nmos w=0.5u  l=0.5u  $ drives the force gate only
+xcok   VDDA    OKB     cap_cmim w=3u l=3u                           $ 14 fF, OKB follows VDDA up, so the force holds from the first volts
 
 * cross-coupled latch
 xlatp1 OUTB    OUT     VDDA    VDDA    sg13_hv_pmos w=0.5u  l=1.0u  $ weak so the pull-downs win at sf, -20 C

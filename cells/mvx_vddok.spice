@@ -62,13 +62,17 @@ xs2n   Y1      X       SN      VSS     sg13_hv_nmos w=0.3u  l=4u    $ as xs1n
 xs1n   SN      X       VSS     VSS     sg13_hv_nmos w=0.3u  l=4u    $ long, limits the current while X passes mid-rail
 xs3n   SN      Y1      VDDA    VSS     sg13_hv_nmos w=0.3u  l=1u    $ feedback, trips near 0.75 V and 2.4 V at tt
 
-* Slows the trigger's snap to tens of ns, which the simulator needs
-xcy    Y1    VSS   cap_cmim w=6u l=6u                      $ 54 fF, slows only the trigger's snap
+* The trigger and its buffer switch over tens to hundreds of ns. A snap
+* within one time step sends the PSP model, which has no voltage limiting,
+* to NaN and the transient stalls.
+xcy    Y1    VSS   cap_cmim w=12u l=12u                    $ 216 fF, slows only the trigger's snap
 
 * output buffer
 xi2p   Y2      Y1      VDDA    VDDA    sg13_hv_pmos w=0.5u  l=0.5u  $ drives xi3 only
 xi2n   Y2      Y1      VSS     VSS     sg13_hv_nmos w=0.5u  l=0.5u  $ drives xi3 only
+xcy2   Y2    VSS   cap_cmim w=6u l=6u                      $ 54 fF, slows the buffer's edge as xcy does the trigger's
 xi3p   VDDOK_H Y2      VDDA    VDDA    sg13_hv_pmos w=2u    l=0.45u $ eight shifter inputs and 50 fF of wire in a few ns
 xi3n   VDDOK_H Y2      VSS     VSS     sg13_hv_nmos w=1u    l=0.45u $ as xi3p
+xcok   VDDOK_H VSS   cap_cmim w=10u l=10u                  $ 150 fF, edges of tens of ns into the eight shifters
 
 .ends mvx_vddok

@@ -103,3 +103,35 @@ again once it has forced power-down. Both switches are open in power-down. Bench
 terminal below 1 mV. The peak of its 50 ns average VDDA current (103 uA at ff_hot) comes from the
 core's own power-down edge. While the trigger crosses, VDDA draws up to 28 uA at sf_cold, active
 current included, for about 1 us.
+
+## 9 Error sigma led by the reference's NMOS mirrors
+
+The 50-sample error run at tt gave 4.68 mV on 49 samples. A sensitivity run (a 5 mV threshold
+step on one device at a time in the settled error transient at tt, scaled by each device's
+mismatch sigma) put the largest shares in the loop mirror of mvx_ref (xn3 2.1 mV, xn4 1.8 mV,
+xn1 0.6 mV), in the loop amplifier (pair 1.3 mV, fold sources 1.3 mV, mirror load 1.1 mV) and in
+the PTAT pair of mvx_array (1.2 mV). The loop mirror's fingers went from 1 um to 4 um wide, and
+every PMOS mirror device of mvx_ota became two 10 um devices in series, because in strong
+inversion only a longer source lowers its offset at the input. The 50-sample run then gave
+3.41 mV. Two tries were dropped. A pair of twice the area cost the buffer 8 degrees of phase
+margin at ff_hot (bench pm, 49.8 degrees), and a mirror load of four devices in series put its
+pole near the crossover (bench pm at ff_hot, loop 56.7 and buffer 55.5 degrees).
+
+## 10 Reference start-up kicked forty times its current
+
+The one-cycle start-up sourced about 3.8 uA into DP against a settled I4 of about 95 nA. GC fell
+0.8 V in about 100 ns, the overshoot set the start time, and nothing restarted the reference after
+START. The start-up is now armed while REL_H is high. A 1 um by 50 um PMOS (five devices in
+series) sources 1.4 uA into DP until copies of M2 and M3 in series, mirrored up 72 times, take it
+to VSS at about a quarter of the settled current. With 0.7 uA the start took 25.8 us at ss_cold
+and the wake-up 37.6 us (benches startup and wakeup), because the larger loop mirror of section 9
+needs more charge. The error at tt is unchanged (bench error, 0.052 mV).
+
+## 11 Phase margin taken at the reference's zero state
+
+With the core extracted, the pm bench's operating point fell to the reference's zero state at
+ff_hot (iref 8 pA against 1.03 uA in the transient) although every node had its nodeset. Newton
+stopped at its default of 100 iterations, and gmin and source stepping then found the zero
+state. The AC decks set itl1 = 5000. With 1000, the op at tt after the start-up of section 10
+came back at 1.16 uA against 0.834 uA, a point that a transient started from it leaves within
+1 us, and the row pm_iref flagged it.
