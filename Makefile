@@ -77,10 +77,9 @@ corners: deps rtl layout
 # ranges, outside CI; the logs are the record for doc/results.md.
 crossings: deps rtl layout
 	mkdir -p build/crossings
-	for bench in $(BLOCK_BENCHES) vddloss; do for corner in $(CROSSINGS); do \
-	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
-	    --out build/crossings/run_$${bench}_$${corner} \
-	    > build/crossings/$${bench}_$${corner}.log 2>&1; done; done
+	for bench in $(BLOCK_BENCHES) vddloss; do \
+	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(subst $(space),$(comma),$(CROSSINGS)) \
+	    --samples 0 --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1; done
 
 plots: deps rtl layout
 	$(SIGNOFF) sim $(CONFIG) wakeup --corner tt

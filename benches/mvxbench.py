@@ -107,10 +107,11 @@ def run(corner, name, text):
     """Run one deck in the corner's folder and return its log.
 
     A transient that stalls with "timestep too small" is run again, first
-    with the KLU solver and then with KLU and a smaller maximum step. The
-    stall comes and goes with the pivoting and the step sequence alone
-    (design failure notes, section 4), and the circuit, models and device
-    options stay the same. Each retry is written to the log.
+    with the KLU solver and then with KLU and a smaller maximum step, and
+    each retry is written to the log. The known causes were removed from the
+    circuit and the fixtures (design failure notes, sections 4 and 12), so
+    a retry marks a new one to look into. The circuit, models and device
+    options stay the same.
     """
     for attempt, (solver, scale) in enumerate(RETRIES):
         output = run_once(corner, name, retime(text, solver, scale))

@@ -47,7 +47,7 @@ xno  OUT  o1   VSS  VSS  sg13_hv_nmos w=10u l=2u
 
 *------------------------------------------------------------------ compensation
 xcc  cc   o1   cap_cmim w=26u l=26u
-xrz  OUT  cc   VSS rhigh w=0.5u l=50u
+xrz  OUT  cc   VSS rhigh w=0.5u l=65u
 
 *------------------------------------------------------------------ disable
 * Bias lines to their off rails and output to VSS while released is low

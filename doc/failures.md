@@ -135,3 +135,32 @@ stopped at its default of 100 iterations, and gmin and source stepping then foun
 state. The AC decks set itl1 = 5000. With 1000, the op at tt after the start-up of section 10
 came back at 1.16 uA against 0.834 uA, a point that a transient started from it leaves within
 1 us, and the row pm_iref flagged it.
+
+## 12 Transient stalls traced to a NaN in the PSP model
+
+Stalls reported at node RELEASE (or START) were a NaN from the PSP103 model, not a trouble of that
+node. The model has no voltage limiting, so a Newton step on a node loaded only by gate capacitance
+overshot to tens of volts, and its internal bulk nodes then ran off until the model returned NaN.
+After a failed step the simulator restarts the OSDI devices from the last iterate, so every smaller
+step failed as well, and the node named in the message is only the first node of the netlist after
+the sources. This was found with a read-only wrapper around the model's evaluation that logged the
+largest node steps of each Newton iteration (scratch runs of the error transient, 50 mismatch
+samples at tt, 7 of them stalled).
+
+Two events started it, both within one time step of 100 to 200 ns. During a supply ramp of 1 us,
+the level shifters' enable node OKB floated low until its PMOS reached threshold and then snapped
+to VDDA. Just after RELEASE, the VDD detector's trigger and its buffer switched while the detector
+was still deciding that VDD had come up, because the fixtures raised RELEASE 1 us after VDD. A
+14 fF MIM capacitor from VDDA to OKB (mvx_ls, xcok) now holds the force from the first volts of
+VDDA. The trigger's capacitor grew to 216 fF, and 54 fF on the buffer's inner node and 150 fF on
+VDDOK_H give edges of tens to hundreds of nanoseconds (mvx_vddok). The fixtures now ramp VDDA over
+10 us, then VDD, and raise RELEASE 11 us after VDD is in range, as the pin rules of the datasheet
+ask, with the trim inputs following VDD up. The error bench's 50-sample run at tt then needed no
+retry. The retries of the command benches stay as a fallback and print a line when they fire.
+
+## 13 Buffer phase margin at ff_hot
+
+On the extracted core the buffer kept 57.9 degrees at ff_hot (bench pm), where the kit's bcs
+resistance puts the nulling zero of the 50 um rhigh highest. The resistor became 65 um long. Bench
+pm then gave 64.6 degrees at ff_hot and 70.2 at ss_cold (wcs resistance). At 80 um ff_hot reached
+69 degrees but ss_cold fell to 59.6.
