@@ -5,14 +5,13 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/majvtx.toml
 CORE   := signoff/core.toml
-BENCHES := wakeup error gain startup pm sample trim drift
+BENCHES := wakeup error gain startup pm sample trim drift vddloss
 BLOCK_BENCHES := startup pm error sample
 CROSSINGS := ss_cold_high ff_hot_low ss_bcs ff_wcs
 comma := ,
 space := $(empty) $(empty)
-CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 
-.PHONY: all deps rtl test unit seq-test signoff sim corners crossings plots pending layout clean
+.PHONY: all deps rtl test unit seq-test signoff sim results crossings plots pending layout clean
 
 all: rtl
 
@@ -61,17 +60,11 @@ test: unit signoff pending
 sim: deps rtl layout
 	for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
 
-# Every bench at its five corners, a bench at a time, for the results
-# table. Not part of CI, which runs the same benches through signoff run.
-corners: deps rtl layout
-	mkdir -p build/corners
-	for bench in $(BENCHES) vddloss; do \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 \
-	    > build/corners/$${bench}.log 2>&1; done
-	$(SIGNOFF) sim $(CONFIG) wakeup_codes --corner ss_cold > build/corners/wakeup_codes_ss_cold.log 2>&1
-	$(SIGNOFF) sim $(CONFIG) error --corner tt --samples 50 > build/corners/error_sigma_tt.log 2>&1
-	$(PYTHON) doc/results.py build/corners/*.log > doc/results.md
-	$(PYTHON) doc/results.py --rst build/corners/*.log > doc/results.rst
+# The sign-off run and the crossings give the results tables. Not part of
+# CI, which runs the same sign-off but cannot commit its figures.
+results: deps rtl layout
+	$(SIGNOFF) run $(CONFIG)
+	$(PYTHON) doc/results.py build/signoff/majvtx build/crossings
 
 # Each block's shortest bench at the crossings of the specification's
 # ranges, outside CI; the logs are the record for doc/results.md.

@@ -92,17 +92,30 @@ EN, CLK, TRIM and READY are at VDD level. The pins are listed below.
 While EN is low, the sensor's source, well, drain and gate are switched to VSS, VREF and both
 inputs of the loop amplifier sit at VSS, and every bias is off. The level shifters hold their state
 without current. When VDD is off, the VDD-present detector (mvx_vddok) forces every level shifter
-to its power-down state, whatever it held.
+to its power-down state, whatever it held. If VDD is lost during a reading, the detector acts
+faster while the macro is released, and every sensor terminal is back below 1 mV within the time
+vdd_loss of section 5 after VDD falls below 1.08 V. VDDA draws a peak of about 0.1 mA for tens of
+nanoseconds as the sensor's switches change over.
 
 4.2 Wake-up
 -----------
 
 EN is synchronised to CLK by two flops. On the third CLK edge after EN rises, RELEASE opens the
-grounding switches, connects the sensor's source and well to VDDA and enables the bias. START is
-high for the next cycle. It kicks the reference, holds the sensor's gate and drain at its source
-and turns the loop amplifier's output stage off, so that the loop only has to slew the gate down by
-\|VT\| when START ends. READY rises on the 45th CLK edge after EN rises and stays high until EN
+grounding switches, connects the sensor's source and well to VDDA and enables the bias. The
+reference's start-up is armed from then on. It injects about 1.4 uA while the reference carries
+less than about a quarter of its settled current, so a reference that is stopped by a disturbance
+restarts by itself. START is high for the next cycle. It holds the sensor's gate and drain at its
+source and turns the loop amplifier's output stage off, so that the loop only has to slew the gate
+down by \|VT\| when START ends. READY rises on the 45th CLK edge after EN rises and stays high until EN
 falls. EN falling returns the macro to power-down at once.
+
+4.3 Sampling VOUT
+----------------
+
+The ADC's sampling capacitor disturbs VOUT when its switch closes. With 2 pF precharged to VSS or
+to VDDA and a 1 kOhm switch, VOUT is back within 1 mV after the time sample_recovery of section 5,
+so the ADC's acquisition must last at least that long after its switch closes. The buffer
+overshoots by up to about 0.2 V on the way back.
 
 5 Characteristics
 =================
@@ -222,8 +235,14 @@ cells, and prints its figures as `name = value`. The benches are listed below.
    * - gain
      - error's method at the fresh threshold and after the 300 mV shift
    * - startup
-     - the analog core with its real loads, a start from power-down and a restart 2 us after
-       RELEASE falls
+     - the analog core behind its VDD detector and level shifters, a start from power-down, a
+       restart 2 us after RELEASE falls, and a recovery after GC is pulled to VDDA for 1 us
+       through 1 kOhm 20 us after START
+   * - sample
+     - the analog core one cycle after READY time, 2 pF precharged to VSS and then to VDDA
+       closed onto VOUT through 1 kOhm
+   * - vddloss
+     - whole macro with the sequencer, VDD falling to 0 over 5 us with EN high after READY
    * - pm
      - Tian's method on both loops of the analog core, operating point pinned by nodesets from a
        settled transient, fresh and shifted
@@ -235,9 +254,35 @@ cells, and prints its figures as `name = value`. The benches are listed below.
 Dose is emulated by setting the kit's sg13g2_hv_pmos_vfbo to 0.7201, which shifts every
 sg13_hv_pmos alike by about 0.30 V. The imposed shift is the change of the sensor's fitted \|VT\|.
 
-8 Open items
+8 Layout
+========
+
+The extractor core is drawn by layout/core.py with the kit's PCells, and every bench simulates its
+three cells from the netlist that the sign-off extracts from the layout. The other cells stay
+schematics with estimated wire loads. mvx_array holds the sensor's four units in their own n-well
+at the centre of one row, each reference stack split half to each side, and dummies at both ends.
+mvx_pair places its two devices as halves in the order A B B A between dummies, and mvx_phit
+interleaves its three linear and five diode units between dummies. The drawn cells pass the kit's
+DRC and match their schematics in LVS (`signoff run signoff/core.toml`). Their areas are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area
+   * - mvx_array
+     - 6976 um2
+   * - mvx_pair
+     - 1425 um2
+   * - mvx_phit
+     - 1742 um2
+
+.. image:: core_layout.png
+
+9 Open items
 ============
 
-The drawn core, the real-number model, the sequencer's bench around the model, the OpenROAD flow
-and the ADC kick bench are not built yet. signoff/pending lists them with every row that is not
-met, and CI prints that list.
+The real-number model, the sequencer's bench around the model, the reset test and the OpenROAD
+flow are not built yet, and the noise of VOUT is not estimated. signoff/pending lists them with
+every row that is not met, and CI prints that list.

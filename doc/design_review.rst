@@ -61,8 +61,9 @@ covers it. A finding whose test is not built yet names the pending row that says
      - Settling judged against the value at READY passes by construction.
      - medium
      - EN is held 100 us after READY and the final value is the mean of its last 10 us.
-     - Bench wakeup. The planted half-strength start-up that must drive ready_margin_us below
-       zero is pending (fault_half_startup).
+     - Bench wakeup. The planted start-up fault startup_sense_gp_only (the start-up senses GP
+       alone) fails row startup. A half-strength kick no longer fails a row, since the start-up
+       of RV2 is armed for the whole reading.
    * - DR7
      - AC analysis finds the self-biased reference's zero-current point.
      - medium
@@ -77,8 +78,10 @@ covers it. A finding whose test is not built yet names the pending row that says
    * - DR9
      - The ADC's switch kicks VOUT by about 2.5 V while READY is high.
      - medium
-     - None yet.
-     - The sample bench is not built (sample_bench in signoff/pending).
+     - The datasheet gives the recovery as the ADC's least acquisition time.
+     - Bench sample closes 2 pF precharged to VSS, then to VDDA, onto VOUT through 1 kOhm one
+       cycle after READY, and prints recovery_us, overshoot_mv and isink_change_pct. The
+       project's row sample_recovery holds recovery_us at 10 us or less at every corner.
    * - DR10
      - A 2.5 % trim step and a 0.05 mV/C drift target do not fit a +-3 mV trimmed error.
      - medium
@@ -145,7 +148,10 @@ or run that covers it.
      - error_sigma had no margin (4.68 mV on 49 samples) and one sample never ran. The loop
        mirror's ratio, the loop amplifier's offset and the buffer's offset led the sum.
      - high
-     - @RV1_FIX@
+     - The loop mirror of mvx_ref has fingers of 4 um by 10 um in place of 1 um by 10 um, and
+       every PMOS mirror device of mvx_ota is two 10 um devices in series, since in strong
+       inversion only length lowers a source's offset at the input. A larger pair was tried and
+       dropped (RV5).
      - Row error_sigma, 50 samples at tt. Bench error prints vds_over_phit, buffer_offset_mv
        and isink_over_is for every sample.
    * - RV2
@@ -153,13 +159,21 @@ or run that covers it.
        its edge in some samples, and nothing restarted a reference that fell to zero after
        START.
      - high
-     - @RV2_FIX@
+     - The start-up is armed while REL_H is high. A 1 um by 50 um PMOS sources about 1.4 uA
+       into DP until copies of M2 and M3 in series, mirrored up 72 times, take it to VSS at
+       about a quarter of the settled current. The stalls were a NaN of the PSP model after a
+       node snapped within one time step (design failure notes, section 12). The level
+       shifters' enable, the detector's trigger and its buffer now switch over tens to hundreds
+       of nanoseconds, and the fixtures power up as the pin rules ask.
      - Row startup at every corner, with a second case in bench startup that pulls GC to VDDA for
        1 us through 1 kOhm 20 us after START. The 50-sample error run needs no retry.
    * - RV3
      - VDD lost during a reading left the sensor biased for 261 us at tt and 303 us at ss_cold.
      - high
-     - @RV3_FIX@
+     - mvx_vddok takes REL_H. While the macro is released, a mirror of the detector's own bias
+       adds 40 to 90 nA of pull-up on its input and a wide NMOS on VDD adds pull-down, so the
+       detector forces power-down about 6 us after VDD leaves its range. Both paths are open in
+       power-down.
      - Bench vddloss at every corner prints vdd_loss_us and idda_loss_peak_ua, with the
        project's row vdd_loss (at most 10 us).
    * - RV4
@@ -222,6 +236,21 @@ limit or the architecture's blocks.
    * - Every bench is a command bench.
      - Each row needs the UICM fit or a settled operating point, so each bench writes its decks
        and reads their results itself. The decks are plain ngspice.
+   * - mvx_core holds the analog core in the VDDA domain, and mvx_analog is the VDD detector,
+       the eight level shifters and mvx_core.
+     - Review case RV4: one core for the top and every bench, with the sensor gate, drain and
+       the buffer's output as split ports that a bench can break.
+   * - mvx_vddok has a fifth port, REL_H.
+     - Review case RV3: the detector acts faster while the macro is released.
+   * - mvx_array has a VSS port, joined to nothing in the schematic.
+     - The drawn array ties its substrate with a ptap to VSS.
+   * - The start-up of mvx_ref no longer uses START_H, which still reaches the cell.
+     - Review case RV2: the start-up is armed for the whole released time. START still holds the
+       sensor's gate and drain at its source and the loop amplifier's output stage off.
+   * - The array is drawn as one mirrored row, the sensor in its own well at the centre and each
+       reference stack split half to each side, with dummies at both ends.
+     - A two-dimensional common centroid needs wiring that the short layout script does not
+       draw. Each stack's centroid still sits at the sensor's centre.
    * - The sensor is four units of 18.6 um by 3.4 um (253 um2, IS 0.54 uA at tt) rather than one
        device of L = 10 um.
      - A 10 um length gives IS near 0.5 uA only at a W/L of 22, which is 2200 um2 of gate and

@@ -1,112 +1,121 @@
 #----------------------------------------------------------------------
-# results.py  table of worst figures from signoff sim logs
+# results.py  results tables from sign-off and crossing runs
 #----------------------------------------------------------------------
-"""Print a Markdown table of every row from `signoff sim` logs.
+"""Write doc/results.md and doc/results.rst from finished runs.
 
-Usage: python3 doc/results.py [--rst] LOG [LOG ...] > doc/results.md
+Usage: python3 doc/results.py RUN [CROSSINGS]
 
-Each log is the output of one `signoff sim` run (make corners writes
-them to build/corners/). A row's worst figure is the one furthest
-toward its limit. A row that a log reports as missed or not measured
-is printed as such, never dropped.
+RUN is the output folder of `signoff run signoff/majvtx.toml` (its
+spec/table.md), and CROSSINGS the folder of `make crossings`, whose
+logs give the second table. Both files say which runs made them.
 """
 
+import glob
 import os
 import re
 import sys
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-
-ROW = re.compile(r"^row (\w+), (met|missed) on the (\w+): (\S+) (\S+) \((.*)\) at (\w+)")
-UNMEASURED = re.compile(r"^row (\w+), not measured: (.*)$")
-SCHEMATIC = re.compile(r"^Not a sign-off\. Schematic of (.*?); runs in")
+CONFIGS = ("majvtx.limits.toml", "majvtx.toml")
 DRAWN = ("mvx_array", "mvx_pair", "mvx_phit")
+ROW = re.compile(r"^row (\w+), (met|missed)[^:]*: (\S+) (\S*) ?\((.*)\) at (\w+)")
+UNMEASURED = re.compile(r"^row (\w+), not measured: (.*)$")
 
 
-def bounds(text):
-    low = re.search(r"at least ([-+0-9.eE]+)", text)
-    high = re.search(r"at most ([-+0-9.eE]+)", text)
-    return (float(low.group(1)) if low else None, float(high.group(1)) if high else None)
-
-
-def slack(value, low, high):
-    margins = []
-    if low is not None:
-        margins.append(value - low)
-    if high is not None:
-        margins.append(high - value)
-    return min(margins) if margins else 0.0
-
-
-def row_corners():
-    """Rows that name their corners, from the configuration and its include."""
-    corners = {}
-    for name in ("majvtx.limits.toml", "majvtx.toml"):
+def rows_by_about():
+    """Row names by their about text, and the drawn cells the benches extract."""
+    names, drawn = {}, set()
+    for name in CONFIGS:
         with open(os.path.join(ROOT, "signoff", name), "rb") as handle:
-            for spec in tomllib.load(handle).get("spec", []):
-                if "corners" in spec:
-                    corners[spec["name"]] = set(spec["corners"])
-    return corners
+            config = tomllib.load(handle)
+        for spec in config.get("spec", []):
+            names[spec["about"].strip()] = (spec["name"], spec.get("stretch", False))
+        drawn |= {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+    return names, drawn
 
 
-def main(arguments):
-    rst = arguments[:1] == ["--rst"]
-    paths = arguments[1:] if rst else arguments
-    if not paths:
-        sys.exit("usage: results.py [--rst] LOG [LOG ...]")
-    limited = row_corners()
-    rows = {}
-    for path in paths:
+def cells(line):
+    return [cell.strip() for cell in line.strip().strip("|").split("|")]
+
+
+def main_table(run):
+    path = os.path.join(run, "spec", "table.md")
+    if not os.path.isfile(path):
+        sys.exit(f"results.py: missing {path}")
+    names, drawn = rows_by_about()
+    netlist = "extracted core" if drawn >= set(DRAWN) else "schematic"
+    with open(path) as handle:
+        lines = [line for line in handle if line.startswith("|")]
+    heading = cells(lines[0])
+    table = []
+    for line in lines[2:]:
+        entry = dict(zip(heading, cells(line)))
+        about = entry["Row"]
+        if about not in names:
+            sys.exit(f"results.py: no row has the description '{about}'")
+        name, stretch = names[about]
+        state = entry["Status"] + (" (stretch)" if stretch else "")
+        table.append([name, entry["Limit"], entry["Worst"], entry["Unit"], entry["Where"], state,
+                      netlist])
+    if not table:
+        sys.exit(f"results.py: no row in {path}")
+    return sorted(table), ["Row", "Limit", "Worst", "Unit", "Corner", "State", "Netlist"]
+
+
+def crossing_table(folder):
+    table = []
+    logs = sorted(glob.glob(os.path.join(folder, "*.log")))
+    if not logs:
+        sys.exit(f"results.py: no log in {folder}")
+    for path in logs:
+        bench = os.path.basename(path)[:-4]
         with open(path) as handle:
-            lines = handle.readlines()
-        netlist = "schematic"
-        for line in lines:
-            match = SCHEMATIC.match(line)
-            if match and "more" not in match.group(1):
-                listed = [cell.strip() for cell in match.group(1).split(",")]
-                if not any(cell in listed for cell in DRAWN):
-                    netlist = "extracted core"
-        for line in lines:
+            text = handle.read()
+        found = False
+        for line in text.splitlines():
             match = ROW.match(line)
             if match:
-                name, state, _, value, unit, limit, corner = match.groups()
-                if name in limited and corner not in limited[name]:
-                    continue
-                low, high = bounds(limit)
-                entry = (slack(float(value), low, high), float(value), unit, limit, corner,
-                         state, netlist)
-                if name not in rows or entry[0] < rows[name][0]:
-                    rows[name] = entry
+                name, state, value, unit, limit, corner = match.groups()
+                table.append([bench, name, limit, f"{float(value):.4g}", unit, corner, state])
+                found = True
                 continue
             match = UNMEASURED.match(line)
             if match:
-                rows[match.group(1)] = (float("-inf"), None, "", "", "", "not measured", "")
-    if not rows:
-        sys.exit("results.py: no row found in the logs")
+                table.append([bench, match.group(1), "", "", "", "", "not measured"])
+                found = True
+        if not found:
+            sys.exit(f"results.py: no row in {path}")
+    return table, ["Bench", "Row", "Limit", "Worst", "Unit", "Crossing", "State"]
 
-    table = []
-    for name in sorted(rows):
-        _, value, unit, limit, corner, state, netlist = rows[name]
-        shown = "" if value is None else f"{value:.4g}"
-        table.append([name, limit, shown, unit, corner, state, netlist])
-    heading = ["Row", "Limit", "Worst", "Unit", "Corner", "State", "Netlist"]
-    if rst:
-        print(f".. generated by doc/results.py from {len(paths)} signoff sim logs")
-        print()
-        print(".. list-table::")
-        print("   :header-rows: 1")
-        print()
-        for line in [heading] + table:
-            print(f"   * - {line[0]}")
-            for cell in line[1:]:
-                print(f"     - {cell}")
-    else:
-        print(f"<!-- generated by doc/results.py from {len(paths)} signoff sim logs -->")
-        print("| " + " | ".join(heading) + " |")
-        print("|" + "---|" * len(heading))
-        for line in table:
-            print("| " + " | ".join(line) + " |")
+
+def markdown(table, heading):
+    out = ["| " + " | ".join(heading) + " |", "|" + "---|" * len(heading)]
+    out += ["| " + " | ".join(line) + " |" for line in table]
+    return "\n".join(out)
+
+
+def rst(table, heading):
+    out = [".. list-table::", "   :header-rows: 1", ""]
+    for line in [heading] + table:
+        out.append(f"   * - {line[0]}")
+        out += [f"     - {cell}" for cell in line[1:]]
+    return "\n".join(out)
+
+
+def main(arguments):
+    if len(arguments) not in (1, 2):
+        sys.exit("usage: results.py RUN [CROSSINGS]")
+    main_rows = main_table(arguments[0])
+    note = f"generated by doc/results.py from {arguments[0]}/spec/table.md"
+    with open(os.path.join(ROOT, "doc", "results.rst"), "w") as handle:
+        handle.write(f".. {note}\n\n{rst(*main_rows)}\n")
+    text = f"<!-- {note} -->\n{markdown(*main_rows)}\n"
+    if len(arguments) == 2:
+        text += (f"\n<!-- crossings generated by doc/results.py from {arguments[1]}/*.log -->\n"
+                 f"{markdown(*crossing_table(arguments[1]))}\n")
+    with open(os.path.join(ROOT, "doc", "results.md"), "w") as handle:
+        handle.write(text)
 
 
 if __name__ == "__main__":
