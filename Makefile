@@ -8,6 +8,7 @@ CORE   := signoff/core.toml
 BENCHES := wakeup error gain startup pm sample trim drift vddloss
 BLOCK_BENCHES := startup pm error sample
 CROSSINGS := ss_cold_high ff_hot_low ss_bcs ff_wcs
+SOURCES := cells benches layout measure rtl signoff tests
 comma := ,
 space := $(empty) $(empty)
 
@@ -63,6 +64,9 @@ sim: deps rtl layout
 # The sign-off run and the crossings give the results tables. Not part of
 # CI, which runs the same sign-off but cannot commit its figures.
 results: deps rtl layout
+	mkdir -p build
+	{ git rev-parse --short HEAD; git status --porcelain --untracked-files=no -- $(SOURCES); } \
+	  > build/results.commit
 	$(SIGNOFF) run $(CONFIG)
 	$(PYTHON) doc/results.py build/signoff/majvtx build/crossings
 
@@ -70,6 +74,8 @@ results: deps rtl layout
 # ranges, outside CI; the logs are the record for doc/results.md.
 crossings: deps rtl layout
 	mkdir -p build/crossings
+	{ git rev-parse --short HEAD; git status --porcelain --untracked-files=no -- $(SOURCES); } \
+	  > build/crossings.commit
 	for bench in $(BLOCK_BENCHES) vddloss; do \
 	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(subst $(space),$(comma),$(CROSSINGS)) \
 	    --samples 0 --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1; done

@@ -120,17 +120,17 @@ overshoots by up to about 0.2 V on the way back.
 5 Characteristics
 =================
 
-The table gives each row with its limit and the worst figure over the five corners of section 6.
-Every figure is from the schematic with estimated wire loads, made by the `signoff sim` runs of
-`make corners` on the cells of commit 909f211, whose circuits are unchanged since (each bench of
-section 7 at each corner, error with 50 mismatch samples at tt).
-The rows pd_vref, pm_iref, pm_loop_dosed, pm_buffer_dosed, pair_headroom and wakeup_codes are the
-project's own. error_sigma is not measured, because one of the 50 samples stalls in the
-simulator at the reference's kick; the other 49 give 4.68 mV.
+The table gives each row with its limit and the worst figure over the five corners of section 6,
+from the sign-off run of `make results` on commit 289bce2 (every bench of section 7 at each
+corner, error with 50 fixed-seed mismatch samples at tt). The drawn core cells were simulated from
+their extracted netlists and the other cells from their schematics with estimated wire loads. The
+rows pd_vref, pm_iref, pm_loop_dosed, pm_buffer_dosed, pair_headroom, wakeup_codes,
+sample_recovery and vdd_loss are the project's own. The rows of the model, the sequencer's bench,
+the reset test and the flow are not measured yet.
 
 .. include:: results.rst
 
-Further figures at tt from the same runs are listed below.
+Further figures at tt from the same run are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -144,24 +144,33 @@ Further figures at tt from the same runs are listed below.
    * - slope factor n, fitted
      - 1.502
      - error
-   * - IS of the sensor (four units)
-     - 0.545 uA
-     - wakeup (fit)
+   * - sink current over the sensor's fitted IS
+     - 1.525
+     - error
    * - sink current, 1.54 IS
-     - 0.847 uA
+     - 0.834 uA
      - startup
    * - drain-source voltage over phit
      - 0.987
      - error
    * - loop amplifier unity-gain frequency
-     - 327 kHz
+     - 331 kHz
      - pm
    * - buffer unity-gain frequency
-     - 1.14 MHz
+     - 1.38 MHz
      - pm
    * - READY after EN
      - 44.2 us
      - wakeup
+   * - VOUT back within 1 mV after the ADC's kick
+     - 4.38 us
+     - sample
+   * - sensor grounded after VDD falls below 1.08 V
+     - 6.05 us
+     - vddloss
+
+The plots below are from earlier schematic runs at tt (make plots) and have not been redrawn on
+the extracted core.
 
 .. image:: wakeup_tt.png
 

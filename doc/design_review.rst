@@ -188,8 +188,10 @@ or run that covers it.
      - The buffer's phase margin of 58.4 degrees at ff_hot on the schematic left little for the
        drawn pair and the ADC's switch.
      - medium
-     - The pair is drawn and extracted in every bench. A pair of twice the area was tried for
-       RV1 and cost the buffer 8 degrees at ff_hot, so it was kept at 160 um2 a device.
+     - The nulling resistor of mvx_ota grew from 50 um to 65 um of rhigh, which raised the
+       buffer's worst margin on the extracted core from 57.9 to 64.6 degrees (ff_hot). The pair
+       is drawn and extracted in every bench. A pair of twice the area was tried for RV1 and cost
+       the buffer 8 degrees at ff_hot, so it was kept at 160 um2 a device.
      - Row pm_buffer at every corner on the extracted core. Bench sample prints overshoot_mv.
    * - RV6
      - VOUT's noise is not known.
