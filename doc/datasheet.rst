@@ -169,8 +169,8 @@ Further figures at tt from the same run are listed below.
      - 6.05 us
      - vddloss
 
-The plots below are from earlier schematic runs at tt (make plots) and have not been redrawn on
-the extracted core.
+The plots below are from the wakeup bench at tt on the extracted core (make plots, commit
+289bce2).
 
 .. image:: wakeup_tt.png
 

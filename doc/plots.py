@@ -51,7 +51,7 @@ def wakeup():
     axes[1].set_ylabel("V")
     axes[1].set_xlabel("time (us)")
     axes[1].legend(loc="center right")
-    figure.suptitle("Wake-up at tt, 3.3 V, 27 C (schematic)")
+    figure.suptitle("Wake-up at tt, 3.3 V, 27 C (extracted core)")
     figure.tight_layout()
     figure.savefig(os.path.join(ROOT, "doc", "wakeup_tt.png"), dpi=90)
 

@@ -164,3 +164,9 @@ On the extracted core the buffer kept 57.9 degrees at ff_hot (bench pm), where t
 resistance puts the nulling zero of the 50 um rhigh highest. The resistor became 65 um long. Bench
 pm then gave 64.6 degrees at ff_hot and 70.2 at ss_cold (wcs resistance). At 80 um ff_hot reached
 69 degrees but ss_cold fell to 59.6.
+
+One kind of stall remains. In the sign-off run of commit 289bce2, drift at tt and fs_hot (at
+-20 C and 0 C), gain at ss_cold after the shift and pm at sf_cold each needed a KLU retry. The
+drift stall at tt falls 1.5 us after RELEASE, while the reference takes off and GC falls by 0.8 V
+within about 0.3 us (scratch rerun of the drift deck at -20 C with a 5 ns maximum step). It is
+listed in signoff/pending.
