@@ -76,7 +76,8 @@ reset test and the OpenROAD flow) are listed in signoff/pending.
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the design machines, together
-with ngspice 45 (with XSPICE d_cosim and its Icarus bridge), Icarus Verilog 13, Yosys and the IHP
+with ngspice 45 (with XSPICE d_cosim and its Icarus bridge), Icarus Verilog 13, Yosys,
+KLayout with its Python module in `$PYTHON_EXE` (for layout/core.py), Magic and Netgen, and the IHP
 SG13G2 kit under `PDK_ROOT`. Python 3.11 with numpy, scipy, pytest and matplotlib runs the
 measurement and the command benches; `make deps` installs those packages from PyPI.
 
