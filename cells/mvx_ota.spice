@@ -8,11 +8,11 @@
 *------------------------------------------------------------------ bias
 * Every PMOS mirror device is two 10 um units in series. In strong
 * inversion a source's offset at the input falls only with its length.
-xpb1 ib1  IB   VDDA VDDA sg13_hv_pmos w=4u l=10u
-xpb2 IB   IB   ib1  VDDA sg13_hv_pmos w=4u l=10u
+xpb1 ib1  IB   VDDA VDDA sg13_hv_pmos w=4u l=10u          $ 20 um long, strong inversion at 0.2 uA for mirror accuracy
+xpb2 IB   IB   ib1  VDDA sg13_hv_pmos w=4u l=10u          $ as xpb1
 * Copy of IB into the NMOS bias diode
-xpv1 pv1  IB   VDDA VDDA sg13_hv_pmos w=4u l=10u
-xpv2 vbn  IB   pv1  VDDA sg13_hv_pmos w=4u l=10u
+xpv1 pv1  IB   VDDA VDDA sg13_hv_pmos w=4u l=10u          $ same as xpb1, one IB into the NMOS bias
+xpv2 vbn  IB   pv1  VDDA sg13_hv_pmos w=4u l=10u          $ as xpv1
 xnb  vbn  vbn  VSS  VSS  sg13_hv_nmos w=2u l=10u
 * Cascode bias diode, W/L of 0.1 puts it one overdrive below the cascodes
 xnc  vbc  vbn  VSS  VSS  sg13_hv_nmos w=2u l=10u
@@ -23,10 +23,10 @@ xpc  vbc  vbc  VDDA VDDA sg13_hv_pmos w=1u l=10u
 xnt  tail vbn  VSS  VSS  sg13_hv_nmos w=4u l=10u
 xpair INP INN db da tail VSS mvx_pair
 * Fold sources at twice IB, drains one VDSsat below VDDA
-xpa1 pa1  IB   VDDA VDDA sg13_hv_pmos w=8u l=10u
-xpa2 da   IB   pa1  VDDA sg13_hv_pmos w=8u l=10u
-xpd1 pd1  IB   VDDA VDDA sg13_hv_pmos w=8u l=10u
-xpd2 db   IB   pd1  VDDA sg13_hv_pmos w=8u l=10u
+xpa1 pa1  IB   VDDA VDDA sg13_hv_pmos w=8u l=10u          $ twice xpb1, 2 IB, low VSDsat leaves the pair its headroom
+xpa2 da   IB   pa1  VDDA sg13_hv_pmos w=8u l=10u          $ as xpa1
+xpd1 pd1  IB   VDDA VDDA sg13_hv_pmos w=8u l=10u          $ as xpa1
+xpd2 db   IB   pd1  VDDA sg13_hv_pmos w=8u l=10u          $ as xpa1
 * Cascodes, short and wide to keep their VSG low
 xca  ca   vbc  da   VDDA sg13_hv_pmos w=8u l=2u
 xcb  o1   vbc  db   VDDA sg13_hv_pmos w=8u l=2u
@@ -41,13 +41,13 @@ xmb2 mb   ca   VSS  VSS  sg13_hv_nmos w=2u l=10u
 
 *------------------------------------------------------------------ second stage
 * Source at five times IB sets the pull-up slew and the output pole
-xpo1 po1  IB   VDDA VDDA sg13_hv_pmos w=20u l=10u
-xpo2 OUT  IB   po1  VDDA sg13_hv_pmos w=20u l=10u
+xpo1 po1  IB   VDDA VDDA sg13_hv_pmos w=20u l=10u         $ five times xpb1
+xpo2 OUT  IB   po1  VDDA sg13_hv_pmos w=20u l=10u         $ as xpo1
 xno  OUT  o1   VSS  VSS  sg13_hv_nmos w=10u l=2u
 
 *------------------------------------------------------------------ compensation
 xcc  cc   o1   cap_cmim w=26u l=26u
-xrz  OUT  cc   VSS rhigh w=0.5u l=65u
+xrz  OUT  cc   VSS rhigh w=0.5u l=65u                    $ about 180 kOhm at typical, 50 um left the buffer 58 degrees at ff_hot
 
 *------------------------------------------------------------------ disable
 * Bias lines to their off rails and output to VSS while released is low

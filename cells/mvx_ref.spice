@@ -14,9 +14,9 @@
 * DP is the NMOS diode (9 fingers), GP takes 2 I4, GC takes 4 I4. Their
 * ratio sets the PTAT pair's current ratio, so their mismatch led the
 * error sigma. Fingers of 4 um by 10 um halve it.
-xn4  DP   DP VSS VSS sg13_hv_nmos w=36u  l=10u ng=9
-xn3  GP   DP VSS VSS sg13_hv_nmos w=72u  l=10u ng=18
-xn1  GC   DP VSS VSS sg13_hv_nmos w=144u l=10u ng=36
+xn4  DP   DP VSS VSS sg13_hv_nmos w=36u  l=10u ng=9      $ 360 um2, 0.37 mV of threshold sigma
+xn3  GP   DP VSS VSS sg13_hv_nmos w=72u  l=10u ng=18     $ twice xn4
+xn1  GC   DP VSS VSS sg13_hv_nmos w=144u l=10u ng=36     $ four times xn4
 
 *------------------------------------------------------------------ output diode
 xnr  DR   DR VSS VSS sg13_hv_nmos w=18u l=10u ng=18

@@ -94,8 +94,9 @@ inputs of the loop amplifier sit at VSS, and every bias is off. The level shifte
 without current. When VDD is off, the VDD-present detector (mvx_vddok) forces every level shifter
 to its power-down state, whatever it held. If VDD is lost during a reading, the detector acts
 faster while the macro is released, and every sensor terminal is back below 1 mV within the time
-vdd_loss of section 5 after VDD falls below 1.08 V. VDDA draws a peak of about 0.1 mA for tens of
-nanoseconds as the sensor's switches change over.
+vdd_loss of section 5 after VDD falls below 1.08 V. VDDA draws a peak of 83 to 126 uA, averaged
+over 50 ns, as the sensor's switches change over (bench vddloss in the sign-off run of commit
+289bce2).
 
 4.2 Wake-up
 -----------
@@ -115,7 +116,8 @@ falls. EN falling returns the macro to power-down at once.
 The ADC's sampling capacitor disturbs VOUT when its switch closes. With 2 pF precharged to VSS or
 to VDDA and a 1 kOhm switch, VOUT is back within 1 mV after the time sample_recovery of section 5,
 so the ADC's acquisition must last at least that long after its switch closes. The buffer
-overshoots by up to about 0.2 V on the way back.
+overshoots by up to 0.20 V on the way back (bench sample at ss_cold in the sign-off run of commit
+289bce2).
 
 5 Characteristics
 =================
@@ -272,8 +274,8 @@ schematics with estimated wire loads. mvx_array holds the sensor's four units in
 at the centre of one row, each reference stack split half to each side, and dummies at both ends.
 mvx_pair places its two devices as halves in the order A B B A between dummies, and mvx_phit
 interleaves its three linear and five diode units between dummies. The drawn cells pass the kit's
-DRC and match their schematics in LVS (`signoff run signoff/core.toml`). Their areas are listed
-below.
+DRC and match their schematics in LVS. Their areas below are the figures of `signoff run
+signoff/core.toml` on commit 8054484.
 
 .. list-table::
    :header-rows: 1
@@ -293,5 +295,7 @@ below.
 ============
 
 The real-number model, the sequencer's bench around the model, the reset test and the OpenROAD
-flow are not built yet, and the noise of VOUT is not estimated. signoff/pending lists them with
-every row that is not met, and CI prints that list.
+flow are not built yet, and the noise of VOUT is not estimated. Some transients at the cold
+corners still need one solver retry, and the detector's current when VDD is lost during
+power-down is not measured. signoff/pending lists each of these with every row that is not met,
+and CI prints that list.

@@ -145,7 +145,7 @@ or run that covers it.
      - Fix
      - Covered by
    * - RV1
-     - error_sigma had no margin (4.68 mV on 49 samples) and one sample never ran. The loop
+     - error_sigma had no margin (4.68 mV on 49 samples, make corners of commit 909f211) and one sample never ran. The loop
        mirror's ratio, the loop amplifier's offset and the buffer's offset led the sum.
      - high
      - The loop mirror of mvx_ref has fingers of 4 um by 10 um in place of 1 um by 10 um, and
@@ -168,11 +168,13 @@ or run that covers it.
      - Row startup at every corner, with a second case in bench startup that pulls GC to VDDA for
        1 us through 1 kOhm 20 us after START. The 50-sample error run needs no retry.
    * - RV3
-     - VDD lost during a reading left the sensor biased for 261 us at tt and 303 us at ss_cold.
+     - VDD lost during a reading left the sensor biased for 261 us at tt and 303 us at ss_cold (as
+       read from the waveforms of the first macro in the review).
      - high
      - mvx_vddok takes REL_H. While the macro is released, a mirror of the detector's own bias
        adds 40 to 90 nA of pull-up on its input and a wide NMOS on VDD adds pull-down, so the
-       detector forces power-down about 6 us after VDD leaves its range. Both paths are open in
+       detector forces power-down within 6.4 us of VDD leaving its range (bench
+       vddloss, sign-off run of commit 289bce2). Both paths are open in
        power-down.
      - Bench vddloss at every corner prints vdd_loss_us and idda_loss_peak_ua, with the
        project's row vdd_loss (at most 10 us).
@@ -185,13 +187,15 @@ or run that covers it.
        buffer's output each come out as two ports, which mvx_analog joins and a bench can break.
      - Benches startup, pm and sample.
    * - RV5
-     - The buffer's phase margin of 58.4 degrees at ff_hot on the schematic left little for the
+     - The buffer's phase margin of 58.4 degrees at ff_hot on the schematic (make corners of
+       commit 909f211) left little for the
        drawn pair and the ADC's switch.
      - medium
      - The nulling resistor of mvx_ota grew from 50 um to 65 um of rhigh, which raised the
-       buffer's worst margin on the extracted core from 57.9 to 64.6 degrees (ff_hot). The pair
+       buffer's worst margin on the extracted core from 57.9 to 64.6 degrees (bench pm at ff_hot,
+       the latter in the sign-off run of commit 289bce2). The pair
        is drawn and extracted in every bench. A pair of twice the area was tried for RV1 and cost
-       the buffer 8 degrees at ff_hot, so it was kept at 160 um2 a device.
+       the buffer 8 degrees at ff_hot (bench pm on the schematic, 49.8 degrees), so it was kept at 160 um2 a device.
      - Row pm_buffer at every corner on the extracted core. Bench sample prints overshoot_mv.
    * - RV6
      - VOUT's noise is not known.

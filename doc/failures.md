@@ -98,9 +98,10 @@ VDD (xbd) adds pull-down, both switched by REL_H. X then crosses the trigger wit
 VDD falling below the detector's threshold. The extra pull-down keeps the released threshold at
 least 85 mV below the rising threshold at every corner (scratch transient of the detector and
 eight level shifters, REL_H high, VDD falling over 1 ms), so the detector cannot release the macro
-again once it has forced power-down. Both switches are open in power-down. Bench vddloss gives
-5.8 us at tt and 6.1 us at ss_cold, the worst corner, from VDD crossing 1.08 V to every sensor
-terminal below 1 mV. The peak of its 50 ns average VDDA current (103 uA at ff_hot) comes from the
+again once it has forced power-down. Both switches are open in power-down. Bench vddloss then gave
+5.8 us at tt and 6.1 us at ss_cold from VDD crossing 1.08 V to every sensor terminal below 1 mV.
+After the slower detector edges of section 12, the sign-off run of commit 289bce2 gives 6.4 us at
+fs_hot, the worst corner. The peak of its 50 ns average VDDA current (103 uA at ff_hot) comes from the
 core's own power-down edge. While the trigger crosses, VDDA draws up to 28 uA at sf_cold, active
 current included, for about 1 us.
 
@@ -113,7 +114,7 @@ xn1 0.6 mV), in the loop amplifier (pair 1.3 mV, fold sources 1.3 mV, mirror loa
 the PTAT pair of mvx_array (1.2 mV). The loop mirror's fingers went from 1 um to 4 um wide, and
 every PMOS mirror device of mvx_ota became two 10 um devices in series, because in strong
 inversion only a longer source lowers its offset at the input. The 50-sample run then gave
-3.41 mV. Two tries were dropped. A pair of twice the area cost the buffer 8 degrees of phase
+3.41 mV, and 3.48 mV with every later change (sign-off run of commit 289bce2). Two tries were dropped. A pair of twice the area cost the buffer 8 degrees of phase
 margin at ff_hot (bench pm, 49.8 degrees), and a mirror load of four devices in series put its
 pole near the crossover (bench pm at ff_hot, loop 56.7 and buffer 55.5 degrees).
 
@@ -125,7 +126,9 @@ START. The start-up is now armed while REL_H is high. A 1 um by 50 um PMOS (five
 series) sources 1.4 uA into DP until copies of M2 and M3 in series, mirrored up 72 times, take it
 to VSS at about a quarter of the settled current. With 0.7 uA the start took 25.8 us at ss_cold
 and the wake-up 37.6 us (benches startup and wakeup), because the larger loop mirror of section 9
-needs more charge. The error at tt is unchanged (bench error, 0.052 mV).
+needs more charge. With 1.4 uA the sign-off run of commit 289bce2 gives a start of 27.6 us at
+fs_hot (after the pull on GC) and a wake-up of 29.1 us at ss_cold. The error at tt is unchanged
+(bench error, 0.052 mV).
 
 ## 11 Phase margin taken at the reference's zero state
 
@@ -156,7 +159,14 @@ VDDA. The trigger's capacitor grew to 216 fF, and 54 fF on the buffer's inner no
 VDDOK_H give edges of tens to hundreds of nanoseconds (mvx_vddok). The fixtures now ramp VDDA over
 10 us, then VDD, and raise RELEASE 11 us after VDD is in range, as the pin rules of the datasheet
 ask, with the trim inputs following VDD up. The error bench's 50-sample run at tt then needed no
-retry. The retries of the command benches stay as a fallback and print a line when they fire.
+retry (signoff sim at tt, and again in the sign-off run of commit 289bce2). The retries of the
+command benches stay as a fallback and print a line when they fire.
+
+One kind of stall remains. In the sign-off run of commit 289bce2, drift at tt and fs_hot (at
+-20 C and 0 C), gain at ss_cold after the shift and pm at sf_cold each needed a KLU retry. The
+drift stall at tt falls 1.5 us after RELEASE, while the reference takes off and GC falls by 0.8 V
+within about 0.3 us (scratch rerun of the drift deck at -20 C with a 5 ns maximum step). It is
+listed in signoff/pending.
 
 ## 13 Buffer phase margin at ff_hot
 
@@ -164,9 +174,3 @@ On the extracted core the buffer kept 57.9 degrees at ff_hot (bench pm), where t
 resistance puts the nulling zero of the 50 um rhigh highest. The resistor became 65 um long. Bench
 pm then gave 64.6 degrees at ff_hot and 70.2 at ss_cold (wcs resistance). At 80 um ff_hot reached
 69 degrees but ss_cold fell to 59.6.
-
-One kind of stall remains. In the sign-off run of commit 289bce2, drift at tt and fs_hot (at
--20 C and 0 C), gain at ss_cold after the shift and pm at sf_cold each needed a KLU retry. The
-drift stall at tt falls 1.5 us after RELEASE, while the reference takes off and GC falls by 0.8 V
-within about 0.3 us (scratch rerun of the drift deck at -20 C with a 5 ns maximum step). It is
-listed in signoff/pending.
