@@ -5,14 +5,14 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/majvtx.toml
 CORE   := signoff/core.toml
-BENCHES := wakeup error gain startup pm sample trim drift vddloss
+BENCHES := wakeup error gain startup pm sample trim drift vddloss model
 BLOCK_BENCHES := startup pm error sample
 CROSSINGS := ss_cold_high ff_hot_low ss_bcs ff_wcs
 SOURCES := cells benches layout measure rtl signoff tests
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: all deps rtl test unit seq-test signoff sim results crossings plots pending layout clean
+.PHONY: all deps rtl test unit seq-test flow linearity signoff sim results crossings plots pending layout clean
 
 all: rtl
 
@@ -21,11 +21,15 @@ deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
 #------------------------------------------------------------------ sequencer
-rtl: build/rtl/mvx_seq.vvp
+rtl: build/rtl/mvx_seq.vvp build/rtl/mvx_model.vvp
 
 build/rtl/mvx_seq.vvp: rtl/mvx_seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ rtl/mvx_seq.sv
+
+build/rtl/mvx_model.vvp: model/mvx_model.sv rtl/mvx_seq.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -s mvx_model -o $@ model/mvx_model.sv rtl/mvx_seq.sv
 
 build/rtl/tb_mvx_seq.vvp: rtl/mvx_seq.sv tests/rtl/tb_mvx_seq.sv
 	mkdir -p build/rtl
@@ -34,6 +38,10 @@ build/rtl/tb_mvx_seq.vvp: rtl/mvx_seq.sv tests/rtl/tb_mvx_seq.sv
 seq-test: build/rtl/tb_mvx_seq.vvp
 	vvp -n build/rtl/tb_mvx_seq.vvp > build/rtl/tb_mvx_seq.log; status=$$?; \
 	cat build/rtl/tb_mvx_seq.log; exit $$status
+
+# The kit's stock OpenROAD flow on the sequencer, as the sign-off runs it
+flow:
+	$(PYTHON) flow/run.py
 
 #------------------------------------------------------------------ layout
 # The kit's PCells need KLayout's Python module, which $PYTHON_EXE carries.
@@ -69,6 +77,12 @@ results: deps rtl layout
 	  > build/results.commit
 	$(SIGNOFF) run $(CONFIG)
 	$(PYTHON) doc/results.py build/signoff/majvtx build/crossings
+	$(MAKE) linearity
+
+# Full dose linearity on the model, with the parameters that bench model
+# took at each corner in the last sign-off run
+linearity:
+	$(PYTHON) model/linearity.py build/signoff/majvtx/spec/model "$$(head -1 build/results.commit)" doc/linearity.md
 
 # Each block's shortest bench at the crossings of the specification's
 # ranges, outside CI; the logs are the record for doc/results.md.

@@ -174,3 +174,23 @@ On the extracted core the buffer kept 57.9 degrees at ff_hot (bench pm), where t
 resistance puts the nulling zero of the 50 um rhigh highest. The resistor became 65 um long. Bench
 pm then gave 64.6 degrees at ff_hot and 70.2 at ss_cold (wcs resistance). At 80 um ff_hot reached
 69 degrees but ss_cold fell to 59.6.
+
+## 14 Sequencer floorplan stopped in the power grid
+
+The stock flow stopped at the floorplan with PDN-0185. The kit's grid places its TopMetal1 straps
+at an offset of 13.6 um and a pitch of 75.6 um, so a core narrower than about 54 um holds none. At
+40 % utilisation the sequencer's core was 43 um wide. flow/config.mk sets a utilisation of 22 %,
+which gives a core of about 58 um.
+
+## 15 Sequencer routing took 27 iterations
+
+With the platform's own tracks the detailed router needed 27 iterations and 76 s to clear one
+Metal3 spacing violation between the VDD rail and the net start. flow/tracks.tcl sets pitches of
+0.48 um in x and 0.42 um in y on Metal1 to Metal5, and flow/fastroute.tcl a layer adjustment of
+0.3. Routing then took 7 s and the whole flow 59 s in place of 132 s.
+
+## 16 An empty router report read as a clean route
+
+The router leaves its DRC report empty when the route is clean, so a count of its lines could not
+tell a clean route from a report that was never written. flow/run.py takes the count from the
+metric detailedroute__route__drc_errors of the route step and fails when the report disagrees.
