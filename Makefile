@@ -96,6 +96,7 @@ crossings: deps rtl layout
 
 plots: deps rtl layout
 	$(SIGNOFF) sim $(CONFIG) wakeup --corner tt
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
 	$(PYTHON) doc/plots.py
 
 clean:

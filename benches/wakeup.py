@@ -78,14 +78,14 @@ def one_run(corner, label, vfbo, code):
 .control
 {alter}set wr_singlescale
 set wr_vecnames
-save v(vout) v(vdda) v(en) v(ready) v(xdut.xcore.s) v(xdut.d) v(xdut.g) v(xdut.xcore.vref) i(vdda)
+save v(vout) v(vdda) v(en) v(ready) v(release) v(start) v(clk) v(xdut.xcore.s) v(xdut.d) v(xdut.g) v(xdut.xcore.vref) i(vdda)
 tran 50n {STOP}u 0 200n
 let idda = -i(vdda)
 let vs = v(xdut.xcore.s)
 let vd = v(xdut.d)
 let vg = v(xdut.g)
 let vref = v(xdut.xcore.vref)
-wrdata wakeup_{label}.txt v(vout) v(vdda) v(en) v(ready) vs vd vg vref idda
+wrdata wakeup_{label}.txt v(vout) v(vdda) v(en) v(ready) v(release) v(start) v(clk) vs vd vg vref idda
 .endc
 """
     bench.run(corner, f"wakeup_{label}", bench.compose(corner, f"* wakeup {label}", body))

@@ -1,11 +1,12 @@
 #----------------------------------------------------------------------
 # plots.py  datasheet curves from the typical-corner bench runs
 #----------------------------------------------------------------------
-"""Writes doc/wakeup_tt.png and doc/uicm_fit_tt.png.
+"""Writes the datasheet's curves at tt into doc/.
 
-Run after `signoff sim signoff/majvtx.toml wakeup --corner tt`, whose
-run folder holds the waveforms and the sweep of the reference sensor.
-The PNG files are generated; this script is their source.
+Run after `signoff sim signoff/majvtx.toml wakeup --corner tt` and the
+same for bench model, whose run folders hold the waveforms, the sweep of
+the reference sensor and the readings over the shift. The PNG files are
+generated; this script is their source.
 """
 
 import os
@@ -25,10 +26,11 @@ from measure.uicm import fit_file  # noqa: E402
 import mvxbench  # noqa: E402
 
 RUN = os.path.join(ROOT, "build", "signoff", "majvtx.sim.wakeup", "spec", "wakeup", "tt")
+MODEL_RUN = os.path.join(ROOT, "build", "signoff", "majvtx.sim.model", "spec", "model", "tt")
 
 
-def load(name):
-    path = os.path.join(RUN, name)
+def load(name, run=RUN):
+    path = os.path.join(run, name)
     if not os.path.isfile(path):
         sys.exit(f"plots: missing {path}; run the wakeup bench at tt first")
     with open(path) as handle:
@@ -75,6 +77,87 @@ def uicm():
     figure.savefig(os.path.join(ROOT, "doc", "uicm_fit_tt.png"), dpi=90)
 
 
+def edge(time, signal, level, after=0.0):
+    index = np.nonzero((time > after) & (signal > level))[0]
+    if len(index) == 0:
+        sys.exit("plots: edge not found")
+    return time[index[0]]
+
+
+def settling():
+    """VDDA - VOUT - |VT| over the first 50 us after EN, with the 1 mV band."""
+    data = load("wakeup_fresh.txt")
+    fit = fit_file(os.path.join(RUN, "wakeup_fit_fresh.uicm"))
+    time = 1e6 * data["time"]
+    t_en = edge(time, data["v(en)"], 0.6, 70.0)
+    t_ready = edge(time, data["v(ready)"], 0.6, t_en)
+    window = (time >= t_en - 2) & (time <= t_en + 50)
+    error = 1e3 * (data["v(vdda)"] - data["v(vout)"] - fit.vt)
+    figure, axes = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    for axis in axes:
+        axis.plot(time[window] - t_en, error[window])
+        axis.axvline(t_ready - t_en, color="gray", linestyle="--", label="READY")
+    axes[0].set_ylabel("mV")
+    axes[0].legend(loc="upper right")
+    axes[1].axhspan(-1, 1, color="green", alpha=0.15, label="1 mV band")
+    axes[1].set_ylim(-5, 5)
+    axes[1].set_ylabel("mV")
+    axes[1].set_xlabel("time after EN (us)")
+    axes[1].legend(loc="upper right")
+    figure.suptitle("VDDA - VOUT - |VT| after EN at tt (extracted core)")
+    figure.tight_layout()
+    figure.savefig(os.path.join(ROOT, "doc", "settling_tt.png"), dpi=90)
+
+
+def timing():
+    """EN, CLK, RELEASE, START, READY and VOUT from the same run."""
+    data = load("wakeup_fresh.txt")
+    time = 1e6 * data["time"]
+    t_en = edge(time, data["v(en)"], 0.6, 70.0)
+    window = (time >= t_en - 3) & (time <= t_en + 50)
+    rows = [("EN", "v(en)"), ("CLK", "v(clk)"), ("RELEASE", "v(release)"),
+            ("START", "v(start)"), ("READY", "v(ready)")]
+    figure, axis = plt.subplots(figsize=(7, 3.8))
+    for index, (label, key) in enumerate(rows):
+        offset = 1.6 * (len(rows) - index)
+        axis.plot(time[window] - t_en, offset + data[key][window], linewidth=1)
+        axis.text(-3.5, offset + 0.3, label, ha="right", fontsize=8)
+    axis.plot(time[window] - t_en, data["v(vout)"][window] / 3.3 * 1.2 - 0.2, linewidth=1)
+    axis.text(-3.5, 0.2, "VOUT", ha="right", fontsize=8)
+    axis.set_yticks([])
+    axis.set_xlim(-3, 50)
+    axis.set_xlabel("time after EN (us), CLK 1 MHz")
+    axis.set_title("Wake-up timing at tt (VOUT scaled, 0 to VDDA)")
+    figure.tight_layout()
+    figure.savefig(os.path.join(ROOT, "doc", "timing_tt.png"), dpi=90)
+
+
+def transfer():
+    """VOUT and its error against the shift, transistors and model."""
+    path = os.path.join(MODEL_RUN, "model_sweep.txt")
+    if not os.path.isfile(path):
+        sys.exit(f"plots: missing {path}; run the model bench at tt first")
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    shift, vt, transistors, model = data.T
+    vdda = 3.3
+    figure, axes = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    axes[0].plot(shift, transistors, "o", label="transistors")
+    axes[0].plot(shift, model, "-", label="model")
+    axes[0].set_ylabel("VOUT (V)")
+    axes[0].legend(loc="upper right")
+    axes[1].plot(shift, 1e3 * (vdda - transistors - vt), "o", label="transistors")
+    axes[1].plot(shift, 1e3 * (vdda - model - vt), "-", label="model")
+    axes[1].set_ylabel("VDDA - VOUT - |VT| (mV)")
+    axes[1].set_xlabel("|VT| shift (mV)")
+    axes[1].legend(loc="lower left")
+    figure.suptitle("Transfer at tt: transistors (extracted core) and model")
+    figure.tight_layout()
+    figure.savefig(os.path.join(ROOT, "doc", "transfer_tt.png"), dpi=90)
+
+
 if __name__ == "__main__":
     wakeup()
     uicm()
+    settling()
+    timing()
+    transfer()

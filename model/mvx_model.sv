@@ -197,6 +197,9 @@ module mvx_model #(
             settled = target + (settled - target) * $exp(-STEP_NS / tau_ns);
             #(STEP_NS);
         end
+
+        // Cleared as the loop ends, so no later RELEASE shows the old value
+        settled = 0.0;
     end
 
     always @* begin

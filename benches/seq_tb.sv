@@ -1,0 +1,534 @@
+// ----------------------------------------------------------------------------
+// seq_tb.sv  sequencer and pin rules, checked on the model
+// ----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module seq_tb;
+
+    // ========================================================================
+    // Model and pin rules
+    // ========================================================================
+
+    localparam real     VOS_V         = -0.00155;
+    localparam real     GAIN          = 0.9972;
+    localparam real     IDDA_ACTIVE_A = 10.25e-6;
+    localparam real     IDDA_PD_A     = 2.0e-9;
+    localparam int      TRIM_CODE     = 32;
+
+    localparam int      RELEASE_EDGE  = 3;
+    localparam int      READY_EDGE    = 45;
+    localparam realtime PERIOD        = 1000.0;
+    localparam realtime GLITCH        = 500.0;
+    localparam realtime SECOND_GAP    = 5_000.0;
+    localparam realtime VDD_QUIET     = 10_000.0;
+    localparam real     VOUT_BAND     = 1.0e-3;
+
+    localparam real     VDDA_ON       = 3.3;
+    localparam real     VDDA_LOW      = 3.0;
+    localparam real     VDDA_HIGH     = 3.6;
+    localparam real     VDD_ON        = 1.2;
+
+    // Sensor |VT| of the successive readings
+    localparam real     VT_FIRST      = 0.62;
+    localparam real     VT_SECOND     = 0.91;
+    localparam real     VT_THIRD      = 0.74;
+
+    real        vdda, vdd, vt_sensor, vout, idda;
+    logic       en, clk, ready;
+    logic [5:0] trim;
+
+    mvx_model #(
+        .VOS_V         (VOS_V),
+        .GAIN          (GAIN),
+        .IDDA_ACTIVE_A (IDDA_ACTIVE_A),
+        .IDDA_PD_A     (IDDA_PD_A),
+        .READY_CYCLES  (READY_EDGE)
+    ) dut (
+        .vdda      (vdda),
+        .vdd       (vdd),
+        .vt_sensor (vt_sensor),
+        .en        (en),
+        .clk       (clk),
+        .trim      (trim),
+        .ready     (ready),
+        .vout      (vout),
+        .idda      (idda)
+    );
+
+    // ========================================================================
+    // Clock and random phases
+    // ========================================================================
+
+    // 1 MHz, rising at 500 ns and every 1 us after. A stopped clock holds
+    // its level and restarts on the same grid.
+    bit      clock_on = 1'b1;
+    realtime clock_rise;
+
+    initial clk = 1'b0;
+
+    always #(PERIOD / 2)
+        if (clock_on)
+            clk = ~clk;
+
+    always @(posedge clk)
+        clock_rise = $realtime;
+
+    integer seed = 11;
+
+    // EN moves at these phases after a CLK rise, 5 ns or more off both edges
+    function automatic realtime draw_phase();
+        int picoseconds;
+        picoseconds = $dist_uniform(seed, 5_000, 490_000);
+        if ($dist_uniform(seed, 0, 1) == 1)
+            picoseconds += 500_000;
+        return picoseconds / 1000.0;
+    endfunction
+
+    task automatic async_delay();
+        realtime target;
+        target = clock_rise + draw_phase();
+        while (target <= $realtime)
+            target += PERIOD;
+        #(target - $realtime);
+    endtask
+
+    // ========================================================================
+    // Checks
+    // ========================================================================
+
+    string label = "power_up";
+    int    checks, failures;
+
+    task automatic check(input bit ok, input string what);
+        checks++;
+        if (!ok) begin
+            failures++;
+            $display("FAIL %0.3fus %s %s", $realtime / 1000.0, label, what);
+        end
+    endtask
+
+    function automatic bit is_nan(input real value);
+        return value != value;
+    endfunction
+
+    function automatic real expected_vout();
+        return vdda - (VOS_V + GAIN * vt_sensor);
+    endfunction
+
+    function automatic bit vout_valid();
+        real error;
+        error = vout - expected_vout();
+        return error <= VOUT_BAND && error >= -VOUT_BAND;
+    endfunction
+
+    task automatic check_power_down(input string when);
+        check(ready === 1'b0, $sformatf("READY low %s, got %b", when, ready));
+        check(vout == 0.0, $sformatf("VOUT at VSS %s, got %g V", when, vout));
+        check(idda == IDDA_PD_A, $sformatf("IDDA at its power-down value %s, got %g A", when, idda));
+    endtask
+
+    task automatic check_ready_valid(input string when);
+        check(ready === 1'b1, $sformatf("READY high %s, got %b", when, ready));
+        check(vout_valid(), $sformatf("VOUT within 1 mV of %.6f V %s, got %.6f V",
+                                      expected_vout(), when, vout));
+        check(idda == IDDA_ACTIVE_A, $sformatf("IDDA at its active value %s, got %g A", when, idda));
+    endtask
+
+    task automatic check_unknown(input string when);
+        check(ready === 1'bx, $sformatf("READY x %s, got %b", when, ready));
+        check(is_nan(vout), $sformatf("VOUT unknown (NaN) %s, got %g V", when, vout));
+    endtask
+
+    // ========================================================================
+    // Monitors
+    // ========================================================================
+
+    int      edges;
+    realtime edge_rise;
+    int      ready_rises;
+    logic    ready_before = 1'b0;
+    bit      unknown_allowed = 1'b1;
+
+    // CLK rises since EN rose
+    always @(posedge en)
+        edges = 0;
+
+    always @(posedge clk)
+        if (en === 1'b1) begin
+            edges++;
+            edge_rise = $realtime;
+        end
+
+    always @(ready) begin
+        if (ready === 1'b1) begin
+            ready_rises++;
+            check(en === 1'b1 && edges == READY_EDGE && $realtime == edge_rise,
+                  $sformatf("READY rises only on CLK edge %0d after EN, rose after edge %0d",
+                            READY_EDGE, edges));
+        end else if (ready === 1'b0 && ready_before === 1'b1) begin
+            check(en === 1'b0, "READY falls only with EN");
+        end
+        ready_before = ready;
+    end
+
+    // While EN is high VOUT leaves VSS at RELEASE and rises to its final
+    // value. Every change is checked, so a zero-width step counts too.
+    real vout_before = 0.0;
+
+    always @(vout) begin
+        if (!unknown_allowed && en === 1'b1)
+            check(vout >= vout_before && vout <= expected_vout() + VOUT_BAND,
+                  $sformatf("VOUT rises from %.6f V to at most %.6f V, stepped to %.6f V",
+                            vout_before, expected_vout(), vout));
+        vout_before = vout;
+    end
+
+    // Only the flagged supply states may leave READY or VOUT unknown
+    always @(ready or vout)
+        if (!unknown_allowed)
+            check((ready === 1'b0 || ready === 1'b1) && !is_nan(vout),
+                  $sformatf("READY %b and VOUT %g V known outside a flagged state", ready, vout));
+
+    // ========================================================================
+    // Stimulus steps
+    // ========================================================================
+
+    // EN rises now, the outputs staying in power-down
+    task automatic enable();
+        en = 1'b1;
+        #0.001;
+        check_power_down("as EN rises");
+    endtask
+
+    realtime en_fell;
+
+    // EN falls now and the outputs clear in the same time step
+    task automatic disable_en(input string when);
+        en_fell = $realtime;
+        en      = 1'b0;
+        #0.001;
+        check_power_down($sformatf("at once when EN falls %s", when));
+    endtask
+
+    // CLK rises FIRST to LAST after EN rose, checked 1 ps after each
+    task automatic follow(input int first, input int last);
+        for (int edge_number = first; edge_number <= last; edge_number++) begin
+            @(posedge clk);
+            #0.001;
+            check(ready === (edge_number >= READY_EDGE),
+                  $sformatf("READY %b after CLK edge %0d", ready, edge_number));
+            check(idda == (edge_number >= RELEASE_EDGE ? IDDA_ACTIVE_A : IDDA_PD_A),
+                  $sformatf("IDDA %g A after CLK edge %0d", idda, edge_number));
+            if (edge_number < RELEASE_EDGE)
+                check(vout == 0.0, $sformatf("VOUT %g V before release, edge %0d",
+                                             vout, edge_number));
+            if (edge_number == READY_EDGE)
+                check(vout_valid(), $sformatf("VOUT within 1 mV of %.6f V at READY, got %.6f V",
+                                              expected_vout(), vout));
+        end
+    endtask
+
+    task automatic hold_ready(input int rises);
+        repeat (rises) begin
+            @(posedge clk);
+            #0.001;
+            check_ready_valid("after READY");
+        end
+    endtask
+
+    task automatic watch_power_down(input int rises, input string when);
+        repeat (rises) begin
+            @(posedge clk);
+            #0.001;
+            check_power_down(when);
+        end
+    endtask
+
+    task automatic reading();
+        async_delay();
+        enable();
+        follow(1, READY_EDGE);
+    endtask
+
+    // EN low for 500 ns, then high again, the reading starting over
+    task automatic glitch_low();
+        realtime fall;
+        fall = $realtime;
+        disable_en("for a glitch");
+        #(fall + GLITCH - 0.001 - $realtime);
+        check_power_down("through the glitch");
+        #0.001;
+        enable();
+        follow(1, READY_EDGE);
+    endtask
+
+    // EN high for 500 ns in power-down, starting PHASE after a CLK rise
+    task automatic pulse_high(input realtime phase);
+        int rises;
+        rises = ready_rises;
+        @(posedge clk);
+        #(phase);
+        enable();
+        #(GLITCH - 0.001);
+        disable_en("after a pulse");
+        watch_power_down(READY_EDGE + 5, "after a pulse");
+        check(ready_rises == rises, "no READY from a 500 ns pulse");
+    endtask
+
+    task automatic stop_clock(input logic level);
+        if (clk !== level)
+            @(clk);
+        #(PERIOD / 4);
+        clock_on = 1'b0;
+    endtask
+
+    task automatic start_clock();
+        clock_on = 1'b1;
+    endtask
+
+    task automatic expect_flag(input string cause);
+        $display("expect flag: %s", cause);
+    endtask
+
+    task automatic set_vdd(input real value, input realtime after);
+        #(after);
+        vdd = value;
+    endtask
+
+    // VDD from 0 up to the lower edge of its range, entered now
+    realtime vdd_entered;
+
+    task automatic vdd_up();
+        set_vdd(0.6, 400.0);
+        set_vdd(1.05, 400.0);
+        set_vdd(1.10, draw_phase());
+        vdd_entered = $realtime;
+    endtask
+
+    task automatic wait_vdd_quiet();
+        if (vdd_entered + VDD_QUIET > $realtime)
+            #(vdd_entered + VDD_QUIET - $realtime);
+        async_delay();
+    endtask
+
+    // ========================================================================
+    // Cases
+    // ========================================================================
+
+    initial begin
+        vdda      = 0.0;
+        vdd       = 0.0;
+        vt_sensor = VT_FIRST;
+        trim      = 6'(TRIM_CODE);
+        en        = 1'b0;
+
+        // Power-up: VDDA, then VDD, EN low throughout
+        for (int step = 1; step <= 32; step++)
+            #100 vdda = 0.1 * step;
+        #100 vdda = VDDA_ON;
+        #1_000;
+        vdd_up();
+        set_vdd(VDD_ON, 400.0);
+        #(vdd_entered + 2 * VDD_QUIET - $realtime);
+        unknown_allowed = 1'b0;
+        watch_power_down(3, "after power-up");
+
+        // ------------------------------------------------------------ a
+        label = "a_normal";
+        check_power_down("before EN");
+        reading();
+        hold_ready(10);
+        async_delay();
+        disable_en("after READY");
+        watch_power_down(3, "after the reading");
+
+        // ------------------------------------------------------------ e
+        label = "e_second";
+        vt_sensor = VT_SECOND;
+        #(en_fell + SECOND_GAP - $realtime);
+        check_power_down("before the second EN");
+        enable();
+        follow(1, READY_EDGE);
+        hold_ready(3);
+        async_delay();
+        disable_en("after the second reading");
+        watch_power_down(10, "after the second reading");
+
+        // ------------------------------------------------------------ b
+        label = "b_glitch_before_ready";
+        vt_sensor = VT_THIRD;
+        async_delay();
+        enable();
+        follow(1, 20);
+        async_delay();
+        glitch_low();
+        hold_ready(3);
+
+        label = "b_glitch_after_ready";
+        async_delay();
+        glitch_low();
+        hold_ready(3);
+        async_delay();
+        disable_en("after READY");
+        watch_power_down(5, "after the glitches");
+
+        label = "b_pulse";
+        pulse_high(100.0);
+        pulse_high(700.0);
+        pulse_high(draw_phase());
+
+        // ------------------------------------------------------------ c
+        label = "c_stop_before_ready";
+        vdda = VDDA_HIGH;
+        async_delay();
+        enable();
+        follow(1, 20);
+        stop_clock(1'b1);
+        repeat (30) begin
+            #(PERIOD);
+            check(ready === 1'b0, "READY low while CLK is stopped");
+            check(idda == IDDA_ACTIVE_A, "IDDA active while CLK is stopped after release");
+        end
+        start_clock();
+        follow(21, READY_EDGE);
+        hold_ready(3);
+
+        label = "c_stop_after_ready";
+        stop_clock(1'b0);
+        repeat (30) begin
+            #(PERIOD);
+            check_ready_valid("while CLK is stopped");
+        end
+        async_delay();
+        disable_en("while CLK is stopped");
+        #(3 * PERIOD);
+        check_power_down("while CLK is stopped");
+        start_clock();
+        watch_power_down(5, "after CLK restarts");
+
+        // ------------------------------------------------------------ d
+        // VDD lost after READY, EN falls while VDD is off
+        label = "d_vdd_lost_after_ready";
+        vdda = VDDA_LOW;
+        reading();
+        hold_ready(2);
+        async_delay();
+        unknown_allowed = 1'b1;
+        set_vdd(1.10, 0.0);
+        expect_flag("VDD below its range with EN high");
+        set_vdd(1.05, 200.0);
+        #0.001;
+        check_unknown("at once when VDD leaves its range");
+        set_vdd(0.6, 200.0);
+        set_vdd(0.0, 200.0);
+        repeat (5) begin
+            @(posedge clk);
+            #0.001;
+            check_unknown("with VDD off and EN high");
+        end
+        async_delay();
+        en = 1'b0;
+        #0.001;
+        check_unknown("when EN falls with VDD off");
+        repeat (5) begin
+            @(posedge clk);
+            #0.001;
+            check_unknown("with VDD off and EN low");
+        end
+        vdd_up();
+        #0.001;
+        check_power_down("at once when VDD is back with EN low");
+        unknown_allowed = 1'b0;
+        set_vdd(VDD_ON, 400.0);
+        wait_vdd_quiet();
+        enable();
+        follow(1, READY_EDGE);
+        hold_ready(2);
+        async_delay();
+        disable_en("after READY");
+
+        // VDD lost before READY, back while EN is still high
+        label = "d_vdd_lost_before_ready";
+        vt_sensor = VT_SECOND;
+        wait_vdd_quiet();
+        enable();
+        follow(1, 30);
+        async_delay();
+        unknown_allowed = 1'b1;
+        expect_flag("VDD below its range with EN high");
+        vdd = 0.9;
+        #0.001;
+        check_unknown("at once when VDD leaves its range");
+        repeat (5) begin
+            @(posedge clk);
+            #0.001;
+            check_unknown("with VDD low and EN high");
+        end
+        vdd_up();
+        set_vdd(VDD_ON, 400.0);
+        repeat (READY_EDGE) begin
+            @(posedge clk);
+            #0.001;
+            check_unknown("with VDD back and EN still high");
+        end
+        async_delay();
+        disable_en("with both supplies in range");
+        unknown_allowed = 1'b0;
+        watch_power_down(5, "after the flagged reading");
+        wait_vdd_quiet();
+        enable();
+        follow(1, READY_EDGE);
+        hold_ready(2);
+        async_delay();
+        disable_en("after READY");
+
+        // VDD off in sleep is allowed, EN early after VDD returns is not
+        label = "d_vdd_off_in_sleep";
+        watch_power_down(3, "before VDD falls");
+        set_vdd(0.9, draw_phase());
+        #0.001;
+        check_power_down("as VDD falls with EN low");
+        set_vdd(0.0, 300.0);
+        watch_power_down(20, "with VDD off in sleep");
+        vdd_up();
+        #0.001;
+        check_power_down("as VDD returns with EN low");
+        set_vdd(VDD_ON, 400.0);
+
+        label = "d_en_early";
+        #(vdd_entered + 4_000.0 - $realtime);
+        async_delay();
+        unknown_allowed = 1'b1;
+        expect_flag("EN within 10 us of VDD entering its range");
+        en = 1'b1;
+        #0.001;
+        check_unknown("when EN rises within 5 us of VDD");
+        repeat (READY_EDGE + 5) begin
+            @(posedge clk);
+            #0.001;
+            check_unknown("after an early EN");
+        end
+        async_delay();
+        disable_en("with both supplies in range");
+        unknown_allowed = 1'b0;
+        watch_power_down(5, "after the early EN");
+        vt_sensor = VT_FIRST;
+        reading();
+        hold_ready(2);
+        async_delay();
+        disable_en("after READY");
+        watch_power_down(3, "at the end");
+
+        $display("failures = %0d", failures);
+        $display("checks = %0d", checks);
+        $finish(0);
+    end
+
+    // A stalled stimulus is a testbench error, not a count of failures
+    initial begin
+        #(2_000 * PERIOD);
+        $fatal(1, "stimulus still running after %0d CLK periods", 2_000);
+    end
+
+endmodule
