@@ -8,11 +8,12 @@ CORE   := signoff/core.toml
 BENCHES := wakeup error gain startup pm sample trim drift vddloss model
 BLOCK_BENCHES := startup pm error sample
 CROSSINGS := ss_cold_high ff_hot_low ss_bcs ff_wcs
+BLOCK_DECKS := ls sw vddok
 SOURCES := cells benches layout measure rtl signoff tests
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: all deps rtl test unit seq-test flow linearity signoff sim results crossings plots pending layout clean
+.PHONY: all deps rtl test unit seq-test flow linearity blocks signoff sim results crossings plots pending layout clean
 
 all: rtl
 
@@ -82,7 +83,7 @@ results: deps rtl layout
 # Full dose linearity on the model, with the parameters that bench model
 # took at each corner in the last sign-off run
 linearity:
-	$(PYTHON) model/linearity.py build/signoff/majvtx/spec/model "$$(head -1 build/results.commit)" doc/linearity.md
+	$(PYTHON) model/linearity.py build/signoff/majvtx/spec/model "$$(head -1 build/results.commit)" doc/linearity
 
 # Each block's shortest bench at the crossings of the specification's
 # ranges, outside CI; the logs are the record for doc/results.md.
@@ -93,6 +94,13 @@ crossings: deps rtl layout
 	for bench in $(BLOCK_BENCHES) vddloss; do \
 	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(subst $(space),$(comma),$(CROSSINGS)) \
 	    --samples 0 --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1; done
+
+# The plain decks of the level shifter, the sensor switches and the VDD
+# detector, each at typical, outside CI
+blocks: deps
+	mkdir -p build/blocks
+	for bench in $(BLOCK_DECKS); do \
+	  $(SIGNOFF) sim benches/blocks.toml $$bench --corner tt --out build/blocks/$$bench || exit 1; done
 
 plots: deps rtl layout
 	$(SIGNOFF) sim $(CONFIG) wakeup --corner tt

@@ -110,14 +110,69 @@ source and turns the loop amplifier's output stage off, so that the loop only ha
 down by \|VT\| when START ends. READY rises on the 45th CLK edge after EN rises and stays high until EN
 falls. EN falling returns the macro to power-down at once.
 
+The timing diagram below is taken from the wakeup bench at tt (extracted core, fresh threshold),
+in the run named in section 5.
+
+.. image:: timing_tt.png
+
+The edges are listed below, counted in CLK rising edges after EN rises.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - Rises
+     - Falls
+   * - RELEASE
+     - edge 3
+     - with EN, at once
+   * - START
+     - edge 4
+     - edge 5
+   * - READY
+     - edge 45
+     - with EN, at once
+
 4.3 Sampling VOUT
-----------------
+-----------------
 
 The ADC's sampling capacitor disturbs VOUT when its switch closes. With 2 pF precharged to VSS or
 to VDDA and a 1 kOhm switch, VOUT is back within 1 mV after the time sample_recovery of section 5,
 so the ADC's acquisition must last at least that long after its switch closes. The buffer
 overshoots by up to 0.20 V on the way back (bench sample at ss_cold in the sign-off run of commit
 289bce2).
+
+4.4 Special sequences
+---------------------
+
+The sequences below have the outcomes given, as the seq bench checks them on the model with the
+sequencer's own RTL.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sequence
+     - Outcome
+   * - EN low for 500 ns during a reading, before or after READY
+     - READY falls and VOUT goes to VSS at once. The reading starts again, with READY 45 edges
+       after EN returns.
+   * - EN high for 500 ns in power-down
+     - The pulse spans at most one CLK edge, so RELEASE and READY stay low and the macro stays in
+       power-down.
+   * - CLK stopped with EN high before READY
+     - READY stays low and VOUT keeps settling. The count resumes with CLK, and READY rises after
+       the remaining edges.
+   * - CLK stopped with EN high after READY
+     - READY stays high and VOUT stays valid. EN falling still clears the macro at once.
+   * - VDD lost with EN high
+     - The detector returns the macro to power-down within the time vdd_loss of section 5. The
+       model prints a message and makes VOUT unknown and READY x until EN falls with both
+       supplies in range.
+   * - EN raised within 10 us of VDD entering its range
+     - Not allowed by the pin rules. The model prints a message and makes VOUT unknown and READY
+       x until EN falls.
+   * - A second reading 5 us after EN falls
+     - READY rises 45 edges after EN and VOUT is valid at READY.
 
 5 Characteristics
 =================
@@ -223,6 +278,72 @@ tool's vdd, and VDD is its parameter vdd_dig.
      - 1.08 V
      - 85 C
      - typical
+
+7 Real-number model
+===================
+
+model/mvx_model.sv is a timed SystemVerilog model of the whole macro for the microcontroller's own
+simulations. It holds the sequencer's RTL itself, so READY comes from the same count as on
+silicon. The supplies and the sensor's \|VT\| are real inputs, which the host's bench sets and
+moves to emulate dose. Its ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Function
+   * - vdda, vdd
+     - input real
+     - supply voltages, V
+   * - vt_sensor
+     - input real
+     - the sensor's \|VT\|, V
+   * - en, clk, trim[5:0]
+     - input logic
+     - as the pins EN, CLK and TRIM
+   * - ready
+     - output logic
+     - READY
+   * - vout
+     - output real
+     - VOUT, V, NaN when unknown
+   * - idda
+     - output real
+     - VDDA current, A
+
+The model follows the equations below, where RELEASE is the sequencer's own signal.
+
+- Settled output: VOUT = VDDA - (VOS_V + GAIN (\|VT\| + dV_trim)).
+- Trim: dV_trim = SLOPE_N phit (F(if) - F(3)), where F is the UICM relation of the sensor at
+  VDS = phit and if is the forward level at which the sensor carries 1.54 IS (50 + code) / 82.
+- Approach: VOUT is at VSS in power-down and leaves it at RELEASE with one time constant, set so
+  that it is within 1 mV of its settled value T_WAKE_US after RELEASE.
+- Current: IDDA_PD_A in power-down and IDDA_ACTIVE_A from RELEASE on.
+- Supply rules: VDD or VDDA out of range with EN high, either above its range at any time, EN
+  unknown, or EN rising within 10 us of VDD entering its range, prints a message, and VOUT and
+  idda turn NaN and READY x until EN falls with both supplies in range.
+
+Bench model takes the parameters at each corner from transistor runs of mvx_analog at that
+corner: VOS_V and GAIN from the readings at the 0 and 300 mV shifts against the sensor's fitted
+\|VT\|, SLOPE_N from the fit, T_WAKE_US and both currents from the same runs. It writes them to
+model_params.txt in its run folder, with the iverilog command that used them, so a corner's model
+can be compiled by hand. The defaults in the source are the tt parameters of the sign-off run named
+in section 5. A host bench sets them with iverilog -P or by parameter override.
+
+The model's agreement with the transistors (row model) is the largest VOUT difference at six
+shifts from 25 to 275 mV from which no parameter was taken. The plot below shows both at tt.
+
+.. image:: transfer_tt.png
+
+The trim term and the approach are not compared with the transistors by a row, and the model
+holds no supply sensitivity of VOUT other than VDDA itself.
+
+The full dose linearity (make linearity) runs the model over 16 steps of 20 mV at each corner,
+with the parameters of the sign-off run, and adds the largest distance of the eight transistor
+readings of bench model from their own line.
+
+.. include:: linearity.rst
 
 7 Verification
 ==============

@@ -125,8 +125,12 @@ A second reading of the plan raised five more cases. Each is kept below with its
    * - R2.5
      - The sequencer has no defined state if VDD returns with EN already high.
      - EN must be low while VDD rises and for 10 us after VDD is in range. The rule is in the
-       pin table of the datasheet.
-     - The model's flag for a violation is not built (majvtx:spec:model in signoff/pending).
+       pin table of the datasheet, and the real-number model prints a message and makes VOUT
+       unknown and READY x when EN breaks it, or when VDD or VDDA leaves its range with EN
+       high, until EN falls with both supplies in range.
+     - Bench seq (row sequencer) raises EN 4 to 5 us after VDD enters its range and drops VDD
+       with EN high before and after READY, and checks the message, the unknown outputs and the
+       next reading.
 
 3 Cases from the review of the first macro
 ==========================================
@@ -200,19 +204,31 @@ or run that covers it.
    * - RV6
      - VOUT's noise is not known.
      - medium
-     - None yet.
-     - A .noise bench at the settled point, listed in signoff/pending (noise_bench).
+     - Bench noise runs .noise at the operating point of the settled core, pinned by nodesets,
+       and integrates VOUT's noise from 1 Hz to 10 MHz. ngspice's own device totals disagreed
+       with the devices' spectra, so the bench integrates each spectrum itself and checks the
+       sum against ngspice's total. Both nulling resistors show their noise. The datasheet
+       states the figure as an estimate from .noise.
+     - Bench noise at every corner in the sign-off run, with no row, since the specification
+       gives no noise limit.
    * - RV7
      - benches/blocks/ holds three plain decks that nothing runs.
      - low
-     - None yet.
-     - Listed in signoff/pending (block_decks).
+     - make blocks runs the decks of the level shifter, the sensor switches and the VDD detector
+       at tt through benches/blocks.toml. The detector's deck had REL_H tied to VSS, so its
+       released path was never run. It now drives REL_H from a shifted RELEASE, as mvx_analog
+       does.
+     - make blocks, outside CI, with its figures in the results record.
    * - RV8
-     - VDDA draws 0.5 to 0.66 mA for about 20 ns when the detector releases the level shifters
-       as VDD comes up.
+     - VDDA draws a short current spike when the detector frees the level shifters as VDD comes
+       up.
      - low
-     - None yet.
-     - Listed in signoff/pending (vdd_up_spike).
+     - None. Slower edges in the detector and the shifters lowered the peak but not the charge,
+       which is the charge of VDDOK_H, the shifters' enable nodes and the latches that flip, and
+       at code 63 the slower latches fought longer and drew more. The datasheet states the peak
+       and the charge.
+     - Bench vddup at every corner in the sign-off run, at trim code 63, where each high bit adds
+       one flipping latch.
 
 4 Departures from the plan
 ==========================

@@ -1,6 +1,6 @@
 mvx_vddok block testbench
 *-------------------------------------------------------------------------------
-* vddok_tb.sp  VDD detector thresholds, current and power-up order
+* vddok_tb.sp  VDD detector thresholds, current, power-up and release
 *-------------------------------------------------------------------------------
 .include ../../cells/mvx_vddok.spice
 .include ../../cells/mvx_ls.spice
@@ -10,17 +10,24 @@ mvx_vddok block testbench
 * supplies
 * VDDA comes up with VDD off, VDD then ramps slowly up and down for the
 * thresholds, steps for the response times, and stays up while VDDA is
-* cycled once more.
+* cycled once more. The same ramp and steps follow with RELEASE high.
 vdda   vdda   0      pwl(0 0  100u {vdd}  89m {vdd}  89.01m 0  89.5m 0  89.6m {vdd})
 vddd   vddd   0      pwl(0 0  2m 0  42m {vdd_dig}  44m {vdd_dig}  84m 0
 +                            86m 0  86.001m {vdd_dig}  87m {vdd_dig}  87.001m 0
-+                            88m 0  88.001m {vdd_dig})
++                            88m 0  88.001m {vdd_dig}  92m {vdd_dig}  132m 0
++                            134m 0  134.001m {vdd_dig}  135m {vdd_dig}  135.001m 0)
 vsense vdda   vcell  0
 
-xdut   vddd   vcell  0  0  ok  mvx_vddok
+* RELEASE from a 1 kOhm VDD driver, which follows VDD down
+vrel   reld   0      pwl(0 0  91m 0  91.001m {vdd_dig}  92m {vdd_dig}  132m 0
++                            134.1m 0  134.101m {vdd_dig}  135m {vdd_dig}  135.001m 0)
+rrel   reld   rel    1k
+
+xdut   vddd   vcell  0  rel_h  ok  mvx_vddok
 
 * load, eight level shifters and 50 fF of wire
-xls1   vddd   vdda   0  0  o1  ob1  ok  mvx_ls
+* The first one shifts RELEASE into REL_H, as in mvx_analog.
+xls1   vddd   vdda   0  rel  rel_h  relb_h  ok  mvx_ls
 xls2   vddd   vdda   0  0  o2  ob2  ok  mvx_ls
 xls3   vddd   vdda   0  0  o3  ob3  ok  mvx_ls
 xls4   vddd   vdda   0  0  o4  ob4  ok  mvx_ls
@@ -29,10 +36,10 @@ xls6   vddd   vdda   0  0  o6  ob6  ok  mvx_ls
 xls7   vddd   vdda   0  0  o7  ob7  ok  mvx_ls
 xls8   vddd   vdda   0  0  o8  ob8  ok  mvx_ls
 xcw    ok     0      cap_cmim w=5.77u l=5.77u
-.save v(ok) v(vddd) v(vdda) i(vsense)
+.save v(ok) v(vddd) v(vdda) v(rel_h) i(vsense)
 
 .control
-tran 5u 91m 0 5u
+tran 5u 136m 0 5u
 
 * VDD off while VDDA rises
 meas tran ok_off   max v(ok)  from=0 to=2m
@@ -51,6 +58,13 @@ meas tran t_dn     when v(ok)='0.5*vdda_v' fall=1 td=87m
 * VDDA cycled with VDD up
 meas tran ok_again find v(ok) at=90.5m
 
+* released: threshold on the falling ramp, current, response to a VDD step
+meas tran rel_on   find v(rel_h) at=91.5m
+meas tran i_rel    avg i(vsense) from=91.5m to=92m
+meas tran thr_rel  find v(vddd) when v(ok)='0.5*vdda_v' fall=1 td=91m
+meas tran rel_off  find v(rel_h) at=133m
+meas tran t_dn_rel when v(ok)='0.5*vdda_v' fall=1 td=135m
+
 let threshold_v      = thr_up
 let threshold_fall_v = thr_dn
 let hysteresis_mv    = (thr_up - thr_dn)*1e3
@@ -62,6 +76,13 @@ let ok_off_mv        = ok_off*1e3
 let t_on_us          = (t_up - 86.0005m)*1e6
 let t_off_us         = (t_dn - 87.0005m)*1e6
 let ok_restart_v     = ok_again
+let rel_h_on_v       = rel_on
+let rel_h_off_mv     = rel_off*1e3
+let threshold_rel_v  = thr_rel
+let rel_margin_mv    = (thr_up - thr_rel)*1e3
+let idda_rel_na      = abs(i_rel)*1e9
+let t_off_rel_us     = (t_dn_rel - 135.0005m)*1e6
 print threshold_v threshold_fall_v hysteresis_mv idda_off_na idda_on_na idda_na ok_off_mv t_on_us t_off_us ok_restart_v
+print rel_h_on_v rel_h_off_mv threshold_rel_v rel_margin_mv idda_rel_na t_off_rel_us
 .endc
 .end

@@ -194,3 +194,26 @@ Metal3 spacing violation between the VDD rail and the net start. flow/tracks.tcl
 The router leaves its DRC report empty when the route is clean, so a count of its lines could not
 tell a clean route from a report that was never written. flow/run.py takes the count from the
 metric detailedroute__route__drc_errors of the route step and fails when the report disagrees.
+
+## 17 Noise run refused without an AC input
+
+The first noise deck stopped with "Noise input source vdda has no AC value", because the steady
+fixture's VDDA source carries none. benches/noise.py sets it with `alter vdda acmag=1` before
+.noise. ngspice also refuses .noise under KLU, so the noise deck runs the sparse solver and never
+takes the KLU retry.
+
+## 18 ngspice's device noise totals did not match the spectra
+
+In ngspice 45 the integrated total that the noise2 plot gives for each PSP transistor and rhigh
+resistor disagreed with the integral of that device's own spectrum, by factors of 1.7 to 69
+(xbuf.xrz read 5.84e-7 V2 against 8.47e-9 V2), and the 314 totals summed to thirty times the
+output total. The per-source totals and plain resistors agreed. bench noise integrates each
+device's spectrum itself and fails when their sum misses ngspice's own output total by more than
+1 %.
+
+## 19 Released path of the VDD detector never run in its deck
+
+benches/blocks/vddok_tb.sp tied REL_H to VSS, so the detector's released threshold and its fast
+response were never simulated there. The deck now shifts a RELEASE driver into REL_H through the
+first of its eight load shifters, as mvx_analog does, and prints the released threshold, its
+margin below the rising one and the response time.
