@@ -54,7 +54,10 @@ START_US = 27.0
 SETTLED_US = START_US + 58.0
 
 STALL = re.compile(r"timestep too small", re.IGNORECASE)
-RETRIES = (("sparse", 1.0), ("klu", 1.0), ("klu", 0.85), ("klu", 0.65))
+# Solver, maximum step scale and truncation tolerance of each attempt.
+# A tighter trtol takes smaller steps through a snapping node and about
+# doubles the run time, so it comes only after the plain retry.
+RETRIES = (("sparse", 1.0, None), ("klu", 1.0, None), ("sparse", 1.0, 1), ("klu", 0.65, 1))
 
 
 class BenchError(Exception):
@@ -107,36 +110,38 @@ def run(corner, name, text):
     """Run one deck in the corner's folder and return its log.
 
     A transient that stalls with "timestep too small" is run again, first
-    with the KLU solver and then with KLU and a smaller maximum step, and
+    with the KLU solver and then with a tighter truncation tolerance, and
     each retry is written to the log. The known causes were removed from the
     circuit and the fixtures (design failure notes, sections 4 and 12), so
     a retry marks a new one to look into. The circuit, models and device
     options stay the same.
     """
-    for attempt, (solver, scale) in enumerate(RETRIES):
-        output = run_once(corner, name, retime(text, solver, scale))
+    for attempt, (solver, scale, trtol) in enumerate(RETRIES):
+        output = run_once(corner, name, retime(text, solver, scale, trtol))
         if not STALL.search(output) or attempt == len(RETRIES) - 1:
             break
-        print(f"{name}: transient stalled, run again with {RETRIES[attempt + 1][0]} and the "
-              f"maximum step times {RETRIES[attempt + 1][1]}", file=sys.stderr)
+        solver, scale, trtol = RETRIES[attempt + 1]
+        print(f"{name}: transient stalled, run again with {solver}, the maximum step times {scale}"
+              + (f" and trtol={trtol}" if trtol else ""), file=sys.stderr)
     match = FATAL.search(output)
     if match:
         raise BenchError(f"{name}: '{match.group(0).strip()}' in {corner.folder}/{name}.log")
     return output
 
 
-def retime(text, solver, scale):
+def retime(text, solver, scale, trtol=None):
     def shorter(match):
         step = float(match.group(3).rstrip("n")) * scale
         return f"tran {match.group(1)} {match.group(2)} 0 {step:.4g}n"
 
     if scale != 1.0:
         text = re.sub(r"^tran (\S+) (\S+) 0 (\S+n)$", shorter, text, flags=re.M)
+    lines = text.split("\n")
     if solver == "klu":
-        lines = text.split("\n")
         lines.insert(1, ".option klu")
-        text = "\n".join(lines)
-    return text
+    if trtol is not None:
+        lines.insert(1, f".option trtol={trtol}")
+    return "\n".join(lines)
 
 
 def run_once(corner, name, text):

@@ -1,7 +1,8 @@
 #----------------------------------------------------------------------
-# vddloss.py  whole macro, VDD lost while released
+# vddloss.py  whole macro, VDD lost while released and in power-down
 #----------------------------------------------------------------------
 import os
+import re
 import shutil
 
 import numpy as np
@@ -18,6 +19,17 @@ WINDOW = 50e-9
 GRID = 5e-9
 
 SENSOR = ("vs", "vd", "vg")
+
+#------------------------------------------------------------------ power-down case, us
+PD_VDD_DOWN = 100.0
+PD_VDD_FALL = 5.0
+PD_STOP = 800.0
+PD_SKIP = 5.0
+PD_SPAN = 300.0
+PD_WINDOW = 50.0
+PD_GRID = 0.5
+PD_QUIET = 20.0
+PD_SETTLE = 50.0
 
 
 def one_run(corner, label, vfbo, code):
@@ -44,13 +56,13 @@ def falling(time, signal, level, after):
     return wakeup.crossing(time, -signal, -level, after)
 
 
-def moving_peak(time, signal, begin, end):
-    """Peak of a WINDOW-long moving average between begin and end."""
+def moving_peak(time, signal, begin, end, window=WINDOW, grid_step=GRID):
+    """Peak of a window-long moving average, the windows ending between begin and end."""
     charge = np.concatenate(([0.0], np.cumsum(0.5 * (signal[1:] + signal[:-1]) * np.diff(time))))
-    grid = np.arange(begin, end + GRID, GRID)
+    grid = np.arange(begin, end + grid_step, grid_step)
     if len(grid) < 2:
         raise bench.BenchError("loss interval too short")
-    mean = (np.interp(grid, time, charge) - np.interp(grid - WINDOW, time, charge)) / WINDOW
+    mean = (np.interp(grid, time, charge) - np.interp(grid - window, time, charge)) / window
     return float(np.max(mean))
 
 
@@ -92,6 +104,62 @@ def figures(corner, data):
     }
 
 
+#----------------------------------------------------------------------
+# VDD lost in power-down
+#----------------------------------------------------------------------
+
+def pd_run(corner, label, vfbo, code):
+    alter = "" if vfbo is None else f"alterparam sg13g2_hv_pmos_vfbo = {vfbo}\nreset\n"
+
+    # The wake-up deck with its EN source tied low, so RELEASE never rises
+    deck, count = re.subn(r"^ven en_src 0 pwl\(.*$", "ven en_src 0 0",
+                          wakeup.deck(corner, code, en_fall=PD_STOP + 100.0, vdd_down=PD_VDD_DOWN),
+                          flags=re.M)
+    if count != 1:
+        raise bench.BenchError("EN source not found in the wake-up deck")
+    body = deck + f"""
+.control
+{alter}set wr_singlescale
+set wr_vecnames
+save v(vdd) v(en) v(release) v(xdut.vddok) i(vdda)
+tran 50n {PD_STOP}u 0 200n
+let idda = -i(vdda)
+let vddok = v(xdut.vddok)
+wrdata vddloss_pd_{label}.txt v(vdd) v(en) v(release) vddok idda
+.endc
+"""
+    bench.run(corner, f"vddloss_pd_{label}", bench.compose(corner, f"* vddloss pd {label}", body))
+    return pd_figures(corner, bench.table(corner, f"vddloss_pd_{label}.txt"))
+
+
+def pd_figures(corner, data):
+    time, idda, vddok = data["time"], data["idda"], data["vddok"]
+    if np.max(data["v(en)"]) > corner.vdd / 2 or np.max(data["v(release)"]) > corner.vdd / 2:
+        raise bench.BenchError("EN or RELEASE rose in the power-down case")
+
+    # VDDOK_H high before the loss, low well before the quiet window
+    before = (time > 1e-6 * (PD_VDD_DOWN - 10)) & (time < 1e-6 * PD_VDD_DOWN)
+    if np.min(vddok[before]) < corner.vdda / 2:
+        raise bench.BenchError("VDDOK_H not high before VDD falls in power-down")
+    t_vddok = falling(time, vddok, corner.vdda / 2, 1e-6 * PD_VDD_DOWN)
+    quiet = 1e-6 * (PD_STOP - PD_QUIET)
+    if t_vddok + 1e-6 * PD_SETTLE > quiet:
+        raise bench.BenchError("VDDOK_H falls too late in the power-down case")
+
+    # 50 us windows from PD_SKIP after VDD is off to the run's end
+    begin = 1e-6 * (PD_VDD_DOWN + PD_VDD_FALL + PD_SKIP)
+    if 1e-6 * PD_STOP - begin < 1e-6 * PD_SPAN:
+        raise bench.BenchError("power-down loss interval shorter than 300 us")
+    peak = moving_peak(time, idda, begin + 1e-6 * PD_WINDOW, 1e-6 * PD_STOP,
+                       window=1e-6 * PD_WINDOW, grid_step=1e-6 * PD_GRID)
+
+    # Charge above the quiescent current of the run's end, from VDD's fall
+    quiescent = wakeup.average(time, idda, quiet, 1e-6 * PD_STOP)
+    after = time >= 1e-6 * PD_VDD_DOWN
+    charge = np.trapezoid(idda[after] - quiescent, time[after])
+    return {"idda_pd_vdd_loss_na": 1e9 * peak, "pd_vdd_loss_charge_pc": 1e12 * charge}
+
+
 def measure(corner, code=32):
     if not os.path.isfile(wakeup.VVP):
         raise bench.BenchError(f"missing {wakeup.VVP}: run make first")
@@ -99,12 +167,19 @@ def measure(corner, code=32):
 
     runs = {"fresh": one_run(corner, "fresh", None, code),
             "dosed": one_run(corner, "dosed", bench.VFBO_SHIFTED, code)}
+    pd_runs = {"fresh": pd_run(corner, "fresh", None, code),
+               "dosed": pd_run(corner, "dosed", bench.VFBO_SHIFTED, code)}
 
     # Worst of both threshold states
     for name in ("vdd_loss_us", "idda_loss_peak_ua", "idda_crossing_peak_ua", "vddok_fall_us",
                  "idda_after_na", "vddok_edges"):
         bench.emit(name, max(run[name] for run in runs.values()))
+    for name in ("idda_pd_vdd_loss_na", "pd_vdd_loss_charge_pc"):
+        bench.emit(name, max(run[name] for run in pd_runs.values()))
     for label, run in runs.items():
+        for name, value in run.items():
+            bench.emit(f"{name.rsplit('_', 1)[0]}_{label}_{name.rsplit('_', 1)[1]}", value)
+    for label, run in pd_runs.items():
         for name, value in run.items():
             bench.emit(f"{name.rsplit('_', 1)[0]}_{label}_{name.rsplit('_', 1)[1]}", value)
 

@@ -345,6 +345,32 @@ readings of bench model from their own line.
 
 .. include:: linearity.rst
 
+8 Sequencer
+===========
+
+rtl/mvx_seq.sv holds the wake-up sequencer: a two-flop synchroniser on EN, RELEASE, START and a
+settling count to READY, all cleared at once by EN low. It goes through the kit's stock
+OpenROAD flow by flow/run.py, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
+corners repaired together, and is then timed at each corner alone with its routed parasitics and
+a 5 % derate on cells and nets. EN is asynchronous. Its clear is held to 10 ns and its release
+needs no timing, because at EN's rise only the first synchroniser stage can see its input differ
+from its reset value. The routed block is listed below, from bench flow in the run named in
+section 5.
+
+@FLOW@
+
+9 Noise
+=======
+
+VOUT's noise is an estimate from .noise, because ngspice has no periodic noise analysis and its
+devices are silent in transient. Bench noise settles the analog core with its 2 pF load, pins that
+operating point with nodesets and integrates VOUT's noise from 1 Hz to 10 MHz. The estimate is
+listed below, from the run named in section 5.
+
+@NOISE@
+
+Most of it lies above 100 Hz, where the two loops' bandwidth shapes it.
+
 7 Verification
 ==============
 

@@ -77,15 +77,16 @@ reset test and the OpenROAD flow) are listed in signoff/pending.
 
 The project needs `signoff`, the sign-off command installed on the design machines, together
 with ngspice 45 (with XSPICE d_cosim and its Icarus bridge), Icarus Verilog 13, Yosys,
-KLayout with its Python module in `$PYTHON_EXE` (for layout/core.py), Magic and Netgen, and the IHP
-SG13G2 kit under `PDK_ROOT`. Python 3.11 with numpy, scipy, pytest and matplotlib runs the
-measurement and the command benches; `make deps` installs those packages from PyPI.
+OpenROAD and OpenROAD-flow-scripts in `$FLOW_HOME` (for the sequencer's flow), KLayout with its
+Python module in `$PYTHON_EXE` (for layout/core.py), Magic and Netgen, and the IHP SG13G2 kit
+under `PDK_ROOT`. Python 3.11 with numpy, scipy, pytest and matplotlib runs the measurement and
+the command benches; `make deps` installs those packages from PyPI.
 
 `signoff run signoff/core.toml` checks the drawn core cells (DRC, LVS, extraction and a row on each
 cell), and `signoff run signoff/majvtx.toml` judges every row of the specification at every corner,
-with the drawn cells extracted. The last line of each run is its verdict. Only SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI
-prints.
+with the drawn cells extracted, the model against the transistors, the sequencer's bench and reset
+test, and the flow. The last line of each run is its verdict. Only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
 ## Use
 
@@ -96,9 +97,18 @@ The two commands below cover normal work.
 | `make sim` | runs every bench at the typical corner through `signoff sim` |
 | `make test` | what CI runs: the sequencer's testbench, the UICM fit's tests, the layout, both `signoff run`s and the pending list |
 
-`make layout` draws the core's GDS under build/layout/, `make crossings` runs each block's
-shortest bench at the crossings of the specification's ranges, and `make results` runs the sign-off
-and writes doc/results.md and doc/results.rst from it and from the crossings.
+The other targets are listed below.
 
-The datasheet is doc/datasheet.rst, the design review table doc/design_review.rst, and the design
-failures met so far doc/failures.md.
+| Command | What it does |
+|---|---|
+| `make layout` | draws the core's GDS under build/layout/ |
+| `make flow` | runs the sequencer through the kit's stock OpenROAD flow under build/flow/ |
+| `make results` | runs the sign-off and writes doc/results.md, doc/results.rst, this README's table and the model's dose linearity from it |
+| `make linearity` | the model's full dose linearity from the last sign-off run, into doc/linearity.md and doc/linearity.rst |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges |
+| `make blocks` | the plain decks of the level shifter, the sensor switches and the VDD detector at tt |
+| `make plots` | the datasheet's curves at tt |
+
+The microcontroller's own simulations use model/mvx_model.sv with rtl/mvx_seq.sv (datasheet,
+section 7). The datasheet is doc/datasheet.rst, the design review table doc/design_review.rst,
+and the design failures met doc/failures.md.

@@ -217,3 +217,22 @@ benches/blocks/vddok_tb.sp tied REL_H to VSS, so the detector's released thresho
 response were never simulated there. The deck now shifts a RELEASE driver into REL_H through the
 first of its eight load shifters, as mvx_analog does, and prints the released threshold, its
 margin below the rising one and the response time.
+
+## 20 Detector drew microamperes when VDD was lost in power-down
+
+With EN low, the detector's node X rose at the 0.3 nA of xpx alone after VDD fell, so it spent 100
+to 300 us in the conducting range of the Schmitt trigger while the trigger drew microamperes. The
+power-down case of bench vddloss gave 7.2 to 17 uA over the worst 50 us and 595 to 2150 pC at the
+five corners. The first two stages of the trigger are now starved by mirrors of the detector's
+bias, and an unstarved path enabled by the following stage holds each state and gives the
+hysteresis. The same case then gave 32 to 55 nA and 1.9 to 3.1 pC (scratch runs of bench vddloss
+at the five corners), and the project's row pd_vdd_loss holds it at 100 nA.
+
+## 21 Stalls in the rebuilt trigger
+
+Early versions of the starved trigger stalled the detector's block deck (5 us maximum step) at
+ff_hot, tt and fs_hot as they snapped, for the cause of section 12: small inner nodes, and a
+full-drive pull-down switched by REL_H, moved by volts within one step. MIM capacitors of 6 to 54
+fF on every inner node and a 20 to 80 nA mirror (xsbm) as the released pull-down removed them at
+the benches' 200 ns step. The block deck still stalled in 6 of 70 scratch runs with shifted 1 to 2
+ms ramps at its 5 us step (2 of 70 with the old trigger), most at sf_cold.
