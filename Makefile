@@ -13,7 +13,7 @@ SOURCES := cells benches layout measure rtl signoff tests
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: all deps rtl test unit seq-test flow linearity blocks signoff sim results crossings plots pending layout clean
+.PHONY: all deps rtl test unit seq-test flow linearity blocks figures signoff sim results crossings plots pending layout clean
 
 all: rtl
 
@@ -94,6 +94,17 @@ crossings: deps rtl layout
 	for bench in $(BLOCK_BENCHES) vddloss; do \
 	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(subst $(space),$(comma),$(CROSSINGS)) \
 	    --samples 0 --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1; done
+
+# Benches with no row, for the datasheet's noise and VDD-up figures, at
+# every corner and outside CI
+ALL_CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
+figures: deps rtl layout
+	mkdir -p build/figures
+	{ git rev-parse --short HEAD; git status --porcelain --untracked-files=no -- $(SOURCES); } \
+	  > build/figures.commit
+	for bench in noise vddup; do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(ALL_CORNERS) --out build/figures/$$bench \
+	    > build/figures/$$bench.log 2>&1 || exit 1; done
 
 # The plain decks of the level shifter, the sensor switches and the VDD
 # detector, each at typical, outside CI

@@ -3,12 +3,17 @@
 #----------------------------------------------------------------------
 import os
 import re
+import sys
 
 import numpy as np
 
 import mvxbench as bench
 
 SETTLE_US = bench.SETTLED_US
+
+# Operating-point solvers, in order, and the match to the settled transient
+OP_SOLVERS = ("", "klu", "gminsteps=0 srcsteps=0")
+OP_MATCH = 0.005
 
 
 def nodesets(corner, name):
@@ -67,7 +72,7 @@ wrdata pm_settle_{label}.txt all isink
 {pinned}
 * Newton needs far more than its default 100 iterations to hold the extracted
 * reference at its nodesets, and otherwise falls back to the zero state
-.option itl1=5000
+.option itl1=5000 {{solver}}
 .control
 {alter}set wr_singlescale
 set wr_vecnames
@@ -98,9 +103,20 @@ let t_buf_im = imag(t_buf)
 wrdata pm_loops_{label}.txt t_loop_re t_loop_im t_buf_re t_buf_im
 .endc
 """
-    output = bench.run(corner, f"pm_ac_{label}", bench.compose(corner, "* pm ac", analysis,
-                                                              upper=("mvx_ota", "mvx_core")))
-    isink_op = bench.values(output, ["isink_op"])["isink_op"]
+    # Where Newton still misses the nodesets, the stepping that follows can
+    # land on another operating point, with the loop latched (seen at tt
+    # once the detector's trigger held its state by feedback). The solver is
+    # then changed, and the point kept is the first within 0.5 % of the
+    # settled sink current.
+    for solver in OP_SOLVERS:
+        output = bench.run(corner, f"pm_ac_{label}",
+                           bench.compose(corner, "* pm ac", analysis.replace("{solver}", solver),
+                                         upper=("mvx_ota", "mvx_core")))
+        isink_op = bench.values(output, ["isink_op"])["isink_op"]
+        if abs(isink_op / isink_tran - 1) <= OP_MATCH:
+            break
+        print(f"pm_ac_{label}: operating point {100 * (isink_op / isink_tran - 1):.2f} % off the"
+              f" settled sink current with '{solver}', solved again", file=sys.stderr)
     data = bench.table(corner, f"pm_loops_{label}.txt")
     frequency = data["frequency"]
     results = {}

@@ -92,11 +92,16 @@ EN, CLK, TRIM and READY are at VDD level. The pins are listed below.
 While EN is low, the sensor's source, well, drain and gate are switched to VSS, VREF and both
 inputs of the loop amplifier sit at VSS, and every bias is off. The level shifters hold their state
 without current. When VDD is off, the VDD-present detector (mvx_vddok) forces every level shifter
-to its power-down state, whatever it held. If VDD is lost during a reading, the detector acts
-faster while the macro is released, and every sensor terminal is back below 1 mV within the time
-vdd_loss of section 5 after VDD falls below 1.08 V. VDDA draws a peak of 83 to 126 uA, averaged
-over 50 ns, as the sensor's switches change over (bench vddloss in the sign-off run of commit
-289bce2).
+to its power-down state, whatever it held. Its trigger is starved by mirrors of its own nanoampere
+bias, so VDD may be switched off and on while the macro is in power-down at a cost of a few
+picocoulombs from VDDA (row pd_vdd_loss of section 5).
+
+If VDD is lost during a reading, the detector acts faster while the macro is released, and every
+sensor terminal is back below 1 mV within the time vdd_loss of section 5 after VDD falls below
+1.08 V. VDDA draws a short peak as the sensor's switches change over (@LOSSPEAK@).
+
+When VDD comes up, the detector frees the eight level shifters at once and VDDA draws a spike of
+@SPIKE@.
 
 4.2 Wake-up
 -----------
@@ -371,8 +376,8 @@ listed below, from the run named in section 5.
 
 Most of it lies above 100 Hz, where the two loops' bandwidth shapes it.
 
-7 Verification
-==============
+10 Verification
+===============
 
 Every bench is a command bench that writes plain ngspice decks around the kit's models and the
 cells, and prints its figures as `name = value`. The benches are listed below.
@@ -400,7 +405,8 @@ cells, and prints its figures as `name = value`. The benches are listed below.
      - the analog core one cycle after READY time, 2 pF precharged to VSS and then to VDDA
        closed onto VOUT through 1 kOhm
    * - vddloss
-     - whole macro with the sequencer, VDD falling to 0 over 5 us with EN high after READY
+     - whole macro with the sequencer, VDD falling to 0 over 5 us with EN high after READY, and
+       again with EN low all along, fresh and shifted
    * - pm
      - Tian's method on both loops of the analog core, operating point pinned by nodesets from a
        settled transient, fresh and shifted
@@ -408,12 +414,61 @@ cells, and prints its figures as `name = value`. The benches are listed below.
      - trim code searched at 27 C, then the error at the corner's temperature
    * - drift
      - error at -20, 0, 27, 55 and 85 C, (max - min) / 105 C
+   * - model
+     - mvx_analog at eight shifts from 0 to 300 mV, the model's parameters from the 0 and 300 mV
+       runs, and the model in Icarus at the other six
+   * - seq
+     - the model with the sequencer's RTL in Icarus through the sequences of section 4.4, and a
+       reset test from unknown inputs and state
+   * - flow
+     - the sequencer through the kit's stock OpenROAD flow, timed at the slow and fast Liberty
+       corners with a 5 % derate
+   * - noise
+     - .noise of the analog core at the settled point, pinned by nodesets (make figures)
+   * - vddup
+     - mvx_analog at trim code 63 as VDD comes up, with a 0.5 ns maximum step (make figures)
 
 Dose is emulated by setting the kit's sg13g2_hv_pmos_vfbo to 0.7201, which shifts every
 sg13_hv_pmos alike by about 0.30 V. The imposed shift is the change of the sensor's fitted \|VT\|.
 
-8 Layout
-========
+A transient that stops with "timestep too small" is run again with the KLU solver, then with a
+truncation tolerance of 1, and each retry is written to the bench's log. The circuit and the
+models stay the same.
+
+The sign-off plants each fault below in a copy of the project and requires the check named to
+fail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - phit_units_swapped
+     - two diode units of mvx_phit drawn as linear units in the layout script
+     - row error
+   * - startup_sense_gp_only
+     - the start-up senses the PTAT gate GP alone
+     - row startup
+   * - startup_divert_narrow
+     - the start-up's divert device a tenth of its width, so part of the kick flows while the
+       macro reads and the model's gain and offset move
+     - row gain
+   * - seq_ready_early
+     - READY one CLK edge early in the sequencer's RTL
+     - row sequencer
+   * - uicm_double_is
+     - the UICM fit doubles IS
+     - test_recovers_is
+   * - uicm_flip_polarity
+     - the UICM fit reads the device's polarity the wrong way
+     - test_recovers_vt
+   * - array_well_merged (core)
+     - the sensor's units in one n-well with the reference units in the layout
+     - LVS of mvx_array (signoff/core.toml)
+
+11 Layout
+=========
 
 The extractor core is drawn by layout/core.py with the kit's PCells, and every bench simulates its
 three cells from the netlist that the sign-off extracts from the layout. The other cells stay
@@ -438,7 +493,7 @@ signoff/core.toml` on commit 8054484.
 
 .. image:: core_layout.png
 
-9 Open items
+12 Open items
 ============
 
 The real-number model, the sequencer's bench around the model, the reset test and the OpenROAD
