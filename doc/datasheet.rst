@@ -98,10 +98,12 @@ picocoulombs from VDDA (row pd_vdd_loss of section 5).
 
 If VDD is lost during a reading, the detector acts faster while the macro is released, and every
 sensor terminal is back below 1 mV within the time vdd_loss of section 5 after VDD falls below
-1.08 V. VDDA draws a short peak as the sensor's switches change over (@LOSSPEAK@).
+1.08 V. VDDA draws a short peak as the sensor's switches change over (73 to 104 uA averaged over 50 ns,
+bench vddloss in the run named in section 5).
 
 When VDD comes up, the detector frees the eight level shifters at once and VDDA draws a spike of
-@SPIKE@.
+1.0 to 2.0 mA for a few nanoseconds, worst at sf_cold, and 2.5 to 3.2 pC within 50 ns of the
+edge (3.7 pC within 1 us), with every trim bit high (bench vddup, make figures on commit 50cacb9).
 
 4.2 Wake-up
 -----------
@@ -116,7 +118,7 @@ down by \|VT\| when START ends. READY rises on the 45th CLK edge after EN rises 
 falls. EN falling returns the macro to power-down at once.
 
 The timing diagram below is taken from the wakeup bench at tt (extracted core, fresh threshold),
-in the run named in section 5.
+by make plots on commit 04451fb, whose cells and benches wakeup and model equal those of 50cacb9.
 
 .. image:: timing_tt.png
 
@@ -144,8 +146,7 @@ The edges are listed below, counted in CLK rising edges after EN rises.
 The ADC's sampling capacitor disturbs VOUT when its switch closes. With 2 pF precharged to VSS or
 to VDDA and a 1 kOhm switch, VOUT is back within 1 mV after the time sample_recovery of section 5,
 so the ADC's acquisition must last at least that long after its switch closes. The buffer
-overshoots by up to 0.20 V on the way back (bench sample at ss_cold in the sign-off run of commit
-289bce2).
+overshoots by up to 0.20 V on the way back (bench sample at ss_cold in the sign-off run of CI on a clean clone of commit 50cacb9).
 
 4.4 Special sequences
 ---------------------
@@ -183,12 +184,12 @@ sequencer's own RTL.
 =================
 
 The table gives each row with its limit and the worst figure over the five corners of section 6,
-from the sign-off run of `make results` on commit 289bce2 (every bench of section 7 at each
-corner, error with 50 fixed-seed mismatch samples at tt). The drawn core cells were simulated from
-their extracted netlists and the other cells from their schematics with estimated wire loads. The
-rows pd_vref, pm_iref, pm_loop_dosed, pm_buffer_dosed, pair_headroom, wakeup_codes,
-sample_recovery and vdd_loss are the project's own. The rows of the model, the sequencer's bench,
-the reset test and the flow are not measured yet.
+from the sign-off run of CI on a clean clone of commit 50cacb9 (every bench of section 10 that a row uses, at each corner, error with 50
+fixed-seed mismatch samples at tt). The drawn core cells were simulated from their extracted
+netlists and the other cells from their schematics with estimated wire loads. The rows pd_vref,
+pm_iref, pm_loop_dosed, pm_buffer_dosed, pair_headroom, wakeup_codes, sample_recovery, vdd_loss
+and pd_vdd_loss are the project's own. The model, sequencer, reset and flow rows come from the
+model, the sequencer's RTL in Icarus and the routed sequencer.
 
 .. include:: results.rst
 
@@ -219,7 +220,7 @@ Further figures at tt from the same run are listed below.
      - 331 kHz
      - pm
    * - buffer unity-gain frequency
-     - 1.38 MHz
+     - 1.37 MHz
      - pm
    * - READY after EN
      - 44.2 us
@@ -228,13 +229,21 @@ Further figures at tt from the same run are listed below.
      - 4.38 us
      - sample
    * - sensor grounded after VDD falls below 1.08 V
-     - 6.05 us
+     - 4.45 us
+     - vddloss
+   * - VDDA charge when VDD is lost in power-down
+     - 2.5 pC
      - vddloss
 
-The plots below are from the wakeup bench at tt on the extracted core (make plots, commit
-289bce2).
+The plots below are from the wakeup bench at tt on the extracted core (make plots on commit
+04451fb, whose cells and benches wakeup and model equal those of 50cacb9). The first gives VDDA -
+VOUT - \|VT\| over the first 50 us after EN with the 1 mV band, and the second the whole reading.
+
+.. image:: settling_tt.png
 
 .. image:: wakeup_tt.png
+
+The UICM fit of the reference sensor at tt, from the same run, is shown below.
 
 .. image:: uicm_fit_tt.png
 
@@ -359,10 +368,25 @@ OpenROAD flow by flow/run.py, with the slow (1.08 V, 125 C) and fast (1.32 V, -4
 corners repaired together, and is then timed at each corner alone with its routed parasitics and
 a 5 % derate on cells and nets. EN is asynchronous. Its clear is held to 10 ns and its release
 needs no timing, because at EN's rise only the first synchroniser stage can see its input differ
-from its reset value. The routed block is listed below, from bench flow in the run named in
-section 5.
+from its reset value. The routed block's timing is listed below, from bench flow in the run named
+in section 5.
 
-@FLOW@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+   * - worst setup slack
+     - 9.18 ns
+     - 9.65 ns
+   * - worst hold slack
+     - 0.409 ns
+     - 0.142 ns
+
+The routed block has 43 cells (11 flops) on a die of 8809 um2 (core 3320 um2), with no routing,
+DRC or antenna violation and no unrouted net. The worst setup path is the 10 ns bound on EN's
+clear, and the register-to-output paths have about 800 ns of slack at 1 MHz.
 
 9 Noise
 =======
@@ -370,9 +394,40 @@ section 5.
 VOUT's noise is an estimate from .noise, because ngspice has no periodic noise analysis and its
 devices are silent in transient. Bench noise settles the analog core with its 2 pF load, pins that
 operating point with nodesets and integrates VOUT's noise from 1 Hz to 10 MHz. The estimate is
-listed below, from the run named in section 5.
+listed below, from make figures on commit 50cacb9 (extracted core).
 
-@NOISE@
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VOUT noise, 1 Hz to 10 MHz
+     - 100 Hz to 10 MHz
+     - Density at 1 kHz
+   * - tt
+     - 325 uV rms
+     - 324 uV rms
+     - 639 nV/rtHz
+   * - ss_cold
+     - 321 uV rms
+     - 320 uV rms
+     - 601 nV/rtHz
+   * - ff_hot
+     - 355 uV rms
+     - 354 uV rms
+     - 689 nV/rtHz
+   * - sf_cold
+     - 311 uV rms
+     - 310 uV rms
+     - 578 nV/rtHz
+   * - fs_hot
+     - 342 uV rms
+     - 341 uV rms
+     - 717 nV/rtHz
+
+At tt the loop amplifier gives 37 % of the noise power, the buffer 36 %, the phit generator 14 %,
+the reference 7 % and the sensor's array 6 %. The largest single sources are the rhigh nulling
+resistors of the buffer (92 uV) and of the loop amplifier (76 uV), then the PMOS fold sources of
+both amplifiers (about 60 uV each).
 
 Most of it lies above 100 Hz, where the two loops' bandwidth shapes it.
 
@@ -494,10 +549,10 @@ signoff/core.toml` on commit 8054484.
 .. image:: core_layout.png
 
 12 Open items
-============
+=============
 
-The real-number model, the sequencer's bench around the model, the reset test and the OpenROAD
-flow are not built yet, and the noise of VOUT is not estimated. Some transients at the cold
-corners still need one solver retry, and the detector's current when VDD is lost during
-power-down is not measured. signoff/pending lists each of these with every row that is not met,
-and CI prints that list.
+Two items stay open, and signoff/pending lists both. Some whole-macro transients still stall with
+"timestep too small" at the reference's own regenerative start and finish on a retry with the
+KLU solver or a tighter truncation tolerance (section 10), most often in the model bench. No bench yet isolates the state in which the sink comes up only after
+START has ended, which holds the loop for 10 to 13 us in a scratch run with an earlier, weaker
+start-up.

@@ -19,6 +19,11 @@ import tomllib
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIGS = ("majvtx.limits.toml", "majvtx.toml")
 DRAWN = ("mvx_array", "mvx_pair", "mvx_phit")
+
+# Rows judged on something other than the transistors alone
+SOURCES = {"model": "extracted core and model", "sequencer": "model and RTL",
+           "reset": "model and RTL", "flow_setup": "routed sequencer",
+           "flow_hold": "routed sequencer", "flow_clean": "routed sequencer"}
 ROW = re.compile(r"^row (\w+), (met|missed)[^:]*: (\S+) (\S*) ?\((.*)\) at (\w+)")
 UNMEASURED = re.compile(r"^row (\w+), not measured: (.*)$")
 
@@ -60,7 +65,7 @@ def main_table(run):
         state = entry["Status"].replace(" on the schematic", "")
         measured = state != "not measured"
         table.append([name, entry["Limit"], entry["Worst"], entry["Unit"], entry["Where"], state,
-                      netlist if measured else ""])
+                      SOURCES.get(name, netlist) if measured else ""])
     if not table:
         sys.exit(f"results.py: no row in {path}")
     return sorted(table), ["Row", "Limit", "Worst", "Unit", "Corner", "State", "Netlist"]
@@ -121,8 +126,8 @@ def commit(name):
 INTRO = """# majvtx results
 
 The first table gives each row of the specification and of the project's own configuration with
-its worst figure over the five corners, from `signoff run signoff/majvtx.toml` (the run of
-`make results`) on commit {commit}. Every bench simulated the drawn core cells (mvx_array,
+its worst figure over the five corners, from `signoff run signoff/majvtx.toml` on commit
+{commit}. Every bench simulated the drawn core cells (mvx_array,
 mvx_pair, mvx_phit) from the netlist extracted from their layout, and the other cells from their
 schematics with estimated wire loads. The error_sigma row is the sigma of 50 fixed-seed mismatch
 samples at tt. The sign-off tool words each of these rows as met "on the schematic", because

@@ -5,20 +5,23 @@
 `timescale 1ns / 1ps
 
 module mvx_model #(
+    // Defaults are the tt parameters that bench model took in the sign-off
+    // run of CI on commit 50cacb9
+
     // Transfer, VDDA - VOUT = VOS_V + GAIN * |VT|, at trim code 32
-    parameter real VOS_V         = -0.00155,
-    parameter real GAIN          = 0.9972,
+    parameter real VOS_V         = 1.58413e-3,
+    parameter real GAIN          = 0.997735,
 
     // Trim, through the sensor's UICM operating point
-    parameter real SLOPE_N       = 1.556,
+    parameter real SLOPE_N       = 1.50211,
     parameter real TEMP_C        = 27.0,
 
     // RELEASE to VOUT within 1 mV of its final value
-    parameter real T_WAKE_US     = 22.0,
+    parameter real T_WAKE_US     = 22.64,
 
     // VDDA current
-    parameter real IDDA_ACTIVE_A = 10.25e-6,
-    parameter real IDDA_PD_A     = 2.0e-9,
+    parameter real IDDA_ACTIVE_A = 10.28e-6,
+    parameter real IDDA_PD_A     = 5.10e-9,
 
     // Output update step while released
     parameter real STEP_NS       = 50.0,

@@ -236,3 +236,13 @@ full-drive pull-down switched by REL_H, moved by volts within one step. MIM capa
 fF on every inner node and a 20 to 80 nA mirror (xsbm) as the released pull-down removed them at
 the benches' 200 ns step. The block deck still stalled in 6 of 70 scratch runs with shifted 1 to 2
 ms ramps at its 5 us step (2 of 70 with the old trigger), most at sf_cold.
+
+## 22 AC operating point latched after the detector's change
+
+Once the detector's trigger held its states by feedback, the operating point of bench pm at tt
+(and of its crossing ss_bcs) left its nodesets: Newton missed them, and the stepping that followed
+landed with the loop latched, the sensor's gate at 0.83 V in place of 2.62 V and the sink 40 %
+high, so row pm_iref failed at 40 % (sign-off run of commit 04451fb). The same deck with KLU, or
+with gmin and source stepping off, found the settled point. Bench pm now solves the operating
+point again with KLU, then without stepping, whenever it misses the settled sink current by more
+than 0.5 %, and says so in its log. Its row still fails if every solver misses.
