@@ -264,6 +264,19 @@ limit or the architecture's blocks.
        the buffer's output as split ports that a bench can break.
    * - mvx_vddok has a fifth port, REL_H.
      - Review case RV3: the detector acts faster while the macro is released.
+   * - The detector's trigger is two stages starved by mirrors of its bias, each held by an
+       unstarved path that the next stage enables, in place of a Schmitt trigger.
+     - With VDD lost in power-down, the Schmitt trigger drew microamperes for 100 to 300 us while
+       its input crossed at 0.3 nA (design failure notes, section 20). Bench vddloss and the
+       project's row pd_vdd_loss cover it.
+   * - The model holds the sequencer's RTL, and its VOUT approaches the settled value with one
+       time constant from RELEASE.
+     - READY then comes from the same count as on silicon, and the seq bench checks the RTL
+       through the model. The approach matches the wake-up time to 1 mV, not the waveform's shape
+       (datasheet, section 7).
+   * - Benches noise and vddup run by make figures, outside the sign-off.
+     - No row of the specification uses them, and the sign-off runs only the benches that a row
+       uses.
    * - mvx_array has a VSS port, joined to nothing in the schematic.
      - The drawn array ties its substrate with a ptap to VSS.
    * - The start-up of mvx_ref no longer uses START_H, which still reaches the cell.
