@@ -1,5 +1,5 @@
 #----------------------------------------------------------------------
-# startup.py  reference start, restart and recovery from a disturbance
+# startup.py  reference start, restart, recovery and late start
 #----------------------------------------------------------------------
 import numpy as np
 
@@ -14,6 +14,13 @@ DISTURB_US = START_US + 20.0
 DISTURB_LENGTH_US = 1.0
 DISTURB_STOP_US = DISTURB_US + 51.0
 DISTURB_OHM = 1e3
+
+# DP is pulled to VSS through 1 kOhm, which holds the reference at its zero
+# state until 2 us after START ends, so the sink comes up with G still high
+LATE_HOLD_US = bench.RELEASE_US - 1.0
+LATE_RELEASE_US = START_US + 3.0
+LATE_STOP_US = LATE_RELEASE_US + 70.0
+LATE_TAIL_US = 10.0
 
 
 def settled(time, current, begin_us, end_us):
@@ -79,15 +86,72 @@ wrdata disturbed.txt isink gate
     return settled(time, current, release_us, DISTURB_STOP_US)
 
 
+def late_sink(corner, current):
+    # Bench-only switch from the loop mirror's diode to VSS, off after the hold
+    body = f"""
+.param vdd={corner.vdda} vdd_dig={corner.vdd}
+{bench.core_fixture(start_us=START_US)}
+vhold hold 0 pwl(0 0 {LATE_HOLD_US}u 0 {LATE_HOLD_US + 0.005}u 1 {LATE_RELEASE_US}u 1 {LATE_RELEASE_US + 0.005}u 0)
+shold xcore.dp 0 hold 0 pull
+.model pull sw vt=0.5 vh=0.1 ron={DISTURB_OHM:g} roff=1e15
+.control
+set wr_singlescale
+set wr_vecnames
+save i(vsink) v(vout) v(d) v(g) v(xcore.vref)
+tran 20n {LATE_STOP_US}u 0 200n
+let isink = i(vsink)
+let output = v(vout)
+let drain = v(d)
+let gate = v(g)
+let vref = v(xcore.vref)
+wrdata late.txt isink output drain gate vref
+.endc
+"""
+    bench.run(corner, "startup_late",
+              bench.compose(corner, "* startup_late", body, upper=("mvx_ota", "mvx_core")))
+    data = bench.table(corner, "late.txt")
+    time, drain = data["time"], data["drain"]
+
+    # The sink must still be off once START has ended, or the case proves
+    # nothing. START's own edges couple nearly 1 uA into the ammeter.
+    holding = (time > (START_US + 1.5) * 1e-6) & (time < LATE_RELEASE_US * 1e-6)
+    if np.max(np.abs(data["isink"][holding])) > 0.01 * current:
+        raise bench.BenchError("the sink drew current while the reference was held")
+
+    # Recovered: the settled sink current, with D back at VREF
+    tail = time > (LATE_STOP_US - LATE_TAIL_US) * 1e-6
+    final = float(np.mean(data["output"][tail]))
+    sink_error = abs(float(np.mean(data["isink"][tail])) - current)
+    drain_error = abs(float(np.mean(drain[tail] - data["vref"][tail])))
+    if sink_error > 0.01 * current or drain_error > 0.01:
+        raise bench.BenchError(
+            f"loop still held {LATE_STOP_US - LATE_RELEASE_US:g} us after the reference was let go:"
+            f" D = {drain[-1]:.3f} V, G = {data['gate'][-1]:.3f} V, sink {1e6 * data['isink'][-1]:.3f} uA")
+    if np.ptp(data["output"][tail]) > 1e-3:
+        raise bench.BenchError(f"VOUT still moves in the last {LATE_TAIL_US:g} us of the late start")
+
+    window = time > LATE_RELEASE_US * 1e-6
+    settle = bench.settle_time(time[window], data["output"][window], LATE_RELEASE_US * 1e-6,
+                               (final, 1e-3))
+
+    # Time from the first to the last sample with D below half VDDA
+    low = np.nonzero(window & (drain < 0.5 * corner.vdda))[0]
+    held = time[low[-1]] - time[low[0]] if len(low) else 0.0
+    return settle, held
+
+
 def measure(corner):
     cold, restart = start_and_restart(corner)
     recovery = disturbed(corner)
+    late = late_sink(corner, cold[1])
 
     bench.emit("start_us", 1e6 * max(cold[0], restart[0], recovery[0]))
     bench.emit("start_cold_us", 1e6 * cold[0])
     bench.emit("start_restart_us", 1e6 * restart[0])
     bench.emit("start_disturbed_us", 1e6 * recovery[0])
     bench.emit("isink_ua", 1e6 * cold[1])
+    bench.emit("late_sink_us", 1e6 * late[0])
+    bench.emit("late_sink_held_us", 1e6 * late[1])
 
 
 if __name__ == "__main__":

@@ -551,8 +551,11 @@ signoff/core.toml` on commit 8054484.
 12 Open items
 =============
 
-Two items stay open, and signoff/pending lists both. Some whole-macro transients still stall with
+One item stays open, and signoff/pending lists it. Some whole-macro transients still stall with
 "timestep too small" at the reference's own regenerative start and finish on a retry with the
-KLU solver or a tighter truncation tolerance (section 10), most often in the model bench. No bench yet isolates the state in which the sink comes up only after
-START has ended, which holds the loop for 10 to 13 us in a scratch run with an earlier, weaker
-start-up.
+KLU solver or a tighter truncation tolerance (section 10), most often in the model bench.
+
+Bench startup also holds the reference at its zero state until 2 us after START ends, so that the
+sink comes up with the gate still high, and prints the time from letting it go until VOUT is
+within 1 mV (late_sink_us). The loop recovers at every corner, within the range of the other
+start-up cases.
