@@ -38,7 +38,7 @@ xvd4   N1C     VDD     VSS     VSS     sg13_hv_nmos w=0.15u l=10u   $ threshold 
 xvdh1  XH      VDD     XH2     VSS     sg13_hv_nmos w=0.15u l=10u   $ two units, twice the stack, about 80 mV hysteresis
 xvdh2  XH2     VDD     VSS     VSS     sg13_hv_nmos w=0.15u l=10u   $ hysteresis unit
 xvdhe  X       VDDOK_H XH      VSS     sg13_hv_nmos w=0.3u  l=1u    $ switch only
-xcx    VDDA    X       cap_cmim w=4u l=4u                           $ 24 fF, holds X up while VDDA ramps with VDD off, stands in for the old trigger's gates
+xcx    VDDA    X       cap_cmim w=4u l=4u                           $ 24 fF, holds X up while VDDA ramps with VDD off and keeps the thresholds' hysteresis
 
 * fast path while released
 * REL_H adds a pull-up of tens of nA on X and a wide pull-down on VDD, so X

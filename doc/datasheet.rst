@@ -93,8 +93,8 @@ While EN is low, the sensor's source, well, drain and gate are switched to VSS, 
 inputs of the loop amplifier sit at VSS, and every bias is off. The level shifters hold their state
 without current. When VDD is off, the VDD-present detector (mvx_vddok) forces every level shifter
 to its power-down state, whatever it held. Its trigger is starved by mirrors of its own nanoampere
-bias, so VDD may be switched off and on while the macro is in power-down at a cost of a few
-picocoulombs from VDDA (row pd_vdd_loss of section 5).
+bias, so VDD may be switched off while the macro is in power-down at a cost of 1.9 to 3.1 pC from
+VDDA (bench vddloss in the run named in section 5, row pd_vdd_loss).
 
 If VDD is lost during a reading, the detector acts faster while the macro is released, and every
 sensor terminal is back below 1 mV within the time vdd_loss of section 5 after VDD falls below
