@@ -53,13 +53,6 @@ RELEASE_US = 26.0
 START_US = 27.0
 SETTLED_US = START_US + 58.0
 
-STALL = re.compile(r"timestep too small", re.IGNORECASE)
-# Solver, maximum step scale and truncation tolerance of each attempt.
-# A tighter trtol takes smaller steps through a snapping node and about
-# doubles the run time, so it comes only after the plain retry.
-RETRIES = (("sparse", 1.0, None), ("klu", 1.0, None), ("sparse", 1.0, 1), ("klu", 0.65, 1))
-
-
 class BenchError(Exception):
     pass
 
@@ -109,39 +102,14 @@ def compose(corner, title, body, temp=None, upper=("mvx_ota", "mvx_core", "mvx_a
 def run(corner, name, text):
     """Run one deck in the corner's folder and return its log.
 
-    A transient that stalls with "timestep too small" is run again, first
-    with the KLU solver and then with a tighter truncation tolerance, and
-    each retry is written to the log. The known causes were removed from the
-    circuit and the fixtures (design failure notes, sections 4 and 12), so
-    a retry marks a new one to look into. The circuit, models and device
-    options stay the same.
+    A transient runs once. A stall ("timestep too small") or any other
+    fatal message fails the bench.
     """
-    for attempt, (solver, scale, trtol) in enumerate(RETRIES):
-        output = run_once(corner, name, retime(text, solver, scale, trtol))
-        if not STALL.search(output) or attempt == len(RETRIES) - 1:
-            break
-        solver, scale, trtol = RETRIES[attempt + 1]
-        print(f"{name}: transient stalled, run again with {solver}, the maximum step times {scale}"
-              + (f" and trtol={trtol}" if trtol else ""), file=sys.stderr)
+    output = run_once(corner, name, text)
     match = FATAL.search(output)
     if match:
         raise BenchError(f"{name}: '{match.group(0).strip()}' in {corner.folder}/{name}.log")
     return output
-
-
-def retime(text, solver, scale, trtol=None):
-    def shorter(match):
-        step = float(match.group(3).rstrip("n")) * scale
-        return f"tran {match.group(1)} {match.group(2)} 0 {step:.4g}n"
-
-    if scale != 1.0:
-        text = re.sub(r"^tran (\S+) (\S+) 0 (\S+n)$", shorter, text, flags=re.M)
-    lines = text.split("\n")
-    if solver == "klu":
-        lines.insert(1, ".option klu")
-    if trtol is not None:
-        lines.insert(1, f".option trtol={trtol}")
-    return "\n".join(lines)
 
 
 def run_once(corner, name, text):
@@ -154,7 +122,7 @@ def run_once(corner, name, text):
                                 stdout=handle, stderr=subprocess.STDOUT)
     with open(log) as handle:
         output = handle.read()
-    if result.returncode != 0 and not STALL.search(output):
+    if result.returncode != 0 and not FATAL.search(output):
         raise BenchError(f"{name}: ngspice exited {result.returncode}, see {log}")
     return output
 
@@ -245,7 +213,8 @@ def macro_fixture(corner, code=32, release_us=RELEASE_US, start_us=START_US, loa
     for bit, level in enumerate(code_bits(code)):
         lines.append(f"vt{bit} trim_src{bit} 0 {with_vdd(level)}")
         lines.append(f"rt{bit} trim_src{bit} trim{bit} 1k")
-    lines.append("xdut vdda vdd 0 rel st trim0 trim1 trim2 trim3 trim4 trim5 vout mvx_analog")
+    lines.append("xdut vdda vdd 0 rel st trim0 trim1 trim2 trim3 trim4 trim5 vout aok mvx_analog")
+    lines.append("xwaok aok 0 cparasitic c=5f")
     if load:
         lines.append("xadc vout 0 cap_cmim w=36.5u l=36.5u")
     return "\n".join(lines)
@@ -425,7 +394,9 @@ def core_fixture(code=32, release_us=RELEASE_US, start_us=START_US, restart_us=N
         lines.append(f"xlt{bit}  vdd vdda 0 trim{bit} trim_h{bit} trimb{bit} vddok mvx_ls")
     lines += [
         "xcore vdda 0 rel_h relb_h start_h startb_h trim_h0 trim_h1 trim_h2 trim_h3 trim_h4"
-        f" trim_h5 g {gate_out} d sink vout {buffer_in} mvx_core",
+        f" trim_h5 g {gate_out} d sink vout {buffer_in} run_h ib_aok mvx_core",
+        "xaok  vdd vdda 0 rel_h relb_h run_h ib_aok aok mvx_aok",
+        "xwaok aok 0 cparasitic c=5f",
         "vsink d sink 0",
     ]
     if load:

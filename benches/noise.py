@@ -42,7 +42,7 @@ def analysis(corner, pinned):
     """Output noise density of every source at the pinned operating point.
 
     ngspice refuses .noise under KLU. The deck asks for the sparse solver
-    and goes through run_once, which never retries with KLU.
+    and goes through run_once with the sparse solver.
     """
     body = f"""
 .param vdd={corner.vdda} vdd_dig={corner.vdd}

@@ -55,8 +55,9 @@ rclk clk_src clk 1k
 {chr(10).join(f"vt{bit} trim_src{bit} 0 pwl(0 0 {VDD_UP}u 0 {VDD_UP + 5}u {'{vdd_dig}' if level else 0} {vdd_down}u {'{vdd_dig}' if level else 0} {vdd_down + 5}u 0)" + chr(10) + f"rt{bit} trim_src{bit} trim{bit} 1k" for bit, level in enumerate(bench.code_bits(code)))}
 
 *------------------------------------------------------------------ sequencer
-ainputs [clk en] [clk_d en_d] pin_in
-aseq    [clk_d en_d] [release_d start_d ready_d] seq_logic
+xaok     aok_in  aok       vdd 0 sg13g2_buf_1
+ainputs [clk en aok_in] [clk_d en_d aok_d] pin_in
+aseq    [clk_d en_d aok_d] [release_d start_d ready_d] seq_logic
 aflops  [release_d start_d ready_d] [release_q start_q ready_q] flop_out
 .model pin_in    adc_bridge in_low={{vdd_dig/2}} in_high={{vdd_dig/2}} rise_delay=10p fall_delay=10p
 .model seq_logic d_cosim simulation="ivlng" sim_args=["mvx_seq.vvp"] delay=250p
@@ -67,7 +68,7 @@ xready   ready   ready_q   vdd 0 sg13g2_buf_1
 xwready  ready 0 cparasitic c=20f
 
 *------------------------------------------------------------------ macro
-xdut vdda vdd 0 release start trim0 trim1 trim2 trim3 trim4 trim5 vout mvx_analog
+xdut vdda vdd 0 release start trim0 trim1 trim2 trim3 trim4 trim5 vout aok mvx_analog
 xadc vout 0 cap_cmim w=36.5u l=36.5u
 """
 

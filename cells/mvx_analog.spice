@@ -2,10 +2,10 @@
 * mvx_analog.spice  majvtx analog top
 *----------------------------------------------------------------------
 * Levels below are the leaf cells (mvx_array, mvx_ref, mvx_phit,
-* mvx_pair, mvx_ls, mvx_vddok, mvx_sw), mvx_ota and mvx_core, which a
-* deck includes ahead of this file.
+* mvx_pair, mvx_ls, mvx_vddok, mvx_sw, mvx_aok), mvx_ota and mvx_core,
+* which a deck includes ahead of this file.
 .subckt mvx_analog VDDA VDD VSS RELEASE START
-+ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VOUT
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VOUT AOK
 
 *------------------------------------------------------------------ VDD presence
 xok   VDD VDDA VSS rel_h vddok mvx_vddok
@@ -23,5 +23,8 @@ xlt5  VDD VDDA VSS TRIM5   trim_h5 trimb5   vddok mvx_ls
 *------------------------------------------------------------------ core
 xcore VDDA VSS rel_h relb_h start_h startb_h
 +     trim_h0 trim_h1 trim_h2 trim_h3 trim_h4 trim_h5
-+     g g d d VOUT VOUT mvx_core
++     g g d d VOUT VOUT run_h ib_aok mvx_core
+
+*------------------------------------------------------------------ analog running, to the sequencer
+xaok  VDD VDDA VSS rel_h relb_h run_h ib_aok AOK mvx_aok
 .ends mvx_analog

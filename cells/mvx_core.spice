@@ -8,7 +8,7 @@
 * mvx_analog joins each pair on one net.
 .subckt mvx_core VDDA VSS REL_H RELB_H START_H STARTB_H
 + TRIM_H0 TRIM_H1 TRIM_H2 TRIM_H3 TRIM_H4 TRIM_H5
-+ G G_AMP D SINK VOUT VOUT_FB
++ G G_AMP D SINK VOUT VOUT_FB RUN_H IB_AOK
 
 *------------------------------------------------------------------ sensor and switches
 xsw   VDDA VSS REL_H RELB_H START_H STARTB_H s D G mvx_sw
@@ -17,7 +17,7 @@ xarr  s D G VDDA VSS x gc gp dp dr mvx_array
 *------------------------------------------------------------------ reference and phit
 xref  VDDA VSS REL_H RELB_H START_H STARTB_H
 +     TRIM_H0 TRIM_H1 TRIM_H2 TRIM_H3 TRIM_H4 TRIM_H5
-+     x gc gp dp dr SINK ib_phit ib_ota ib_buf mvx_ref
++     x gc gp dp dr SINK ib_phit ib_ota ib_buf IB_AOK RUN_H mvx_ref
 xphit VDDA VSS ib_phit vref RELB_H mvx_phit
 
 *------------------------------------------------------------------ amplifiers

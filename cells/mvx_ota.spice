@@ -59,4 +59,7 @@ xdn3 OUT  RELB_H VSS  VSS  sg13_hv_nmos w=1u   l=0.5u      $ wider, it also disc
 * HOLD_H turns the output stage's NMOS off, so the output can only pull
 * up and never fights a switch that holds OUT at a high level
 xdn4 o1   HOLD_H VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u      $ as xdp1, o1 carries only the first stage current
+* HOLD_H also pulls the bias line down. IB alone slews its 4 pF of mirror
+* gate by 0.9 V in about 20 us, so the loop's slew waited on it.
+xdn5 IB   HOLD_H VSS  VSS  sg13_hv_nmos w=0.5u l=10u       $ a few uA, the PMOS mirror's own diode limits it
 .ends mvx_ota
