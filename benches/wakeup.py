@@ -37,14 +37,15 @@ def stdcells():
     return path
 
 
-def deck(corner, code, en_fall=EN_FALL, vdd_down=VDD_DOWN):
+def deck(corner, code, en_fall=EN_FALL, vdd_down=VDD_DOWN, vdda_ramp=(VDDA_UP, VDDA_UP + 10.0)):
     """mvx_analog and the sequencer in Icarus, with 1.2 V output gates."""
+    hold = f"{vdda_ramp[0]}u 0 " if vdda_ramp[0] > 0 else ""
     return f"""
 .param vdd={corner.vdda} vdd_dig={corner.vdd}
 .include {stdcells()}
 
 *------------------------------------------------------------------ supplies
-vdda vdda 0 pwl(0 0 10u {{vdd}})
+vdda vdda 0 pwl(0 0 {hold}{vdda_ramp[1]}u {{vdd}})
 vvdd vdd 0 pwl(0 0 {VDD_UP}u 0 {VDD_UP + 5}u {{vdd_dig}} {vdd_down}u {{vdd_dig}} {vdd_down + 5}u 0)
 
 *------------------------------------------------------------------ EN, CLK and TRIM from the MCU
