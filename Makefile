@@ -13,7 +13,7 @@ SOURCES := cells benches layout measure rtl signoff tests
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: all deps rtl test unit seq-test flow linearity blocks figures signoff sim results crossings plots pending layout clean
+.PHONY: all deps rtl lint test unit seq-test flow linearity model-params blocks figures signoff sim results crossings plots pending layout clean
 
 all: rtl
 
@@ -40,6 +40,10 @@ seq-test: build/rtl/tb_mvx_seq.vvp
 	vvp -n build/rtl/tb_mvx_seq.vvp > build/rtl/tb_mvx_seq.log; status=$$?; \
 	cat build/rtl/tb_mvx_seq.log; exit $$status
 
+# The model and the sequencer as integrators lint them
+lint:
+	verilator --lint-only -Wall --timing model/mvx_model.sv rtl/mvx_seq.sv
+
 # The kit's stock OpenROAD flow on the sequencer, as the sign-off runs it
 flow:
 	$(PYTHON) flow/run.py
@@ -50,7 +54,7 @@ layout:
 	$(or $(PYTHON_EXE),python3) layout/core.py
 
 #------------------------------------------------------------------ tests
-unit: deps seq-test
+unit: deps lint seq-test
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # Sign-off runs every bench at every corner, the mismatch run and the
@@ -79,11 +83,17 @@ results: deps rtl layout
 	$(SIGNOFF) run $(CONFIG)
 	$(PYTHON) doc/results.py build/signoff/majvtx build/crossings
 	$(MAKE) linearity
+	$(MAKE) model-params
 
 # Full dose linearity on the model, with the parameters that bench model
 # took at each corner in the last sign-off run
 linearity:
 	$(PYTHON) model/linearity.py build/signoff/majvtx/spec/model "$$(head -1 build/results.commit)" doc/linearity
+
+# The model's parameter files in model/params, from the five corners of
+# bench model in the last sign-off run
+model-params:
+	$(PYTHON) model/params.py "$$(head -1 build/results.commit)" build/signoff/majvtx/spec/model
 
 # Each block's shortest bench at the crossings of the specification's
 # ranges, outside CI; the logs are the record for doc/results.md.

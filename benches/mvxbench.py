@@ -229,17 +229,20 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(6)]
 
 
-def macro_fixture(corner, code=32, release_us=RELEASE_US, start_us=START_US, load=True):
+def macro_fixture(corner, code=32, release_us=RELEASE_US, start_us=START_US, load=True,
+                  start_end_us=None):
     """mvx_analog driven as the sequencer drives it, without the sequencer.
 
     RELEASE, START and TRIM come from 1.2 V drivers of 1 kOhm with 5 ns
-    edges, and the output carries the 2 pF ADC sampling capacitor.
+    edges, and the output carries the 2 pF ADC sampling capacitor. START
+    lasts one cycle unless start_end_us is given.
     """
+    start_end_us = start_us + 1 if start_end_us is None else start_end_us
     lines = supplies() + [
         f"vrel rel_src 0 pwl(0 0 {release_us}u 0 {release_us + 0.005}u {{vdd_dig}})",
         "rrel rel_src rel 1k",
         f"vst st_src 0 pwl(0 0 {start_us}u 0 {start_us + 0.005}u {{vdd_dig}}"
-        f" {start_us + 1}u {{vdd_dig}} {start_us + 1.005}u 0)",
+        f" {start_end_us}u {{vdd_dig}} {start_end_us + 0.005}u 0)",
         "rst st_src st 1k",
     ]
     for bit, level in enumerate(code_bits(code)):

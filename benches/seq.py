@@ -18,9 +18,16 @@ RUNS = (
 
 FIGURE = re.compile(r"^(\w+) = (\d+)$")
 FAIL = re.compile(r"^FAIL \S+us \S+ \S.*$")
-EXPECT = re.compile(r"^expect flag: \S.*$")
-FLAG = re.compile(r"^[\w.]+: -?\d+\.\d+ us: \S.*, "
-                  r"VOUT unknown until EN falls with both supplies in range$")
+EXPECT = re.compile(r"^expect (error|warning): \S.*$")
+
+# The model's $error and $warning as Icarus prints them, each followed by
+# a line with the time and scope
+FLAG = re.compile(r"^(ERROR|WARNING): \S*mvx_model\.sv:\d+: -?\d+\.\d+ us: \S.*, so (.*)$")
+SCOPE = re.compile(r"^\s+Time: \d+\s+Scope: [\w.$]+$")
+OUTCOME = {
+    "ERROR": "VOUT and READY are invalid until EN falls with both supplies in range",
+    "WARNING": "VOUT is invalid, READY falls and the reading starts again once VDDA is back",
+}
 
 
 class BenchError(Exception):
@@ -55,30 +62,43 @@ def parse(top, lines, names):
     fails = 0
     flag_errors = 0
     waiting = None
+    index = 0
 
-    for number, line in enumerate(lines, 1):
+    while index < len(lines):
+        line = lines[index]
+        number = index + 1
+        index += 1
         match = FIGURE.match(line)
+        flag = FLAG.match(line)
+        expect = EXPECT.match(line)
         if match:
             if match.group(1) not in names or match.group(1) in figures:
                 raise BenchError(f"{top} line {number}: unexpected figure: {line}")
             figures[match.group(1)] = int(match.group(2))
         elif FAIL.match(line):
             fails += 1
-        elif EXPECT.match(line):
+        elif expect:
             if waiting is not None:
-                print(f"{top}: no model flag after '{waiting}'", file=sys.stderr)
+                print(f"{top}: no model flag after '{waiting.group(0)}'", file=sys.stderr)
                 flag_errors += 1
-            waiting = line
-        elif FLAG.match(line):
+            waiting = expect
+        elif flag and flag.group(2) == OUTCOME[flag.group(1)]:
+            if index >= len(lines) or not SCOPE.match(lines[index]):
+                raise BenchError(f"{top} line {number}: model flag without its scope line: {line}")
+            index += 1
             if waiting is None:
                 print(f"{top}: model flag that no step provoked: {line}", file=sys.stderr)
+                flag_errors += 1
+            elif waiting.group(1) != flag.group(1).lower():
+                print(f"{top}: '{waiting.group(0)}' answered by a {flag.group(1).lower()}: {line}",
+                      file=sys.stderr)
                 flag_errors += 1
             waiting = None
         else:
             raise BenchError(f"{top} line {number}: cannot parse: {line}")
 
     if waiting is not None:
-        print(f"{top}: no model flag after '{waiting}'", file=sys.stderr)
+        print(f"{top}: no model flag after '{waiting.group(0)}'", file=sys.stderr)
         flag_errors += 1
 
     missing = [name for name in names if name not in figures]

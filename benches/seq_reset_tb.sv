@@ -12,13 +12,14 @@ module seq_reset_tb;
 
     // Inputs start unknown, the real ones as NaN
     real        vdda, vdd, vt_sensor, vout, idda;
-    logic       en, clk, ready;
+    logic       en, clk, analog_ok, ready;
     logic [5:0] trim;
     logic       sensor_release, start, seq_ready;
 
     mvx_seq seq (
         .clk            (clk),
         .en             (en),
+        .analog_ok      (analog_ok),
         .sensor_release (sensor_release),
         .start          (start),
         .ready          (seq_ready)
@@ -81,7 +82,7 @@ module seq_reset_tb;
         #2_000;
         vdda = 3.3;
         #1_000;
-        $display("expect flag: EN unknown with VDD in range");
+        $display("expect error: EN unknown with VDD in range");
         vdd = 1.2;
 
         // Uninitialised flops show as unknown sequencer outputs
@@ -98,7 +99,8 @@ module seq_reset_tb;
         join_none
         repeat (4) @(posedge clk);
 
-        // Reset, sampled 1 ps after EN falls and after each later CLK rise
+        // Reset, sampled 1 ps after EN falls and after each later CLK rise.
+        // ANALOG_OK stays unknown, since EN low alone must clear.
         #(PERIOD / 3) en = 1'b0;
         still_unknown = '0;
         #0.001;

@@ -12,21 +12,37 @@ module seq_tb;
 
     localparam real     VOS_V         = -0.00155;
     localparam real     GAIN          = 0.9972;
+    // A VDDA term larger than the kit's, so that 0.3 V moves VOUT by more
+    // than the 1 mV band
+    localparam real     K_VDDA        = 0.012;
+    localparam real     VDDA_NOM_V    = 3.3;
     localparam real     IDDA_ACTIVE_A = 10.25e-6;
     localparam real     IDDA_PD_A     = 2.0e-9;
     localparam int      TRIM_CODE     = 32;
 
+    // A whole number of the model's 50 ns steps, clear of the CLK grid
+    localparam real     T_OK_US       = 12.4;
+    localparam real     T_SETTLE_US   = 9.0;
+
+    localparam int      READY_CYCLES  = 45;
     localparam int      RELEASE_EDGE  = 3;
-    localparam int      READY_EDGE    = 45;
     localparam realtime PERIOD        = 1000.0;
     localparam realtime GLITCH        = 500.0;
     localparam realtime SECOND_GAP    = 5_000.0;
     localparam realtime VDD_QUIET     = 10_000.0;
     localparam real     VOUT_BAND     = 1.0e-3;
 
+    // ANALOG_OK is first sampled OK_EDGE rises after EN when it rises
+    // T_OK_US after RELEASE; START then falls 3 rises and READY
+    // READY_CYCLES - 2 rises after that sample.
+    localparam int      OK_EDGE       = RELEASE_EDGE + int'($ceil(1000.0 * T_OK_US / PERIOD));
+    localparam int      READY_EDGE    = OK_EDGE + READY_CYCLES - 2;
+
     localparam real     VDDA_ON       = 3.3;
     localparam real     VDDA_LOW      = 3.0;
     localparam real     VDDA_HIGH     = 3.6;
+    localparam real     VDDA_DIP      = 2.9;
+    localparam real     VDDA_OVER     = 3.8;
     localparam real     VDD_ON        = 1.2;
 
     // Sensor |VT| of the successive readings
@@ -41,9 +57,13 @@ module seq_tb;
     mvx_model #(
         .VOS_V         (VOS_V),
         .GAIN          (GAIN),
+        .K_VDDA        (K_VDDA),
+        .VDDA_NOM_V    (VDDA_NOM_V),
+        .T_OK_US       (T_OK_US),
+        .T_SETTLE_US   (T_SETTLE_US),
         .IDDA_ACTIVE_A (IDDA_ACTIVE_A),
         .IDDA_PD_A     (IDDA_PD_A),
-        .READY_CYCLES  (READY_EDGE)
+        .READY_CYCLES  (READY_CYCLES)
     ) dut (
         .vdda      (vdda),
         .vdd       (vdd),
@@ -113,7 +133,7 @@ module seq_tb;
     endfunction
 
     function automatic real expected_vout();
-        return vdda - (VOS_V + GAIN * vt_sensor);
+        return vdda - (VOS_V + GAIN * vt_sensor + K_VDDA * (vdda - VDDA_NOM_V));
     endfunction
 
     function automatic bit vout_valid();
@@ -146,9 +166,11 @@ module seq_tb;
 
     int      edges;
     realtime edge_rise;
-    int      ready_rises;
+    int      ready_rises, ready_fell_edge;
+    int      ready_edge = READY_EDGE;
     logic    ready_before = 1'b0;
     bit      unknown_allowed = 1'b1;
+    bit      ready_may_fall = 1'b0;
 
     // CLK rises since EN rose
     always @(posedge en)
@@ -163,23 +185,26 @@ module seq_tb;
     always @(ready) begin
         if (ready === 1'b1) begin
             ready_rises++;
-            check(en === 1'b1 && edges == READY_EDGE && $realtime == edge_rise,
+            check(en === 1'b1 && edges == ready_edge && $realtime == edge_rise,
                   $sformatf("READY rises only on CLK edge %0d after EN, rose after edge %0d",
-                            READY_EDGE, edges));
+                            ready_edge, edges));
         end else if (ready === 1'b0 && ready_before === 1'b1) begin
-            check(en === 1'b0, "READY falls only with EN");
+            ready_fell_edge = edges;
+            check(en === 1'b0 || ready_may_fall, "READY falls only with EN or the analog");
         end
         ready_before = ready;
     end
 
-    // While EN is high VOUT leaves VSS at RELEASE and rises to its final
-    // value. Every change is checked, so a zero-width step counts too.
+    // While EN is high VOUT sits at VSS until the analog runs, at VDDA
+    // while START holds, and then falls to its final value. Every change is
+    // checked, so a zero-width step counts too.
     real vout_before = 0.0;
 
     always @(vout) begin
         if (!unknown_allowed && en === 1'b1)
-            check(vout >= vout_before && vout <= expected_vout() + VOUT_BAND,
-                  $sformatf("VOUT rises from %.6f V to at most %.6f V, stepped to %.6f V",
+            check(vout == 0.0 || vout == vdda
+                  || (vout <= vout_before && vout >= expected_vout() - VOUT_BAND),
+                  $sformatf("VOUT at VSS, at VDDA or falling from %.6f V to %.6f V, stepped to %.6f V",
                             vout_before, expected_vout(), vout));
         vout_before = vout;
     end
@@ -196,7 +221,8 @@ module seq_tb;
 
     // EN rises now, the outputs staying in power-down
     task automatic enable();
-        en = 1'b1;
+        ready_edge = READY_EDGE;
+        en         = 1'b1;
         #0.001;
         check_power_down("as EN rises");
     endtask
@@ -211,23 +237,37 @@ module seq_tb;
         check_power_down($sformatf("at once when EN falls %s", when));
     endtask
 
-    // CLK rises FIRST to LAST after EN rose, checked 1 ps after each
-    task automatic follow(input int first, input int last);
+    // CLK rises FIRST to LAST after EN rose, checked 1 ps after each, with
+    // ANALOG_OK first sampled on ok_edge
+    task automatic follow(input int first, input int last, input int ok_edge = OK_EDGE);
+        ready_edge = ok_edge + READY_CYCLES - 2;
         for (int edge_number = first; edge_number <= last; edge_number++) begin
             @(posedge clk);
             #0.001;
-            check(ready === (edge_number >= READY_EDGE),
+            check(ready === (edge_number >= ready_edge),
                   $sformatf("READY %b after CLK edge %0d", ready, edge_number));
             check(idda == (edge_number >= RELEASE_EDGE ? IDDA_ACTIVE_A : IDDA_PD_A),
                   $sformatf("IDDA %g A after CLK edge %0d", idda, edge_number));
-            if (edge_number < RELEASE_EDGE)
-                check(vout == 0.0, $sformatf("VOUT %g V before release, edge %0d",
+            if (edge_number < ok_edge)
+                check(vout == 0.0, $sformatf("VOUT %g V before the analog runs, edge %0d",
                                              vout, edge_number));
-            if (edge_number == READY_EDGE)
+            else if (edge_number < ok_edge + 3)
+                check(vout == vdda, $sformatf("VOUT %g V at VDDA while START holds, edge %0d",
+                                              vout, edge_number));
+            else
+                check(vout < vdda, $sformatf("VOUT %g V below VDDA once START falls, edge %0d",
+                                             vout, edge_number));
+            if (edge_number == ready_edge)
                 check(vout_valid(), $sformatf("VOUT within 1 mV of %.6f V at READY, got %.6f V",
                                               expected_vout(), vout));
         end
     endtask
+
+    // The CLK rise, counted from EN, on which ANALOG_OK is first sampled
+    // when the analog runs from ok_time on. The clock must run until then.
+    function automatic int ok_edge_at(input realtime ok_time);
+        return edges + int'($floor((ok_time - clock_rise) / PERIOD)) + 1;
+    endfunction
 
     task automatic hold_ready(input int rises);
         repeat (rises) begin
@@ -287,8 +327,8 @@ module seq_tb;
         clock_on = 1'b1;
     endtask
 
-    task automatic expect_flag(input string cause);
-        $display("expect flag: %s", cause);
+    task automatic expect_message(input string severity, input string cause);
+        $display("expect %s: %s", severity, cause);
     endtask
 
     task automatic set_vdd(input real value, input realtime after);
@@ -312,9 +352,47 @@ module seq_tb;
         async_delay();
     endtask
 
+    // VDDA below its range for WIDTH with EN high: VOUT unknown, READY
+    // still as the sequencer holds it, then VOUT at VSS until the analog
+    // runs again. Returns the CLK rise that samples ANALOG_OK again.
+    task automatic vdda_dip(input realtime width, output int ok_edge);
+        realtime back;
+        unknown_allowed = 1'b1;
+        expect_message("warning", "VDDA below its range with EN high");
+        vdda = VDDA_DIP;
+        #0.001;
+        check(is_nan(vout) && is_nan(idda), $sformatf("VOUT and IDDA unknown as VDDA dips, got %g V, %g A",
+                                                      vout, idda));
+        check(ready === 1'b0 || ready === 1'b1, $sformatf("READY known as VDDA dips, got %b", ready));
+        #(width - 0.001);
+        vdda = VDDA_ON;
+        back = $realtime;
+        #0.001;
+        check(vout == 0.0, $sformatf("VOUT at VSS once VDDA is back, got %g V", vout));
+        check(idda == IDDA_ACTIVE_A, $sformatf("IDDA active once VDDA is back, got %g A", idda));
+        vout_before     = vout;
+        unknown_allowed = 1'b0;
+        ok_edge = ok_edge_at(back + 1000.0 * T_OK_US);
+    endtask
+
+    // READY stays high on the two CLK rises from dip_edge, the first after
+    // VDDA left its range, while VOUT is not valid, and falls on the third
+    task automatic watch_ready_fall(input int dip_edge);
+        while (edges < dip_edge + 2) begin
+            @(posedge clk);
+            #0.001;
+            check(ready === (edges < dip_edge + 2),
+                  $sformatf("READY %b on rise %0d after the dip", ready, edges - dip_edge + 1));
+            check(vout == 0.0, $sformatf("VOUT at VSS after the dip, got %g V", vout));
+        end
+    endtask
+
     // ========================================================================
     // Cases
     // ========================================================================
+
+    int      ok_edge, dip_edge;
+    realtime ok_time;
 
     initial begin
         vdda      = 0.0;
@@ -383,7 +461,7 @@ module seq_tb;
         vdda = VDDA_HIGH;
         async_delay();
         enable();
-        follow(1, 20);
+        follow(1, 30);
         stop_clock(1'b1);
         repeat (30) begin
             #(PERIOD);
@@ -391,7 +469,7 @@ module seq_tb;
             check(idda == IDDA_ACTIVE_A, "IDDA active while CLK is stopped after release");
         end
         start_clock();
-        follow(21, READY_EDGE);
+        follow(31, READY_EDGE);
         hold_ready(3);
 
         label = "c_stop_after_ready";
@@ -407,6 +485,96 @@ module seq_tb;
         start_clock();
         watch_power_down(5, "after CLK restarts");
 
+        // The analog comes up while CLK is stopped, and the first rise
+        // after the stop samples it
+        label = "c_stop_before_ok";
+        vdda = VDDA_ON;
+        async_delay();
+        enable();
+        follow(1, 8);
+        stop_clock(1'b0);
+        repeat (20) begin
+            #(PERIOD);
+            check(ready === 1'b0, "READY low while CLK is stopped");
+        end
+        check(vout == vdda, $sformatf("VOUT at VDDA while START holds with CLK stopped, got %g V",
+                                      vout));
+        start_clock();
+        follow(9, 9 + READY_CYCLES - 2, 9);
+        hold_ready(3);
+        async_delay();
+        disable_en("after READY");
+        watch_power_down(3, "after the reading");
+
+        // ------------------------------------------------------------ f
+        // VDDA below its range before READY: the reading starts again
+        label = "f_vdda_dip_before_ready";
+        async_delay();
+        enable();
+        follow(1, 30);
+        async_delay();
+        ready_may_fall = 1'b0;
+        vdda_dip(2_000.0, ok_edge);
+        follow(edges + 1, ok_edge + READY_CYCLES - 2, ok_edge);
+        hold_ready(3);
+
+        // VDDA below its range after READY: READY falls two to three CLK
+        // rises after the dip and holds VDDA's unknown reading until then
+        label = "f_vdda_dip_after_ready";
+        async_delay();
+        ready_may_fall = 1'b1;
+        dip_edge = edges + 1;
+        vdda_dip(4_000.0, ok_edge);
+        check(edges == dip_edge + 3, $sformatf("4 us dip over rises %0d to %0d", dip_edge, edges));
+        check(ready_fell_edge == dip_edge + 2,
+              $sformatf("READY falls on rise %0d, the third of the dip, fell on %0d",
+                        dip_edge + 2, ready_fell_edge));
+        ready_may_fall = 1'b0;
+        follow(edges + 1, ok_edge + READY_CYCLES - 2, ok_edge);
+        hold_ready(3);
+
+        // A 300 ns dip between two CLK rises restarts the analog as well
+        label = "f_vdda_glitch";
+        @(posedge clk);
+        #(200.0);
+        ready_may_fall = 1'b1;
+        dip_edge = edges + 1;
+        vdda_dip(300.0, ok_edge);
+        watch_ready_fall(dip_edge);
+        ready_may_fall = 1'b0;
+        follow(edges + 1, ok_edge + READY_CYCLES - 2, ok_edge);
+        hold_ready(3);
+        async_delay();
+        disable_en("after READY");
+        watch_power_down(3, "after the dips");
+
+        // EN rises with VDDA below its range, and the analog starts once
+        // VDDA is in range
+        label = "f_vdda_late";
+        vdda = VDDA_DIP;
+        #(5 * PERIOD);
+        async_delay();
+        unknown_allowed = 1'b1;
+        expect_message("warning", "VDDA below its range with EN high");
+        en = 1'b1;
+        #0.001;
+        check(ready === 1'b0 && is_nan(vout), $sformatf("READY low and VOUT unknown, got %b and %g V",
+                                                        ready, vout));
+        repeat (20) @(posedge clk);
+        async_delay();
+        vdda = VDDA_ON;
+        ok_time = $realtime + 1000.0 * T_OK_US;
+        #0.001;
+        check(vout == 0.0, $sformatf("VOUT at VSS once VDDA is in range, got %g V", vout));
+        vout_before     = vout;
+        unknown_allowed = 1'b0;
+        ok_edge = ok_edge_at(ok_time);
+        follow(edges + 1, ok_edge + READY_CYCLES - 2, ok_edge);
+        hold_ready(2);
+        async_delay();
+        disable_en("after READY");
+        watch_power_down(3, "after the late VDDA");
+
         // ------------------------------------------------------------ d
         // VDD lost after READY, EN falls while VDD is off
         label = "d_vdd_lost_after_ready";
@@ -416,7 +584,7 @@ module seq_tb;
         async_delay();
         unknown_allowed = 1'b1;
         set_vdd(1.10, 0.0);
-        expect_flag("VDD below its range with EN high");
+        expect_message("error", "VDD below its range with EN high");
         set_vdd(1.05, 200.0);
         #0.001;
         check_unknown("at once when VDD leaves its range");
@@ -428,18 +596,12 @@ module seq_tb;
             check_unknown("with VDD off and EN high");
         end
         async_delay();
-        en = 1'b0;
-        #0.001;
-        check_unknown("when EN falls with VDD off");
-        repeat (5) begin
-            @(posedge clk);
-            #0.001;
-            check_unknown("with VDD off and EN low");
-        end
+        disable_en("with VDD off");
+        unknown_allowed = 1'b0;
+        watch_power_down(5, "with VDD off and EN low");
         vdd_up();
         #0.001;
         check_power_down("at once when VDD is back with EN low");
-        unknown_allowed = 1'b0;
         set_vdd(VDD_ON, 400.0);
         wait_vdd_quiet();
         enable();
@@ -456,7 +618,7 @@ module seq_tb;
         follow(1, 30);
         async_delay();
         unknown_allowed = 1'b1;
-        expect_flag("VDD below its range with EN high");
+        expect_message("error", "VDD below its range with EN high");
         vdd = 0.9;
         #0.001;
         check_unknown("at once when VDD leaves its range");
@@ -500,7 +662,7 @@ module seq_tb;
         #(vdd_entered + 4_000.0 - $realtime);
         async_delay();
         unknown_allowed = 1'b1;
-        expect_flag("EN within 10 us of VDD entering its range");
+        expect_message("error", "EN within 10 us of VDD entering its range");
         en = 1'b1;
         #0.001;
         check_unknown("when EN rises within 5 us of VDD");
@@ -518,6 +680,42 @@ module seq_tb;
         hold_ready(2);
         async_delay();
         disable_en("after READY");
+        watch_power_down(3, "after the readings");
+
+        // ------------------------------------------------------------ h
+        // VDDA in sleep: off is allowed, over its range is not, and both
+        // leave VOUT at VSS and IDDA a number
+        label = "h_vdda_in_sleep";
+        async_delay();
+        vdda = 0.0;
+        #0.001;
+        check(ready === 1'b0 && vout == 0.0 && idda == 0.0,
+              $sformatf("READY low, VOUT and IDDA zero with VDDA off, got %b, %g V, %g A",
+                        ready, vout, idda));
+        repeat (5) begin
+            @(posedge clk);
+            #0.001;
+            check(ready === 1'b0 && vout == 0.0 && idda == 0.0,
+                  $sformatf("READY low, VOUT and IDDA zero with VDDA off, got %b, %g V, %g A",
+                            ready, vout, idda));
+        end
+        vdda = VDDA_ON;
+        #0.001;
+        check_power_down("as VDDA returns in sleep");
+        watch_power_down(5, "with VDDA back in sleep");
+
+        async_delay();
+        expect_message("error", "VDDA above its range");
+        vdda = VDDA_OVER;
+        #0.001;
+        check_power_down("with VDDA above its range in sleep");
+        watch_power_down(5, "with VDDA above its range in sleep");
+        vdda = VDDA_ON;
+        watch_power_down(5, "once VDDA is back from above its range");
+        reading();
+        hold_ready(2);
+        async_delay();
+        disable_en("after READY");
         watch_power_down(3, "at the end");
 
         $display("failures = %0d", failures);
@@ -527,8 +725,8 @@ module seq_tb;
 
     // A stalled stimulus is a testbench error, not a count of failures
     initial begin
-        #(2_000 * PERIOD);
-        $fatal(1, "stimulus still running after %0d CLK periods", 2_000);
+        #(4_000 * PERIOD);
+        $fatal(1, "stimulus still running after %0d CLK periods", 4_000);
     end
 
 endmodule

@@ -24,3 +24,11 @@ set_output_delay -clock clk -min 0                          [all_outputs]
 set_input_delay -clock clk 0 [get_ports en]
 set_max_delay 10 -ignore_clock_latency -from [get_ports en]
 set_false_path -hold -from [get_ports en]
+
+#------------------------------------------------------------------ analog ok
+# ANALOG_OK comes from the VDDA domain at any time and feeds only the first
+# stage of its own synchroniser, so it needs no hold check. Its wire gets
+# the same 10 ns bound as EN's clear.
+set_input_delay -clock clk 0 [get_ports analog_ok]
+set_max_delay 10 -ignore_clock_latency -from [get_ports analog_ok]
+set_false_path -hold -from [get_ports analog_ok]

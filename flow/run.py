@@ -122,6 +122,11 @@ def main():
         text = log.read_text(errors="replace")
         if re.search(r"^(\[ERROR|Error:)", text, re.M):
             fail(f"timing at {corner} reported an error", log)
+        # check_setup names every port without a delay, unconstrained
+        # endpoint, unclocked flop and loop in lines of this form
+        unchecked = re.findall(r"^Warning: There (?:is|are) \d+ .*$", text, re.M)
+        if unchecked:
+            fail(f"timing at {corner} left paths unchecked: {'; '.join(unchecked)}", log)
         if number(text, "endpoints", log.name) < 1:
             fail(f"no timing endpoints at {corner}", log)
         antenna_check = re.search(r"ANT-0002\] Found (\d+) net violations", text)

@@ -1,8 +1,9 @@
 #----------------------------------------------------------------------
 # linearity.py  full dose linearity of the model at each corner
 #----------------------------------------------------------------------
-"""Runs mvx_model over 16 steps of 20 mV of |VT| shift, with the
-parameters that bench model wrote at each corner, and writes the table.
+"""Runs mvx_model over 16 steps of 20 mV of |VT| shift from the fresh
+sensor, on the parameter file that bench model wrote at each corner and at
+the corner's VDDA, and writes the table.
 
     python3 model/linearity.py RUN_FOLDER COMMIT STEM
 
@@ -23,50 +24,42 @@ SOURCES = [os.path.join(ROOT, "model", "mvx_model.sv"), os.path.join(ROOT, "rtl"
            os.path.join(ROOT, "benches", "model_tb.sv")]
 STEPS = 16
 STEP_V = 0.020
-PARAMETERS = ("VOS_V", "GAIN", "SLOPE_N", "TEMP_C", "T_WAKE_US", "IDDA_ACTIVE_A", "IDDA_PD_A",
-              "VDDA_V", "VDD_V")
-
-
-def read_parameters(path):
-    found = {}
+def supply(path):
+    """The corner's VDDA, which the parameter file gives as VDDA_NOM_V."""
     with open(path) as handle:
         for line in handle:
-            match = re.match(r"^(\w+)\s*=\s*(\S+)$", line.strip())
+            match = re.match(r"^VDDA_NOM_V\s*=\s*(\S+)$", line.strip())
             if match:
-                found[match.group(1)] = float(match.group(2))
-    missing = [name for name in PARAMETERS + ("VT_FRESH_V",) if name not in found]
-    if missing:
-        raise SystemExit(f"{path}: missing {', '.join(missing)}")
-    return found
+                return float(match.group(1))
+    raise SystemExit(f"{path}: no VDDA_NOM_V")
 
 
-def sweep(params, folder):
-    thresholds = params["VT_FRESH_V"] + STEP_V * np.arange(STEPS)
+def sweep(params_path, vt_fresh, vdda, folder):
+    thresholds = vt_fresh + STEP_V * np.arange(STEPS)
     listing = os.path.join(folder, "thresholds.txt")
-    np.savetxt(listing, thresholds, fmt="%.9f")
+    np.savetxt(listing, np.column_stack([thresholds, np.full(STEPS, vdda)]), fmt="%.9f")
     target = os.path.join(folder, "model_tb.vvp")
-    command = ["iverilog", "-g2012", "-s", "model_tb", "-o", target]
-    command += [f"-Pmodel_tb.{name}={params[name]:.9g}" for name in PARAMETERS]
-    subprocess.run(command + SOURCES, check=True)
-    result = subprocess.run(["vvp", "-n", target, f"+thresholds={listing}"], check=True,
-                            capture_output=True, text=True)
+    subprocess.run(["iverilog", "-g2012", "-s", "model_tb", "-o", target] + SOURCES, check=True)
+    result = subprocess.run(["vvp", "-n", target, f"+mvx_params={params_path}",
+                             f"+thresholds={listing}"], check=True, capture_output=True, text=True)
     readings = [tuple(float(value) for value in match.groups()) for match in
-                re.finditer(r"^reading (\S+) (\S+) (\S+)$", result.stdout, re.M)]
-    if len(readings) != STEPS or "ERROR" in result.stdout:
+                re.finditer(r"^reading (\S+) (\S+) (\S+) (\S+)$", result.stdout, re.M)]
+    if len(readings) != STEPS or re.search(r"^(ERROR|WARNING|FATAL)", result.stdout, re.M):
         raise SystemExit("model run failed:\n" + result.stdout)
     return np.array(readings)
 
 
-def transistor_deviation(folder):
-    """Largest distance of the bench's transistor readings from their line."""
+def transistor_sweep(folder):
+    """The fresh |VT| and the largest distance of the bench's transistor
+    readings from their line."""
     path = os.path.join(folder, "model_sweep.txt")
     if not os.path.isfile(path):
         raise SystemExit(f"missing {path}")
     data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[0] < 8 or data.shape[1] != 4:
+    if data.shape[0] < 8 or data.shape[1] != 4 or data[0, 0] != 0.0:
         raise SystemExit(f"garbled {path}")
     vt, vout = data[:, 1], data[:, 2]
-    return float(np.max(np.abs(vout - np.polyval(np.polyfit(vt, vout, 1), vt))))
+    return data[0, 1], float(np.max(np.abs(vout - np.polyval(np.polyfit(vt, vout, 1), vt))))
 
 
 def main():
@@ -86,16 +79,17 @@ def main():
     rows = []
     for path in corners:
         corner = os.path.basename(os.path.dirname(path))
-        params = read_parameters(path)
+        vdda = supply(path)
+        vt_fresh, deviation_transistors = transistor_sweep(os.path.dirname(path))
         with tempfile.TemporaryDirectory() as folder:
-            readings = sweep(params, folder)
-        vt, settled = readings[:, 0], readings[:, 2]
-        error = params["VDDA_V"] - settled - vt
+            readings = sweep(path, vt_fresh, vdda, folder)
+        vt, settled = readings[:, 0], readings[:, 3]
+        error = vdda - settled - vt
         line = np.polyval(np.polyfit(vt, settled, 1), vt)
         deviation = np.max(np.abs(settled - line))
         rows.append([corner, f"0 to {1e3 * (vt[-1] - vt[0]):.0f} in {STEPS} steps",
                      f"{1e3 * error[0]:.3f}", f"{1e3 * error[-1]:.3f}", f"{1e6 * deviation:.3f}",
-                     f"{1e6 * transistor_deviation(os.path.dirname(path)):.1f}"])
+                     f"{1e6 * deviation_transistors:.1f}"])
 
     markdown = [f"<!-- {note} -->", "", "| " + " | ".join(head) + " |",
                 "|" + "---|" * len(head)]

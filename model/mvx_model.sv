@@ -5,25 +5,30 @@
 `timescale 1ns / 1ps
 
 module mvx_model #(
-    // Defaults are the tt parameters that bench model took in the sign-off
-    // run of CI on commit 50cacb9
+    // Defaults are the tt parameters that bench model takes, as in
+    // model/params/tt.txt. +mvx_params=FILE replaces them at time zero with
+    // a corner's file from model/params.
 
-    // Transfer, VDDA - VOUT = VOS_V + GAIN * |VT|, at trim code 32
-    parameter real VOS_V         = 1.58413e-3,
+    // Transfer at trim code 32,
+    // VDDA - VOUT = VOS_V + GAIN * |VT| + K_VDDA * (VDDA - VDDA_NOM_V)
+    parameter real VOS_V         = 1.58401e-3,
     parameter real GAIN          = 0.997735,
+    parameter real K_VDDA        = 4.23816e-3,
+    parameter real VDDA_NOM_V    = 3.3,
 
     // Trim, through the sensor's UICM operating point
     parameter real SLOPE_N       = 1.50211,
     parameter real TEMP_C        = 27.0,
 
-    // RELEASE to VOUT within 1 mV of its final value
-    parameter real T_WAKE_US     = 22.64,
+    // RELEASE to the analog running, and START's fall to VOUT within 1 mV
+    parameter real T_OK_US       = 13.6805,
+    parameter real T_SETTLE_US   = 9.81839,
 
     // VDDA current
-    parameter real IDDA_ACTIVE_A = 10.28e-6,
-    parameter real IDDA_PD_A     = 5.10e-9,
+    parameter real IDDA_ACTIVE_A = 10.2774e-6,
+    parameter real IDDA_PD_A     = 5.10245e-9,
 
-    // Output update step while released
+    // Output update step while VOUT settles
     parameter real STEP_NS       = 50.0,
 
     parameter int  READY_CYCLES  = 45
@@ -52,7 +57,6 @@ module mvx_model #(
 
     localparam real BOLTZMANN    = 1.380649e-23;
     localparam real CHARGE       = 1.602176634e-19;
-    localparam real PHIT         = BOLTZMANN * (TEMP_C + 273.15) / CHARGE;
 
     // Sink of 50 fixed fingers and the code's, 82 at code 32
     localparam real SINK_FIXED   = 50.0;
@@ -61,6 +65,98 @@ module mvx_model #(
 
     real unknown;
     initial unknown = $sqrt(-1.0);
+
+    // ========================================================================
+    // Parameters in use
+    // ========================================================================
+
+    real vos_v         = VOS_V;
+    real gain          = GAIN;
+    real k_vdda        = K_VDDA;
+    real vdda_nom_v    = VDDA_NOM_V;
+    real slope_n       = SLOPE_N;
+    real temp_c        = TEMP_C;
+    real t_ok_us       = T_OK_US;
+    real t_settle_us   = T_SETTLE_US;
+    real idda_active_a = IDDA_ACTIVE_A;
+    real idda_pd_a     = IDDA_PD_A;
+
+    localparam int PARAMETERS = 10;
+
+    // Icarus cannot take a case statement on a string, hence the chain
+    function automatic int parameter_index(input string name);
+        if (name == "VOS_V")         return 0;
+        if (name == "GAIN")          return 1;
+        if (name == "K_VDDA")        return 2;
+        if (name == "VDDA_NOM_V")    return 3;
+        if (name == "SLOPE_N")       return 4;
+        if (name == "TEMP_C")        return 5;
+        if (name == "T_OK_US")       return 6;
+        if (name == "T_SETTLE_US")   return 7;
+        if (name == "IDDA_ACTIVE_A") return 8;
+        if (name == "IDDA_PD_A")     return 9;
+        return PARAMETERS;
+    endfunction
+
+    // One "NAME = value" a line, every name once; blank lines and lines
+    // starting with # are skipped. Anything else stops the simulation, so
+    // that no corner runs on a default by mistake.
+    task automatic read_parameters(input string path);
+        int    file, fields, line_number, index, found;
+        string line, name;
+        real   value;
+        bit    seen [PARAMETERS];
+
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "cannot open the parameter file %s", path);
+        line_number = 0;
+        found       = 0;
+        foreach (seen[position])
+            seen[position] = 1'b0;
+
+        while ($fgets(line, file) > 0) begin
+            line_number++;
+            name   = "";
+            fields = $sscanf(line, "%s = %f", name, value);
+            if (fields < 1 || name.len() == 0 || name.substr(0, 0) == "#")
+                continue;
+            if (fields != 2)
+                $fatal(1, "%s line %0d: not NAME = value: %s", path, line_number, line);
+
+            index = parameter_index(name);
+            case (index)
+                0:       vos_v         = value;
+                1:       gain          = value;
+                2:       k_vdda        = value;
+                3:       vdda_nom_v    = value;
+                4:       slope_n       = value;
+                5:       temp_c        = value;
+                6:       t_ok_us       = value;
+                7:       t_settle_us   = value;
+                8:       idda_active_a = value;
+                9:       idda_pd_a     = value;
+                default: $fatal(1, "%s line %0d: unknown parameter %s", path, line_number, name);
+            endcase
+            if (seen[index])
+                $fatal(1, "%s line %0d: %s given twice", path, line_number, name);
+            seen[index] = 1'b1;
+            found++;
+        end
+        $fclose(file);
+
+        if (found != PARAMETERS)
+            $fatal(1, "%s: %0d of %0d parameters missing", path, PARAMETERS - found, PARAMETERS);
+        if (gain <= 0.0 || t_ok_us < 0.0 || t_settle_us <= 0.0 || slope_n <= 0.0)
+            $fatal(1, "%s: GAIN, SLOPE_N and T_SETTLE_US must be positive, T_OK_US not negative",
+                   path);
+    endtask
+
+    initial begin : parameter_file
+        string path;
+        if ($value$plusargs("mvx_params=%s", path))
+            read_parameters(path);
+    end
 
     // ========================================================================
     // UICM, sensor at VDS = phit
@@ -73,16 +169,30 @@ module mvx_model #(
         return root - 2.0 + $ln(root - 1.0);
     endfunction
 
+    // Inverse of uicm_f, by bisection on the monotonic function
+    function automatic real uicm_reverse(input real target_f);
+        real low, high, middle;
+        low  = 1.0e-12;
+        high = 1.0e6;
+        for (int step = 0; step < 120; step++) begin
+            middle = $sqrt(low * high);
+            if (uicm_f(middle) > target_f)
+                high = middle;
+            else
+                low = middle;
+        end
+        return $sqrt(low * high);
+    endfunction
+
     // Forward level whose reverse level lies one phit further, for a
     // normalised drain current if - ir. Bisection, 80 halvings.
     function automatic real forward_level(input real id_over_is);
-        real low, high, middle, reverse_f, reverse;
+        real low, high, middle, reverse;
         low  = id_over_is + 1.0e-9;
         high = id_over_is * 100.0 + 100.0;
         for (int step = 0; step < 80; step++) begin
-            middle    = 0.5 * (low + high);
-            reverse_f = uicm_f(middle) - 1.0;
-            reverse   = uicm_reverse(reverse_f);
+            middle  = 0.5 * (low + high);
+            reverse = uicm_reverse(uicm_f(middle) - 1.0);
             if (middle - reverse > id_over_is)
                 high = middle;
             else
@@ -91,49 +201,20 @@ module mvx_model #(
         return 0.5 * (low + high);
     endfunction
 
-    // Inverse of uicm_f, by bisection on the monotonic function
-    function automatic real uicm_reverse(input real target);
-        real low, high, middle;
-        low  = 1.0e-12;
-        high = 1.0e6;
-        for (int step = 0; step < 120; step++) begin
-            middle = $sqrt(low * high);
-            if (uicm_f(middle) > target)
-                high = middle;
-            else
-                low = middle;
-        end
-        return $sqrt(low * high);
-    endfunction
-
     // Added VSG for a trim code, zero at code 32 where if = 3
-    function automatic real trim_shift(input logic [5:0] code);
-        real ratio;
+    function automatic real trim_shift(input logic [5:0] code, input real slope, input real celsius);
+        real ratio, phit;
+        phit  = BOLTZMANN * (celsius + 273.15) / CHARGE;
         ratio = (SINK_FIXED + real'(code)) / SINK_NOMINAL;
-        return SLOPE_N * PHIT * (uicm_f(forward_level(ID_OVER_IS * ratio))
-                                 - uicm_f(forward_level(ID_OVER_IS)));
+        return slope * phit * (uicm_f(forward_level(ID_OVER_IS * ratio))
+                               - uicm_f(forward_level(ID_OVER_IS)));
     endfunction
-
-    // ========================================================================
-    // Sequencer
-    // ========================================================================
-
-    logic seq_en;
-    logic sensor_release, start, seq_ready;
-
-    mvx_seq #(.READY_CYCLES(READY_CYCLES)) seq (
-        .clk            (clk),
-        .en             (seq_en),
-        .sensor_release (sensor_release),
-        .start          (start),
-        .ready          (seq_ready)
-    );
 
     // ========================================================================
     // Supply rules
     // ========================================================================
 
-    logic    vdda_ok, vdd_ok, violated;
+    logic    vdda_ok, vdd_ok, violated, vdda_warned;
     realtime vdd_in_range_at;
 
     always_comb begin
@@ -143,78 +224,157 @@ module mvx_model #(
 
     initial begin
         violated        = 1'b0;
+        vdda_warned     = 1'b0;
         vdd_in_range_at = 0;
     end
 
-    always @(posedge vdd_ok)
+    always begin
+        @(posedge vdd_ok);
         vdd_in_range_at = $realtime;
+    end
 
-    task automatic flag(input string what);
+    task automatic flag(input string cause);
         if (!violated)
-            $display("%m: %0.3f us: %s, VOUT unknown until EN falls with both supplies in range",
-                     $realtime / 1000.0, what);
+            $error("%0.3f us: %s, so VOUT and READY are invalid until EN falls with both supplies in range",
+                   $realtime / 1000.0, cause);
         violated = 1'b1;
     endtask
 
-    always @(en or vdd_ok or vdda_ok) begin
+    always begin
+        @(en or vdd_ok or vdda_ok);
         if (vdd > VDD_MAX)
             flag($sformatf("VDD = %0.3f V", vdd));
         else if (vdda > VDDA_MAX)
             flag($sformatf("VDDA = %0.3f V", vdda));
         else if (en === 1'b1 && !vdd_ok)
             flag($sformatf("VDD = %0.3f V with EN high", vdd));
-        else if (en === 1'b1 && !vdda_ok)
-            flag($sformatf("VDDA = %0.3f V with EN high", vdda));
         else if (en !== 1'b0 && en !== 1'b1 && vdd_ok)
             flag("EN unknown");
         else if (en === 1'b0 && vdd_ok && vdda_ok)
             violated = 1'b0;
+
+        // VDDA below its range with EN high stops the analog, which the
+        // sequencer sees through ANALOG_OK
+        if (en === 1'b1 && !vdda_ok && !violated && !vdda_warned)
+            $warning("%0.3f us: VDDA = %0.3f V with EN high, so VOUT is invalid, READY falls and the reading starts again once VDDA is back",
+                     $realtime / 1000.0, vdda);
+        vdda_warned = en === 1'b1 && !vdda_ok;
     end
 
     // The sequencer is only defined for EN rising 10 us after VDD is up
-    always @(posedge en)
+    always begin
+        @(posedge en);
         if (vdd_ok && $realtime - vdd_in_range_at < VDD_QUIET_NS)
             flag($sformatf("EN rose %0.3f us after VDD entered its range",
                            ($realtime - vdd_in_range_at) / 1000.0));
+    end
+
+    // ========================================================================
+    // Sequencer
+    // ========================================================================
+
+    logic seq_en, analog_ok;
+    logic sensor_release, start, seq_ready;
 
     assign seq_en = en && vdd_ok && !violated;
-    assign ready  = violated ? 1'bx : seq_ready;
+
+    mvx_seq #(.READY_CYCLES(READY_CYCLES)) seq (
+        .clk            (clk),
+        .en             (seq_en),
+        .analog_ok      (analog_ok),
+        .sensor_release (sensor_release),
+        .start          (start),
+        .ready          (seq_ready)
+    );
+
+    // A two-state simulator has no x, so there READY shows low while the
+    // reading is invalid.
+`ifdef VERILATOR
+    assign ready = violated && en !== 1'b0 ? 1'b0 : seq_ready;
+`else
+    assign ready = violated && en !== 1'b0 ? 1'bx : seq_ready;
+`endif
+
+    // ========================================================================
+    // Analog ok
+    // ========================================================================
+
+    // The reference runs T_OK_US after RELEASE, counted again from VDDA's
+    // return when VDDA left its range, since the model cannot tell a dip
+    // that the reference rides out from one that stops it. The time is
+    // taken in steps of STEP_NS.
+    logic    reference_running;
+    realtime armed_at;
+
+    always begin
+        reference_running = 1'b0;
+        wait (sensor_release === 1'b1 && vdda_ok);
+        armed_at = $realtime;
+        while (sensor_release === 1'b1 && vdda_ok && $realtime - armed_at < 1000.0 * t_ok_us)
+            #(STEP_NS);
+        if (sensor_release === 1'b1 && vdda_ok) begin
+            reference_running = 1'b1;
+            wait (sensor_release !== 1'b1 || !vdda_ok);
+        end
+    end
+
+    assign analog_ok = vdda_ok && reference_running;
 
     // ========================================================================
     // Output
     // ========================================================================
 
-    real     target, tau_ns, settled;
-    realtime released_at;
+    real trim_term, target, reading;
 
-    always @*
-        target = vdda - (VOS_V + GAIN * (vt_sensor + trim_shift(trim)));
-
-    // VOUT leaves VSS at RELEASE and comes within 1 mV of its final value
-    // T_WAKE_US later, as a single time constant.
-    always @(posedge sensor_release) begin
-        released_at = $realtime;
-        tau_ns      = 1000.0 * T_WAKE_US / $ln(target / SETTLE_BAND);
-        settled     = 0.0;
-        while (sensor_release === 1'b1 && !violated) begin
-            settled = target + (settled - target) * $exp(-STEP_NS / tau_ns);
-            #(STEP_NS);
-        end
-
-        // Cleared as the loop ends, so no later RELEASE shows the old value
-        settled = 0.0;
+    // Evaluated on its inputs' changes alone, because Verilator would
+    // otherwise run the bisections on every evaluation of the model
+    always begin
+        trim_term = trim_shift(trim, slope_n, temp_c);
+        @(trim or slope_n or temp_c);
     end
 
+    always @*
+        target = vdda - (vos_v + gain * (vt_sensor + trim_term) + k_vdda * (vdda - vdda_nom_v));
+
+    // While START holds the sensor's gate at its source, the buffer copies
+    // VDDA. From START's fall VOUT approaches its reading with one time
+    // constant, set so that it is within 1 mV T_SETTLE_US later.
+    always begin : settle
+        real gap, tau_ns;
+        if (sensor_release === 1'b1 && analog_ok && start === 1'b0) begin
+            gap    = reading > target ? reading - target : target - reading;
+            tau_ns = 1000.0 * t_settle_us / $ln(gap > 2.0 * SETTLE_BAND ? gap / SETTLE_BAND : 2.0);
+            while (sensor_release === 1'b1 && analog_ok && start === 1'b0) begin
+                reading = target + (reading - target) * $exp(-STEP_NS / tau_ns);
+                #(STEP_NS);
+            end
+        end else begin
+            reading = sensor_release === 1'b1 && analog_ok ? vdda : 0.0;
+            @(sensor_release or analog_ok or start or vdda);
+        end
+    end
+
+    // EN low gives power-down whatever the supplies, with no current while
+    // VDDA is not above 0 V
     always @* begin
-        if (violated || !vdda_ok) begin
+        if (violated && en !== 1'b0) begin
             vout = unknown;
             idda = unknown;
-        end else if (sensor_release === 1'b1) begin
-            vout = settled;
-            idda = IDDA_ACTIVE_A;
-        end else begin
+        end else if (en === 1'b1 && !vdda_ok) begin
+            vout = unknown;
+            idda = unknown;
+        end else if (sensor_release !== 1'b1) begin
             vout = 0.0;
-            idda = IDDA_PD_A;
+            idda = vdda > 0.0 ? idda_pd_a : 0.0;
+        end else if (!analog_ok) begin
+            vout = 0.0;
+            idda = idda_active_a;
+        end else if (start === 1'b1) begin
+            vout = vdda;
+            idda = idda_active_a;
+        end else begin
+            vout = reading;
+            idda = idda_active_a;
         end
     end
 

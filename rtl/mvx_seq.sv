@@ -22,8 +22,9 @@ module mvx_seq #(
     localparam int COUNT_WIDTH = $clog2(READY_CYCLES);
     localparam int COUNT_LAST  = READY_CYCLES - 4;
 
-    if (READY_CYCLES < 5)
+    if (READY_CYCLES < 5) begin : too_few_cycles
         $error("READY_CYCLES must be 5 or more, so that READY follows START");
+    end
 
     logic [1:0]             sync;
     logic [1:0]             ok_sync;

@@ -13,21 +13,29 @@ module seq_monitor #(
     parameter bit OVERRIDE     = 1'b1
 ) (
     input logic clk,
-    input logic en
+    input logic en,
+    input logic analog_ok
 );
+
+    localparam int MAX_EDGES = 1024;
 
     logic    sensor_release, start, ready;
     int      passed, failed, unknown;
     int      edges;
-    realtime edge_time [0:127];
-    realtime changed;
+    realtime edge_time [0:MAX_EDGES-1];
+    logic    sampled   [0:MAX_EDGES-1];
+    realtime changed, en_fall;
     bit      en_was_low;
+
+    // Edges of the last reading, for the stimulus' own checks
+    int      start_rise_edge, start_fall_edge, ready_rise_edge, ready_fall_edge;
 
     // The default instance tests the sequencer's own READY_CYCLES
     if (OVERRIDE) begin : given
         mvx_seq #(.READY_CYCLES(READY_CYCLES)) dut (
             .clk            (clk),
             .en             (en),
+            .analog_ok      (analog_ok),
             .sensor_release (sensor_release),
             .start          (start),
             .ready          (ready)
@@ -36,6 +44,7 @@ module seq_monitor #(
         mvx_seq dut (
             .clk            (clk),
             .en             (en),
+            .analog_ok      (analog_ok),
             .sensor_release (sensor_release),
             .start          (start),
             .ready          (ready)
@@ -52,25 +61,93 @@ module seq_monitor #(
         end
     endtask
 
-    function automatic logic [2:0] expected();
-        if (en !== 1'b1)
-            return 3'b000;
-        return {edges >= 3, edges == 4, edges >= READY_CYCLES};
+    // ------------------------------------------------------------------------
+    // Prediction from the samples of ANALOG_OK
+    // ------------------------------------------------------------------------
+
+    // A sample taken on edge k reaches the logic after edge k + 1, so the
+    // count's first edge is k + 2, and never before edge 4, the first with
+    // SENSOR_RELEASE high ahead of it.
+
+    // First edge of the unbroken run of high samples that holds edge_number,
+    // or 0 when ANALOG_OK was low or unsampled there
+    function automatic int run_start(input int edge_number);
+        int first;
+        if (edge_number < 1 || sampled[edge_number] !== 1'b1)
+            return 0;
+        first = edge_number;
+        while (first > 1 && sampled[first - 1] === 1'b1)
+            first--;
+        return first;
     endfunction
 
-    // CLK rises since EN rose
-    always @(posedge en)
-        edges = 0;
+    function automatic int first_counted(input int edge_number);
+        int first;
+        first = run_start(edge_number - 2);
+        if (first == 0)
+            return 0;
+        return first + 2 > 4 ? first + 2 : 4;
+    endfunction
+
+    // Counted edges once edge_number has passed, held at READY_CYCLES - 3
+    function automatic int counted(input int edge_number);
+        int first, total;
+        first = first_counted(edge_number);
+        if (first == 0 || edge_number < first)
+            return 0;
+        total = edge_number - first + 1;
+        return total < READY_CYCLES - 3 ? total : READY_CYCLES - 3;
+    endfunction
+
+    function automatic logic [2:0] expected();
+        int first;
+        if (en !== 1'b1)
+            return 3'b000;
+        first = first_counted(edges);
+        return {edges >= 3,
+                edges >= 4 && counted(edges - 1) == 0,
+                first != 0 && edges >= first + READY_CYCLES - 4};
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Monitors
+    // ------------------------------------------------------------------------
+
+    // CLK rises since EN rose, with ANALOG_OK as each one saw it
+    always @(posedge en) begin
+        edges           = 0;
+        start_rise_edge = 0;
+        start_fall_edge = 0;
+        ready_rise_edge = 0;
+        ready_fall_edge = 0;
+    end
 
     always @(posedge clk)
         if (en === 1'b1) begin
             edges++;
-            if (edges < $size(edge_time))
+            if (edges < MAX_EDGES) begin
                 edge_time[edges] = $realtime;
+                sampled[edges]   = analog_ok;
+            end else begin
+                check(1'b0, "reading longer than the testbench records");
+            end
         end
 
-    always @(sensor_release or start or ready)
+    always @(sensor_release or start or ready) begin
         changed = $realtime;
+        if (en_was_low)
+            check($realtime == en_fall || (en === 1'b1 && $realtime == edge_time[edges]),
+                  "outputs change only on a CLK rise or as EN falls");
+    end
+
+    always @(posedge start)
+        if (en === 1'b1) start_rise_edge = edges;
+    always @(negedge start)
+        if (en === 1'b1) start_fall_edge = edges;
+    always @(posedge ready)
+        if (en === 1'b1) ready_rise_edge = edges;
+    always @(negedge ready)
+        if (en === 1'b1) ready_fall_edge = edges;
 
     // Value in mid-cycle
     always @(negedge clk)
@@ -88,43 +165,27 @@ module seq_monitor #(
         end
     end
 
-    // Exact edges of the sequence
     always @(posedge sensor_release)
         if (en_was_low)
             check(en === 1'b1 && edges == 3 && $realtime == edge_time[3],
                   "SENSOR_RELEASE rises on edge 3");
 
-    always @(posedge start)
+    always @(negedge sensor_release)
         if (en_was_low)
-            check(en === 1'b1 && edges == 4 && $realtime == edge_time[4],
-                  "START rises on edge 4");
-
-    always @(negedge start)
-        if (en_was_low && en !== 1'b0)
-            check(edges == 5 && $realtime == edge_time[5], "START falls on edge 5");
-
-    always @(posedge ready)
-        if (en_was_low)
-            check(en === 1'b1 && edges == READY_CYCLES && $realtime == edge_time[READY_CYCLES],
-                  $sformatf("READY rises on edge %0d", READY_CYCLES));
-
-    always @(negedge sensor_release or negedge ready)
-        if (en_was_low)
-            check(en === 1'b0, "SENSOR_RELEASE and READY fall only with EN");
+            check(en === 1'b0, "SENSOR_RELEASE falls only with EN");
 
     // Asynchronous clear, checked 1 ps after EN falls. The outputs must have
     // changed at the very time of the fall, not at a later clock edge.
     always @(negedge en) begin : clear
-        realtime    fall;
         logic [2:0] previous;
 
         en_was_low = 1'b1;
-        fall       = $realtime;
+        en_fall    = $realtime;
         previous   = {sensor_release, start, ready};
         #0.001;
         check({sensor_release, start, ready} === 3'b000,
               $sformatf("EN low clears every output, got %b", {sensor_release, start, ready}));
-        check(previous === 3'b000 || changed == fall, "outputs clear in EN's own time step");
+        check(previous === 3'b000 || changed == en_fall, "outputs clear in EN's own time step");
     end
 
 endmodule
@@ -136,20 +197,28 @@ endmodule
 module tb_mvx_seq;
 
     localparam realtime PERIOD = 1000.0;
+    localparam int      NEVER  = 0;
 
-    logic clk      = 1'b0;
-    logic en       = 1'bx;
-    logic clock_on = 1'b1;
+    logic clk       = 1'b0;
+    logic en        = 1'bx;
+    logic analog_ok = 1'bx;
+    logic clock_on  = 1'b1;
     int   passed, failed, unknown;
 
-    seq_monitor #(.READY_CYCLES(45), .OVERRIDE(1'b0)) nominal   (.clk(clk), .en(en));
-    seq_monitor #(.READY_CYCLES(12), .OVERRIDE(1'b1)) shortened (.clk(clk), .en(en));
+    seq_monitor #(.READY_CYCLES(45), .OVERRIDE(1'b0)) nominal   (.clk(clk), .en(en),
+                                                                 .analog_ok(analog_ok));
+    seq_monitor #(.READY_CYCLES(12), .OVERRIDE(1'b1)) shortened (.clk(clk), .en(en),
+                                                                 .analog_ok(analog_ok));
 
     // 1 MHz clock, parked low while clock_on is low
     always begin
         #(PERIOD / 2);
         clk = clock_on ? ~clk : 1'b0;
     end
+
+    // ------------------------------------------------------------------------
+    // Steps
+    // ------------------------------------------------------------------------
 
     // EN high for a number of CLK rises, then low for a number of them. The
     // phases are delays after a CLK rise and keep EN's edges off CLK's.
@@ -171,13 +240,87 @@ module tb_mvx_seq;
         repeat (low_rises) @(posedge clk);
     endtask
 
+    // EN rises PHASE after a CLK rise, so that the next rise is edge 1
+    task automatic enable(input realtime phase);
+        @(posedge clk);
+        #(phase) en = 1'b1;
+    endtask
+
+    task automatic disable_en(input realtime phase, input int low_rises);
+        #(phase) en = 1'b0;
+        repeat (low_rises) @(posedge clk);
+    endtask
+
+    // ANALOG_OK takes VALUE PHASE after the next CLK rise, so that it is
+    // first sampled one rise later
+    task automatic set_ok(input logic value, input realtime phase);
+        @(posedge clk);
+        #(phase) analog_ok = value;
+    endtask
+
+    // Returns 1 ps after the rise of edge_number, as the nominal instance
+    // counts it. The step lets the monitors see the edge first.
+    task automatic until_edge(input int edge_number);
+        #0.001;
+        while (nominal.edges < edge_number) begin
+            @(posedge clk);
+            #0.001;
+        end
+    endtask
+
+    // ANALOG_OK low for WIDTH, starting PHASE after the rise of edge_number
+    task automatic dip_ok(input int edge_number, input realtime phase, input realtime width);
+        until_edge(edge_number);
+        #(phase) analog_ok = 1'b0;
+        #(width) analog_ok = 1'b1;
+    endtask
+
+    task automatic pulse_ok(input int edge_number, input realtime phase, input realtime width);
+        until_edge(edge_number);
+        #(phase) analog_ok = 1'b1;
+        #(width) analog_ok = 1'b0;
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Expected edges, from the sequencer's timing rules
+    // ------------------------------------------------------------------------
+
+    // ANALOG_OK first sampled high on edge ok_edge
+    function automatic int start_fall(input int ok_edge);
+        return ok_edge + 3 > 5 ? ok_edge + 3 : 5;
+    endfunction
+
+    function automatic int ready_rise(input int ok_edge, input int cycles);
+        return ok_edge + cycles - 2 > cycles ? ok_edge + cycles - 2 : cycles;
+    endfunction
+
+    task automatic expect_edge(input int got, input int want, input string what);
+        nominal.check(got == want, $sformatf("%s on edge %0d, expected %0d", what, got, want));
+    endtask
+
+    task automatic expect_short(input int got, input int want, input string what);
+        shortened.check(got == want, $sformatf("%s on edge %0d, expected %0d", what, got, want));
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Cases
+    // ------------------------------------------------------------------------
+
     initial begin
-        // power-up with EN unknown, then the first clear
+        // power-up with EN and ANALOG_OK unknown, then the first clear,
+        // which must hold while ANALOG_OK is still unknown
         #(2.3 * PERIOD) en = 1'b0;
         repeat (3) @(posedge clk);
+        #(300) analog_ok = 1'b1;
+        repeat (2) @(posedge clk);
 
-        // whole sequence
-        enable_for(50, 300, 250, 4);
+        // ANALOG_OK high throughout: whole sequence
+        enable(300);
+        until_edge(50);
+        expect_edge(nominal.start_fall_edge, 5, "START falls");
+        expect_edge(nominal.ready_rise_edge, 45, "READY rises");
+        expect_short(shortened.ready_rise_edge, 12, "READY rises");
+        disable_en(250, 4);
 
         // EN falls before release
         enable_for(1, 100, 700, 3);
@@ -197,6 +340,106 @@ module tb_mvx_seq;
         enable_for(60, 300, 800, 0);
         enable_for(50, 100, 250, 4);
 
+        // ANALOG_OK first seen on edge 2, then on edge 3
+        for (int ok_edge = 2; ok_edge <= 3; ok_edge++) begin
+            analog_ok = 1'b0;
+            enable(400);
+            until_edge(ok_edge - 1);
+            #(600) analog_ok = 1'b1;
+            until_edge(50);
+            expect_edge(nominal.start_fall_edge, start_fall(ok_edge), "START falls");
+            expect_edge(nominal.ready_rise_edge, ready_rise(ok_edge, 45), "READY rises");
+            expect_short(shortened.ready_rise_edge, ready_rise(ok_edge, 12), "READY rises");
+            disable_en(250, 3);
+        end
+
+        // ANALOG_OK late: START held, READY counted from the first sample
+        analog_ok = 1'b0;
+        enable(200);
+        until_edge(20);
+        #(650) analog_ok = 1'b1;
+        until_edge(70);
+        expect_edge(nominal.start_fall_edge, start_fall(21), "START falls");
+        expect_edge(nominal.ready_rise_edge, ready_rise(21, 45), "READY rises");
+        expect_short(shortened.ready_rise_edge, ready_rise(21, 12), "READY rises");
+        disable_en(350, 3);
+
+        // ANALOG_OK never comes
+        analog_ok = 1'b0;
+        enable(600);
+        until_edge(80);
+        expect_edge(nominal.start_fall_edge, NEVER, "START falls");
+        expect_edge(nominal.ready_rise_edge, NEVER, "READY rises");
+        disable_en(450, 3);
+
+        // ANALOG_OK drops before READY, sampled low on edges 30 to 39
+        analog_ok = 1'b1;
+        enable(300);
+        until_edge(29);
+        #(400) analog_ok = 1'b0;
+        until_edge(39);
+        #(400) analog_ok = 1'b1;
+        until_edge(90);
+        expect_edge(nominal.start_rise_edge, 33, "START rises again");
+        expect_edge(nominal.start_fall_edge, start_fall(40), "START falls again");
+        expect_edge(nominal.ready_rise_edge, ready_rise(40, 45), "READY rises");
+        expect_short(shortened.ready_fall_edge, 32, "READY falls");
+        expect_short(shortened.ready_rise_edge, ready_rise(40, 12), "READY rises again");
+        disable_en(250, 3);
+
+        // ANALOG_OK drops after READY, sampled low on edges 60 to 69
+        analog_ok = 1'b1;
+        enable(700);
+        until_edge(59);
+        #(150) analog_ok = 1'b0;
+        until_edge(69);
+        #(150) analog_ok = 1'b1;
+        until_edge(120);
+        expect_edge(nominal.ready_fall_edge, 62, "READY falls");
+        expect_edge(nominal.start_rise_edge, 63, "START rises again");
+        expect_edge(nominal.start_fall_edge, start_fall(70), "START falls again");
+        expect_edge(nominal.ready_rise_edge, ready_rise(70, 45), "READY rises again");
+        disable_en(250, 3);
+
+        // Short low glitches after READY: one between CLK rises, one
+        // across the rise of edge 61
+        analog_ok = 1'b1;
+        enable(100);
+        fork
+            dip_ok(50, 200, 300);
+            dip_ok(60, 850, 300);
+        join
+        until_edge(120);
+        expect_edge(nominal.ready_fall_edge, 63, "READY falls");
+        expect_edge(nominal.start_rise_edge, 64, "START rises again");
+        expect_edge(nominal.start_fall_edge, start_fall(62), "START falls again");
+        expect_edge(nominal.ready_rise_edge, ready_rise(62, 45), "READY rises again");
+        disable_en(650, 3);
+
+        // Short high glitch across the rise of edge 20 while START holds,
+        // then ANALOG_OK for good from edge 40
+        analog_ok = 1'b0;
+        enable(450);
+        pulse_ok(19, 800, 300);
+        until_edge(39);
+        #(300) analog_ok = 1'b1;
+        until_edge(90);
+        expect_edge(nominal.start_fall_edge, start_fall(40), "START falls");
+        expect_edge(nominal.ready_rise_edge, ready_rise(40, 45), "READY rises");
+        disable_en(250, 3);
+
+        // ANALOG_OK falls as EN falls, and the clear still holds
+        analog_ok = 1'b1;
+        enable(300);
+        until_edge(47);
+        #(400) begin
+            en        = 1'b0;
+            analog_ok = 1'b0;
+        end
+        repeat (4) @(posedge clk);
+        analog_ok = 1'b1;
+        enable_for(50, 100, 250, 4);
+
         passed  = nominal.passed + shortened.passed;
         failed  = nominal.failed + shortened.failed;
         unknown = nominal.unknown + shortened.unknown;
@@ -210,7 +453,7 @@ module tb_mvx_seq;
 
     // Watchdog
     initial begin
-        #(2000 * PERIOD);
+        #(4000 * PERIOD);
         $display("%0d passed, %0d failed", nominal.passed + shortened.passed,
                  nominal.failed + shortened.failed + 1);
         $fatal(0, "testbench timed out");
