@@ -21,9 +21,10 @@ CONFIGS = ("majvtx.limits.toml", "majvtx.toml")
 DRAWN = ("mvx_array", "mvx_pair", "mvx_phit")
 
 # Rows judged on something other than the transistors alone
-SOURCES = {"model": "extracted core and model", "sequencer": "model and RTL",
-           "reset": "model and RTL", "flow_setup": "routed sequencer",
-           "flow_hold": "routed sequencer", "flow_clean": "routed sequencer"}
+SOURCES = {"model": "extracted core and model", "model_vdda": "extracted core and model",
+           "sequencer": "model and RTL", "reset": "model and RTL",
+           "flow_setup": "routed sequencer", "flow_hold": "routed sequencer",
+           "flow_clean": "routed sequencer"}
 ROW = re.compile(r"^row (\w+), (met|missed)[^:]*: (\S+) (\S*) ?\((.*)\) at (\w+)")
 UNMEASURED = re.compile(r"^row (\w+), not measured: (.*)$")
 

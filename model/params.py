@@ -38,7 +38,7 @@ def main():
             lines = handle.readlines()
         if not lines or not lines[0].startswith(GENERATOR):
             raise SystemExit(f"{source} is not a file of bench model")
-        note = f"# copied by model/params.py from the run of commit {commit} in {os.path.dirname(source)}\n"
+        note = f"# copied by model/params.py from bench model's run at {corner} on commit {commit}\n"
         with open(os.path.join(TARGET, corner + ".txt"), "w") as handle:
             handle.writelines([lines[0], note] + lines[1:])
         print(f"{corner}: {source}")
