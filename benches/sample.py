@@ -67,14 +67,15 @@ def figures(data, rising):
     dip = np.max(excursion) if rising else -np.min(excursion)
     disturbance = np.max(np.abs(isink[after] - current)) / current
     return {"recovery_us": 1e6 * recovery, "overshoot_mv": 1e3 * max(overshoot, 0.0),
-            "kick_mv": 1e3 * dip, "isink_ua": 1e6 * current,
-            "isink_change_pct": 100 * disturbance}
+            "kick_mv": 1e3 * dip, "excursion_mv": 1e3 * np.max(np.abs(excursion)),
+            "isink_ua": 1e6 * current, "isink_change_pct": 100 * disturbance}
 
 
 def measure(corner):
     runs = {"vss": kick_run(corner, "vss", "0"), "vdda": kick_run(corner, "vdda", "vdda")}
     bench.emit("recovery_us", max(run["recovery_us"] for run in runs.values()))
     bench.emit("overshoot_mv", max(run["overshoot_mv"] for run in runs.values()))
+    bench.emit("excursion_mv", max(run["excursion_mv"] for run in runs.values()))
     bench.emit("isink_change_pct", max(run["isink_change_pct"] for run in runs.values()))
     for label, run in runs.items():
         for name, value in run.items():

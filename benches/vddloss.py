@@ -66,6 +66,17 @@ def moving_peak(time, signal, begin, end, window=WINDOW, grid_step=GRID):
     return float(np.max(mean))
 
 
+def grounded(time, data, after):
+    """Time at which every sensor terminal is last below 1 mV."""
+    sensor = np.max(np.abs(np.vstack([data[node] for node in SENSOR])), axis=0)
+    above = np.nonzero((time >= after) & (sensor >= GROUNDED))[0]
+    if len(above) == 0 or above[-1] + 1 >= len(time):
+        raise bench.BenchError("sensor not grounded before the run ends")
+    k = above[-1]
+    fraction = (sensor[k] - GROUNDED) / (sensor[k] - sensor[k + 1])
+    return time[k] + fraction * (time[k + 1] - time[k])
+
+
 def figures(corner, data):
     time = data["time"]
     vdda, vdd, vddok, idda = data["v(vdda)"], data["v(vdd)"], data["vddok"], data["idda"]
@@ -79,13 +90,7 @@ def figures(corner, data):
     at_loss = np.interp(t_loss, time, data["vs"]) / np.interp(t_loss, time, vdda)
     if at_loss < 0.5:
         raise bench.BenchError("sensor source not released when VDD falls")
-    sensor = np.max(np.abs(np.vstack([data[node] for node in SENSOR])), axis=0)
-    above = np.nonzero((time >= t_loss) & (sensor >= GROUNDED))[0]
-    if len(above) == 0 or above[-1] + 1 >= len(time):
-        raise bench.BenchError("sensor not grounded before the run ends")
-    k = above[-1]
-    fraction = (sensor[k] - GROUNDED) / (sensor[k] - sensor[k + 1])
-    t_grounded = time[k] + fraction * (time[k + 1] - time[k])
+    t_grounded = grounded(time, data, t_loss)
     t_vddok = falling(time, vddok, corner.vdda / 2, t_loss - 1e-6)
 
     # VDDOK_H must rise once at power-up and fall once at the loss
@@ -108,16 +113,18 @@ def figures(corner, data):
 # VDD lost in power-down
 #----------------------------------------------------------------------
 
+def en_held_low(deck):
+    """The wake-up deck with its EN source tied low, so RELEASE never rises."""
+    text, count = re.subn(r"^ven en_src 0 pwl\(.*$", "ven en_src 0 0", deck, flags=re.M)
+    if count != 1:
+        raise bench.BenchError("EN source not found in the wake-up deck")
+    return text
+
+
 def pd_run(corner, label, vfbo, code):
     alter = "" if vfbo is None else f"alterparam sg13g2_hv_pmos_vfbo = {vfbo}\nreset\n"
 
-    # The wake-up deck with its EN source tied low, so RELEASE never rises
-    deck, count = re.subn(r"^ven en_src 0 pwl\(.*$", "ven en_src 0 0",
-                          wakeup.deck(corner, code, en_fall=PD_STOP + 100.0, vdd_down=PD_VDD_DOWN),
-                          flags=re.M)
-    if count != 1:
-        raise bench.BenchError("EN source not found in the wake-up deck")
-    body = deck + f"""
+    body = en_held_low(wakeup.deck(corner, code, en_fall=PD_STOP + 100.0, vdd_down=PD_VDD_DOWN)) + f"""
 .control
 {alter}set wr_singlescale
 set wr_vecnames
