@@ -5,11 +5,15 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/majvtx.toml
 CORE   := signoff/core.toml
-BENCHES := wakeup error gain startup pm sample trim drift vddloss model
+BENCHES = $(shell $(PYTHON) -c 'import tomllib; print(*(bench["name"] for bench in tomllib.load(open("$(CONFIG)", "rb"))["bench"]))')
+FIGURE_BENCHES := noise vddup supply vddphase
 BLOCK_BENCHES := startup pm error sample
 CROSSINGS := ss_cold_high ff_hot_low ss_bcs ff_wcs
 BLOCK_DECKS := ls sw vddok
 SOURCES := cells benches layout measure rtl signoff tests
+# Cores for signoff sim, all of them unless JOBS is given
+JOBS ?=
+JOBS_FLAG = $(if $(JOBS),-j $(JOBS))
 comma := ,
 space := $(empty) $(empty)
 
@@ -67,8 +71,12 @@ pending:
 test: unit signoff pending
 
 #------------------------------------------------------------------ benches at typical
+# Every bench of the configuration at tt, with no mismatch samples. A bench
+# that fails does not stop the others, and the target fails at the end.
 sim: deps rtl layout
-	for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
+	@failed=""; for bench in $(BENCHES); do \
+	  $(SIGNOFF) sim $(JOBS_FLAG) $(CONFIG) $$bench --corner tt --samples 0 || failed="$$failed $$bench"; done; \
+	if [ -n "$$failed" ]; then echo "make sim: failed:$$failed" >&2; exit 1; fi
 
 # The sign-off run and the crossings give the results tables. Not part of
 # CI, which runs the same sign-off but cannot commit its figures.
@@ -92,18 +100,18 @@ crossings: deps rtl layout
 	{ git rev-parse --short HEAD; git status --porcelain --untracked-files=no -- $(SOURCES); } \
 	  > build/crossings.commit
 	for bench in $(BLOCK_BENCHES) vddloss; do \
-	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(subst $(space),$(comma),$(CROSSINGS)) \
+	  $(SIGNOFF) sim $(JOBS_FLAG) benches/crossings.toml $$bench --corner $(subst $(space),$(comma),$(CROSSINGS)) \
 	    --samples 0 --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1; done
 
-# Benches with no row, for the datasheet's noise and VDD-up figures, at
-# every corner and outside CI
+# Benches with no row, for the datasheet's noise, VDD-up, supply-step and
+# VDD-loss figures, at every corner and outside CI
 ALL_CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
 figures: deps rtl layout
 	mkdir -p build/figures
 	{ git rev-parse --short HEAD; git status --porcelain --untracked-files=no -- $(SOURCES); } \
 	  > build/figures.commit
-	for bench in noise vddup; do \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(ALL_CORNERS) --out build/figures/$$bench \
+	for bench in $(FIGURE_BENCHES); do \
+	  $(SIGNOFF) sim $(JOBS_FLAG) $(CONFIG) $$bench --corner $(ALL_CORNERS) --out build/figures/$$bench \
 	    > build/figures/$$bench.log 2>&1 || exit 1; done
 
 # The plain decks of the level shifter, the sensor switches and the VDD
@@ -111,11 +119,11 @@ figures: deps rtl layout
 blocks: deps
 	mkdir -p build/blocks
 	for bench in $(BLOCK_DECKS); do \
-	  $(SIGNOFF) sim benches/blocks.toml $$bench --corner tt --out build/blocks/$$bench || exit 1; done
+	  $(SIGNOFF) sim $(JOBS_FLAG) benches/blocks.toml $$bench --corner tt --out build/blocks/$$bench || exit 1; done
 
 plots: deps rtl layout
-	$(SIGNOFF) sim $(CONFIG) wakeup --corner tt
-	$(SIGNOFF) sim $(CONFIG) model --corner tt
+	for bench in wakeup model supply; do \
+	  $(SIGNOFF) sim $(JOBS_FLAG) $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
 	$(PYTHON) doc/plots.py
 
 clean:

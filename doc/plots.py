@@ -4,9 +4,9 @@
 """Writes the datasheet's curves at tt into doc/.
 
 Run after `signoff sim signoff/majvtx.toml wakeup --corner tt` and the
-same for bench model, whose run folders hold the waveforms, the sweep of
-the reference sensor and the readings over the shift. The PNG files are
-generated; this script is their source.
+same for benches model and supply, whose run folders hold the waveforms,
+the sweep of the reference sensor and the readings over the shift. The
+PNG files are generated; this script is their source.
 """
 
 import os
@@ -24,15 +24,17 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from measure.uicm import fit_file  # noqa: E402
 import mvxbench  # noqa: E402
+import supply as supply_bench  # noqa: E402
 
 RUN = os.path.join(ROOT, "build", "signoff", "majvtx.sim.wakeup", "spec", "wakeup", "tt")
 MODEL_RUN = os.path.join(ROOT, "build", "signoff", "majvtx.sim.model", "spec", "model", "tt")
+SUPPLY_RUN = os.path.join(ROOT, "build", "signoff", "majvtx.sim.supply", "spec", "supply", "tt")
 
 
 def load(name, run=RUN):
     path = os.path.join(run, name)
     if not os.path.isfile(path):
-        sys.exit(f"plots: missing {path}; run the wakeup bench at tt first")
+        sys.exit(f"plots: missing {path}; run its bench at tt first")
     with open(path) as handle:
         head = handle.readline().split()
         data = np.loadtxt(handle)
@@ -155,9 +157,31 @@ def transfer():
     figure.savefig(os.path.join(ROOT, "doc", "transfer_tt.png"), dpi=90)
 
 
+def supply():
+    """VDDA and VDDA - VOUT through the four steps of bench supply."""
+    data = load("supply.txt", SUPPLY_RUN)
+    time = 1e6 * data["time"]
+    first = supply_bench.step_times()[0]
+    window = time >= first - 5
+    before = (time >= first - 5) & (time < first)
+    difference = 1e3 * (data["v(vdda)"] - data["v(vout)"])
+    deviation = difference - np.mean(difference[before])
+    figure, axes = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    axes[0].plot(time[window] - first, data["v(vdda)"][window])
+    axes[0].set_ylabel("VDDA (V)")
+    axes[1].plot(time[window] - first, deviation[window])
+    axes[1].axhline(0, color="gray", linewidth=0.5)
+    axes[1].set_ylabel("VDDA - VOUT change (mV)")
+    axes[1].set_xlabel("time after the first step (us)")
+    figure.suptitle("VDDA steps of 100 mV in 1 us at tt (extracted core)")
+    figure.tight_layout()
+    figure.savefig(os.path.join(ROOT, "doc", "supply_tt.png"), dpi=90)
+
+
 if __name__ == "__main__":
     wakeup()
     uicm()
     settling()
     timing()
     transfer()
+    supply()
