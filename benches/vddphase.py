@@ -22,7 +22,8 @@ LONG_WINDOW = 1e-6
 # Each phase with the edge that opens it and the levels of RELEASE, START
 # and READY within it. The wake-up deck stops CLK as VDD starts to fall, so
 # the sequencer stays in the phase that the loss meets, and VDD falls half
-# a cycle after that edge.
+# a cycle after that edge. The power-down case holds EN low and loses VDD
+# where EN rose in the reference run.
 PHASES = (("powerdown", "en",        (0, 0, 0)),
           ("released",  "release",   (1, 0, 0)),
           ("start",     "start",     (1, 1, 0)),
