@@ -5,7 +5,7 @@
 * mvx_pair, mvx_ls, mvx_vddok, mvx_sw, mvx_aok), mvx_ota and mvx_core,
 * which a deck includes ahead of this file.
 .subckt mvx_analog VDDA VDD VSS RELEASE START
-+ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VOUT AOK
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VOUT ANALOG_OK
 
 *------------------------------------------------------------------ VDD presence
 xok   VDD VDDA VSS rel_h vddok mvx_vddok
@@ -26,5 +26,5 @@ xcore VDDA VSS rel_h relb_h start_h startb_h
 +     g g d d VOUT VOUT run_h ib_aok mvx_core
 
 *------------------------------------------------------------------ analog running, to the sequencer
-xaok  VDD VDDA VSS rel_h relb_h run_h ib_aok AOK mvx_aok
+xaok  VDD VDDA VSS rel_h relb_h run_h ib_aok ANALOG_OK mvx_aok
 .ends mvx_analog
