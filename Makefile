@@ -8,7 +8,7 @@ CORE   := signoff/core.toml
 BENCHES := wakeup error gain startup pm sample trim drift vddloss model
 BLOCK_BENCHES := startup pm error sample
 CROSSINGS := ss_cold_high ff_hot_low ss_bcs ff_wcs
-BLOCK_DECKS := ls sw vddok
+BLOCK_DECKS := ls sw vddok aok
 SOURCES := cells benches layout measure rtl signoff tests
 comma := ,
 space := $(empty) $(empty)
@@ -106,8 +106,8 @@ figures: deps rtl layout
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(ALL_CORNERS) --out build/figures/$$bench \
 	    > build/figures/$$bench.log 2>&1 || exit 1; done
 
-# The plain decks of the level shifter, the sensor switches and the VDD
-# detector, each at typical, outside CI
+# The plain decks of the level shifter, the sensor switches, the VDD
+# detector and the analog-OK detector, each at typical, outside CI
 blocks: deps
 	mkdir -p build/blocks
 	for bench in $(BLOCK_DECKS); do \
