@@ -9,7 +9,7 @@ BENCHES = $(shell $(PYTHON) -c 'import tomllib; print(*(bench["name"] for bench 
 FIGURE_BENCHES := noise vddup supply vddphase
 BLOCK_BENCHES := startup pm error sample
 CROSSINGS := ss_cold_high ff_hot_low ss_bcs ff_wcs
-BLOCK_DECKS := ls sw vddok
+BLOCK_DECKS := ls sw vddok aok
 SOURCES := cells benches layout measure rtl signoff tests
 # Cores for signoff sim, all of them unless JOBS is given
 JOBS ?=
@@ -124,8 +124,8 @@ figures: deps rtl layout
 	  $(SIGNOFF) sim $(JOBS_FLAG) $(CONFIG) $$bench --corner $(ALL_CORNERS) --out build/figures/$$bench \
 	    > build/figures/$$bench.log 2>&1 || exit 1; done
 
-# The plain decks of the level shifter, the sensor switches and the VDD
-# detector, each at typical, outside CI
+# The plain decks of the level shifter, the sensor switches, the VDD
+# detector and the analog-OK detector, each at typical, outside CI
 blocks: deps
 	mkdir -p build/blocks
 	for bench in $(BLOCK_DECKS); do \

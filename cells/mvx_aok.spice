@@ -11,6 +11,8 @@ xnan   ENB     RUN_H   NE      VSS     sg13_hv_nmos w=0.3u  l=0.5u
 xnbn   NE      REL_H   VSS     VSS     sg13_hv_nmos w=0.3u  l=0.5u
 xenp   EN      ENB     VDDA    VDDA    sg13_hv_pmos w=0.3u  l=0.5u
 xenn   EN      ENB     VSS     VSS     sg13_hv_nmos w=0.3u  l=0.5u
+xcenb  VDDA    ENB     cap_cmim w=1.5u l=1.5u                       $ 3 fF to VDDA, ENB starts high
+xcen   EN      VSS     cap_cmim w=1.5u l=1.5u                       $ 3 fF, EN starts low
 
 *------------------------------------------------------------------ bias
 * IB sinks about 20 nA while the reference runs
@@ -64,8 +66,9 @@ xcy    VDDA    Y       cap_cmim w=1.5u l=1.5u                       $ 3 fF to VD
 xzp    Z       Y       VDDA    VDDA    sg13_hv_pmos w=0.15u l=2u    $ a few uA while Y crosses, little gate on Y
 xzn    Z       Y       VSS     VSS     sg13_hv_nmos w=0.15u l=2u    $ as xzp
 xcz    Z       VSS     cap_cmim w=3u l=3u                           $ 14 fF, Z starts low and its edges take tens of ns
-xzbp   ZB      Z       VDDA    VDDA    sg13_hv_pmos w=0.3u  l=0.5u
-xzbn   ZB      Z       VSS     VSS     sg13_hv_nmos w=0.3u  l=0.5u
+xzbp   ZB      Z       VDDA    VDDA    sg13_hv_pmos w=0.15u l=2u    $ drives xoff only
+xzbn   ZB      Z       VSS     VSS     sg13_hv_nmos w=0.15u l=2u    $ as xzbp
+xczb   VDDA    ZB      cap_cmim w=2u l=2u                           $ 6 fF to VDDA, ZB follows VDDA up and xoff holds AOK low
 
 *------------------------------------------------------------------ shift down to VDD
 * No latch, so AOK can only come up high with Z high, and Z needs VDDA.
