@@ -9,7 +9,7 @@ majvtx reads the threshold voltage of a thick-oxide sg13_hv_pmos sensor on IHP S
 it as VOUT = VDDA - \|VT\| to a 2 pF ADC sampling load. The sensor's gate oxide is the kit's 3.3 V
 oxide (6.9 nm typical for sg13_hv_pmos). It sleeps with every terminal, its own n-well included, at
 ground while it is irradiated, because an unbiased PMOS is the most linear dose sensor. The macro
-wakes for about 45 us to read it, and READY marks a valid reading. It is the total-dose monitor of
+wakes for about 60 us to read it, and READY marks a valid reading. It is the total-dose monitor of
 a microcontroller.
 
 2 Extraction principle
@@ -83,6 +83,9 @@ EN, CLK, TRIM and READY are at VDD level. The pins are listed below.
      - output
      - high while VOUT is valid
 
+VDDA may arrive after EN. The sequencer then holds the reading at START until the analog part
+reports that it runs (section 4.2), and READY follows VDDA's arrival.
+
 4 Operation
 ===========
 
@@ -110,19 +113,24 @@ edge (3.7 pC within 1 us), with every trim bit high (bench vddup, make figures o
 
 EN is synchronised to CLK by two flops. On the third CLK edge after EN rises, RELEASE opens the
 grounding switches, connects the sensor's source and well to VDDA and enables the bias. The
-reference's start-up is armed from then on. It injects about 1.4 uA while the reference carries
-less than about a quarter of its settled current, so a reference that is stopped by a disturbance
-restarts by itself. START is high for the next cycle. It holds the sensor's gate and drain at its
-source and turns the loop amplifier's output stage off, so that the loop only has to slew the gate
-down by \|VT\| when START ends. READY rises on the 45th CLK edge after EN rises and stays high until EN
-falls. EN falling returns the macro to power-down at once.
+reference's start-up is armed from then on. It injects about 1.4 uA into the reference until a
+comparator sees about a quarter of the settled current in a copy of the loop, and then switches
+the kick off. Should the reference later collapse, the comparator switches the kick on again.
+START rises on the fourth edge. It holds the sensor's gate and drain at its source, turns the loop
+amplifier's output stage off and pulls the amplifier's bias on, so that the loop only has to slew
+the gate down by \|VT\| when START ends.
 
-The timing diagram below is taken from the wakeup bench at tt (extracted core, fresh threshold),
-by make plots on commit 04451fb, whose cells and benches wakeup and model equal those of 50cacb9.
+START stays high until the analog part reports that it runs. mvx_aok drives the sequencer's input
+ANALOG_OK high while VDDA is above its detector's threshold and the reference's comparator sees
+the reference running, and brings that signal down to VDD level. ANALOG_OK passes its own two-flop
+synchroniser, and the settling count advances only while the synchronised signal is high. If
+ANALOG_OK is first sampled high on edge k, START falls on edge k + 3 and READY rises on edge
+k + 43. Because the reference is off in power-down, ANALOG_OK rises only after RELEASE, about 4 us
+later at tt, so READY comes on edge 49 or later. READY stays high until EN falls or the analog
+stops. EN falling returns the macro to power-down at once.
 
-.. image:: timing_tt.png
-
-The edges are listed below, counted in CLK rising edges after EN rises.
+The edges are listed below, counted in CLK rising edges after EN rises, with ANALOG_OK first
+sampled high on edge k.
 
 .. list-table::
    :header-rows: 1
@@ -134,11 +142,19 @@ The edges are listed below, counted in CLK rising edges after EN rises.
      - edge 3
      - with EN, at once
    * - START
-     - edge 4
-     - edge 5
+     - edge 4, and again 3 edges after ANALOG_OK is first sampled low
+     - edge k + 3, not before edge 5
    * - READY
-     - edge 45
-     - with EN, at once
+     - edge k + 43, not before edge 45
+     - with EN, at once, or 2 edges after ANALOG_OK is first sampled low
+
+READY stays high for 2 to 3 CLK periods after ANALOG_OK falls, while VOUT is no longer valid. An
+ADC that converts on READY alone must allow for that window.
+
+The timing diagram below is taken from the wakeup bench at tt (extracted core, fresh threshold),
+by make plots on the commit of the run named in section 5.
+
+.. image:: timing_tt.png
 
 4.3 Sampling VOUT
 -----------------
@@ -151,8 +167,9 @@ overshoots by up to 0.20 V on the way back (bench sample at ss_cold in the sign-
 4.4 Special sequences
 ---------------------
 
-The sequences below have the outcomes given, as the seq bench checks them on the model with the
-sequencer's own RTL.
+The sequences below have the outcomes given. The seq bench checks them on the model with the
+sequencer's own RTL, the sequencer's testbench checks the cases of ANALOG_OK on the RTL alone, and
+bench vddalate checks VDDA arriving late on the transistors.
 
 .. list-table::
    :header-rows: 1
@@ -160,25 +177,42 @@ sequencer's own RTL.
    * - Sequence
      - Outcome
    * - EN low for 500 ns during a reading, before or after READY
-     - READY falls and VOUT goes to VSS at once. The reading starts again, with READY 45 edges
-       after EN returns.
+     - READY falls and VOUT goes to VSS at once. The reading starts again from EN, with RELEASE on
+       edge 3.
    * - EN high for 500 ns in power-down
      - The pulse spans at most one CLK edge, so RELEASE and READY stay low and the macro stays in
        power-down.
+   * - VDDA arriving after EN, with VDD in range
+     - START holds until ANALOG_OK rises, and READY rises 43 edges after ANALOG_OK is first
+       sampled high. VOUT has settled by then (row vdda_late, for 10 us ramps that end 15 us after
+       EN and about 10 us before READY would otherwise rise).
+   * - ANALOG_OK low before READY
+     - The count is cleared and START rises again 3 edges after the first low sample. READY rises
+       43 edges after ANALOG_OK is sampled high again.
+   * - ANALOG_OK low after READY
+     - READY falls 2 edges after the first low sample and START rises an edge later. The reading
+       then starts again as above.
+   * - ANALOG_OK low between two CLK edges
+     - No effect.
    * - CLK stopped with EN high before READY
-     - READY stays low and VOUT keeps settling. The count resumes with CLK, and READY rises after
-       the remaining edges.
+     - READY stays low. VOUT keeps settling, or stays at VDDA while START holds. The count resumes
+       with CLK.
    * - CLK stopped with EN high after READY
      - READY stays high and VOUT stays valid. EN falling still clears the macro at once.
+   * - VDDA below 3.0 V with EN high
+     - ANALOG_OK falls, with the outcomes above. The model gives a warning and shows VOUT unknown
+       while VDDA is out of range.
    * - VDD lost with EN high
      - The detector returns the macro to power-down within the time vdd_loss of section 5. The
-       model prints a message and makes VOUT unknown and READY x until EN falls with both
+       model gives an error and makes VOUT unknown and READY invalid until EN falls with both
        supplies in range.
    * - EN raised within 10 us of VDD entering its range
-     - Not allowed by the pin rules. The model prints a message and makes VOUT unknown and READY
-       x until EN falls.
+     - Not allowed by the pin rules. The model gives an error and makes VOUT unknown and READY
+       invalid until EN falls.
+   * - VDDA above 3.6 V at any time
+     - Not allowed. The model gives an error. With EN low it still shows power-down.
    * - A second reading 5 us after EN falls
-     - READY rises 45 edges after EN and VOUT is valid at READY.
+     - READY rises 43 edges after ANALOG_OK is first sampled high, and VOUT is valid at READY.
 
 5 Characteristics
 =================
@@ -318,40 +352,106 @@ moves to emulate dose. Its ports are listed below.
      - as the pins EN, CLK and TRIM
    * - ready
      - output logic
-     - READY
+     - READY, x while the reading is invalid (low under Verilator)
    * - vout
      - output real
      - VOUT, V, NaN when unknown
    * - idda
      - output real
-     - VDDA current, A
+     - VDDA current, A, NaN when unknown with EN high
 
-The model follows the equations below, where RELEASE is the sequencer's own signal.
+The model follows the equations below, where RELEASE and START are the sequencer's own signals.
 
-- Settled output: VOUT = VDDA - (VOS_V + GAIN (\|VT\| + dV_trim)).
+- Settled output: VDDA - VOUT = VOS_V + GAIN (\|VT\| + dV_trim) + K_VDDA (VDDA - VDDA_NOM_V).
 - Trim: dV_trim = SLOPE_N phit (F(if) - F(3)), where F is the UICM relation of the sensor at
   VDS = phit and if is the forward level at which the sensor carries 1.54 IS (50 + code) / 82.
-- Approach: VOUT is at VSS in power-down and leaves it at RELEASE with one time constant, set so
-  that it is within 1 mV of its settled value T_WAKE_US after RELEASE.
-- Current: IDDA_PD_A in power-down and IDDA_ACTIVE_A from RELEASE on.
-- Supply rules: VDD or VDDA out of range with EN high, either above its range at any time, EN
-  unknown, or EN rising within 10 us of VDD entering its range, prints a message, and VOUT and
-  idda turn NaN and READY x until EN falls with both supplies in range.
+- ANALOG_OK: high T_OK_US after RELEASE while VDDA is in range, low at once when VDDA leaves its
+  range or RELEASE falls. After VDDA returns, T_OK_US is counted again.
+- Approach: VOUT is at VSS in power-down and until ANALOG_OK rises, and at VDDA while START holds
+  after that. From START's fall it approaches its settled value with one time constant, set so
+  that it is within 1 mV T_SETTLE_US later.
+- Current: IDDA_PD_A in power-down, or 0 A while VDDA is not above 0 V, and IDDA_ACTIVE_A from
+  RELEASE on.
+
+With EN low, VOUT is 0 V and READY low whatever the supplies, and IDDA is a number. The supply
+rules are listed below. An error marks a misuse that leaves the model undefined, and a warning
+marks a case that the macro handles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Severity
+     - VOUT and IDDA
+     - READY
+   * - VDD or VDDA above its range, at any time
+     - error
+     - unknown (NaN) while EN is not low
+     - invalid while EN is not low
+   * - VDD below its range with EN high
+     - error
+     - unknown until EN falls
+     - invalid until EN falls
+   * - EN unknown with VDD in range
+     - error
+     - unknown
+     - invalid
+   * - EN rising within 10 us of VDD entering its range
+     - error
+     - unknown until EN falls
+     - invalid until EN falls
+   * - VDDA below its range with EN high
+     - warning
+     - unknown while VDDA is out of range
+     - from the sequencer, which drops it through ANALOG_OK
+
+An error holds until EN is low with both supplies in range. Invalid READY is x in Icarus and other
+four-state simulators. Verilator has no x, so there the model drives READY low for as long as the
+error holds. Verilator also stops the simulation at the first $error by default, so a host that
+must run on past a misuse passes +verilator+error+limit+N. The messages are $error and $warning
+with the time in microseconds, the cause and the outcome. `make lint` runs `verilator --lint-only
+-Wall --timing` on the model with the sequencer, with no warning.
 
 Bench model takes the parameters at each corner from transistor runs of mvx_analog at that
-corner: VOS_V and GAIN from the readings at the 0 and 300 mV shifts against the sensor's fitted
-\|VT\|, SLOPE_N from the fit, T_WAKE_US and both currents from the same runs. It writes them to
-model_params.txt in its run folder, with the iverilog command that used them, so a corner's model
-can be compiled by hand. The defaults in the source are the tt parameters of the sign-off run named
-in section 5. A host bench sets them with iverilog -P or by parameter override.
+corner, as listed below.
 
-The model's agreement with the transistors (row model) is the largest VOUT difference at six
-shifts from 25 to 275 mV from which no parameter was taken. The plot below shows both at tt.
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Taken from
+   * - VOS_V, GAIN
+     - the readings at the 0 and 300 mV shifts against the sensor's fitted \|VT\|
+   * - K_VDDA
+     - the fresh reading at a second VDDA, the end of the range farther from the corner's VDDA
+   * - VDDA_NOM_V
+     - the corner's VDDA
+   * - SLOPE_N, TEMP_C
+     - the UICM fit and the corner
+   * - T_OK_US
+     - a run with START held, RELEASE to ANALOG_OK above VDD / 2
+   * - T_SETTLE_US
+     - the 0 and 300 mV runs with START falling where the sequencer places it, START's fall to
+       VOUT within 1 mV, the larger
+   * - IDDA_ACTIVE_A, IDDA_PD_A
+     - the same runs, the larger
+
+Bench model writes the parameters to model_params.txt in its run folder, and `make model-params`
+copies the five corners' files from the last sign-off run to model/params/CORNER.txt. The model
+reads a corner's file at time zero when given +mvx_params=FILE, in Icarus and in Verilator. A
+missing, repeated, unknown or unreadable line stops the simulation with $fatal. Without the
+plusarg the model uses its defaults, the tt parameters.
+
+The model's agreement with the transistors is held by two rows. Row model is the largest VOUT
+difference at six shifts from 25 to 275 mV from which no parameter was taken. Row model_vdda is
+the difference at a 150 mV shift and a third VDDA, the other end of the range or else its middle.
+The VDDA term is linear, but the transistors' is not (about 4.2 mV/V from 3.3 to 3.6 V and 2.3 mV/V
+from 3.0 to 3.3 V at tt), and that curvature is most of row model_vdda. The plot below shows the
+transfer at tt.
 
 .. image:: transfer_tt.png
 
-The trim term and the approach are not compared with the transistors by a row, and the model
-holds no supply sensitivity of VOUT other than VDDA itself.
+The trim term and the approach are not compared with the transistors by a row.
 
 The full dose linearity (make linearity) runs the model over 16 steps of 20 mV at each corner,
 with the parameters of the sign-off run, and adds the largest distance of the eight transistor
@@ -362,14 +462,19 @@ readings of bench model from their own line.
 8 Sequencer
 ===========
 
-rtl/mvx_seq.sv holds the wake-up sequencer: a two-flop synchroniser on EN, RELEASE, START and a
-settling count to READY, all cleared at once by EN low. It goes through the kit's stock
+rtl/mvx_seq.sv holds the wake-up sequencer. It has a two-flop synchroniser on EN and another on
+ANALOG_OK, RELEASE, START, and a settling count to READY that advances only while the
+synchronised ANALOG_OK is high. EN low clears it all at once. It goes through the kit's stock
 OpenROAD flow by flow/run.py, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
-corners repaired together, and is then timed at each corner alone with its routed parasitics and
-a 5 % derate on cells and nets. EN is asynchronous. Its clear is held to 10 ns and its release
-needs no timing, because at EN's rise only the first synchroniser stage can see its input differ
-from its reset value. The routed block's timing is listed below, from bench flow in the run named
-in section 5.
+corners repaired together, and is then timed at each corner alone with its routed parasitics and a
+5 % derate on cells and nets.
+
+EN is asynchronous. Its clear is held to 10 ns and its release needs no timing, because at EN's
+rise only the first synchroniser stage can see its input differ from its reset value. ANALOG_OK
+comes from the VDDA domain at any time and feeds only the first stage of its own synchroniser. It
+is held to the same 10 ns bound and has no hold check. The flow fails if any input lacks a delay or
+any endpoint is unconstrained. The routed block's timing is listed below, from bench flow in the
+run named in section 5.
 
 .. list-table::
    :header-rows: 1
@@ -378,15 +483,15 @@ in section 5.
      - Slow
      - Fast
    * - worst setup slack
-     - 9.18 ns
-     - 9.65 ns
+     - {FLOW_SETUP_SLOW}
+     - {FLOW_SETUP_FAST}
    * - worst hold slack
-     - 0.409 ns
-     - 0.142 ns
+     - {FLOW_HOLD_SLOW}
+     - {FLOW_HOLD_FAST}
 
-The routed block has 43 cells (11 flops) on a die of 8809 um2 (core 3320 um2), with no routing,
-DRC or antenna violation and no unrouted net. The worst setup path is the 10 ns bound on EN's
-clear, and the register-to-output paths have about 800 ns of slack at 1 MHz.
+The routed block has 47 cells (13 flops) on a die of 10274 um2 (core 4226 um2), with no routing,
+DRC or antenna violation and no unrouted net (bench flow at tt on the sequencer of this release).
+The worst setup path is the 10 ns bound on EN's clear.
 
 9 Noise
 =======
@@ -455,10 +560,15 @@ cells, and prints its figures as `name = value`. The benches are listed below.
    * - startup
      - the analog core behind its VDD detector and level shifters, a start from power-down, a
        restart 2 us after RELEASE falls, and a recovery after GC is pulled to VDDA for 1 us
-       through 1 kOhm 20 us after START
+       through 1 kOhm 20 us after START. Also on 20 mismatch samples at fs_hot (row
+       startup_mismatch)
+   * - vddalate
+     - whole macro with the sequencer, VDD in range and EN high while VDDA ramps from 0 V over
+       10 us, the ramp ending 15 us after EN and 35 us after EN. VOUT at READY against its value
+       settled 100 us later (row vdda_late)
    * - sample
      - the analog core one cycle after READY time, 2 pF precharged to VSS and then to VDDA
-       closed onto VOUT through 1 kOhm
+       closed onto VOUT through 1 kOhm, with the largest excursion of VOUT for each precharge
    * - vddloss
      - whole macro with the sequencer, VDD falling to 0 over 5 us with EN high after READY, and
        again with EN low all along, fresh and shifted
@@ -470,11 +580,13 @@ cells, and prints its figures as `name = value`. The benches are listed below.
    * - drift
      - error at -20, 0, 27, 55 and 85 C, (max - min) / 105 C
    * - model
-     - mvx_analog at eight shifts from 0 to 300 mV, the model's parameters from the 0 and 300 mV
-       runs, and the model in Icarus at the other six
+     - mvx_analog with START held, for T_OK_US. Then eight shifts from 0 to 300 mV with START
+       falling where the sequencer places it, the fresh sensor at a second VDDA, and the model's
+       parameters from the 0 and 300 mV runs and the second VDDA. The model runs in Icarus at the
+       other six shifts and at a 150 mV shift at a third VDDA
    * - seq
      - the model with the sequencer's RTL in Icarus through the sequences of section 4.4, and a
-       reset test from unknown inputs and state
+       reset test from unknown inputs and state, ANALOG_OK included
    * - flow
      - the sequencer through the kit's stock OpenROAD flow, timed at the slow and fast Liberty
        corners with a 5 % derate
@@ -482,13 +594,19 @@ cells, and prints its figures as `name = value`. The benches are listed below.
      - .noise of the analog core at the settled point, pinned by nodesets (make figures)
    * - vddup
      - mvx_analog at trim code 63 as VDD comes up, with a 0.5 ns maximum step (make figures)
+   * - supply
+     - mvx_analog settled with 2 pF, then VDDA stepped by +100 and -100 mV in 1 us and back,
+       40 us a step (make figures)
+   * - vddphase
+     - whole macro with the sequencer, VDD falling to 0 over 5 us half a cycle after RELEASE,
+       START, START's end and READY, and with EN low, after a reading with no loss that gives the
+       edges (make figures)
 
 Dose is emulated by setting the kit's sg13g2_hv_pmos_vfbo to 0.7201, which shifts every
 sg13_hv_pmos alike by about 0.30 V. The imposed shift is the change of the sensor's fitted \|VT\|.
 
-A transient that stops with "timestep too small" is run again with the KLU solver, then with a
-truncation tolerance of 1, and each retry is written to the bench's log. The circuit and the
-models stay the same.
+Every transient runs once, with a truncation tolerance of 1 (trtol) set for the whole
+configuration. A transient that stops with "timestep too small" fails its bench.
 
 The sign-off plants each fault below in a copy of the project and requires the check named to
 fail.
@@ -506,12 +624,15 @@ fail.
      - the start-up senses the PTAT gate GP alone
      - row startup
    * - startup_divert_narrow
-     - the start-up's divert device a tenth of its width, so part of the kick flows while the
-       macro reads and the model's gain and offset move
+     - the start-up comparator's sense mirror a tenth of its width, so the kick keeps flowing
+       while the macro reads and the model's gain and offset move
      - row gain
    * - seq_ready_early
-     - READY one CLK edge early in the sequencer's RTL
+     - READY one CLK edge early in the sequencer's RTL, with ANALOG_OK early or late
      - row sequencer
+   * - seq_ok_ignored
+     - the sequencer counts its settling cycles whatever ANALOG_OK says
+     - row vdda_late
    * - uicm_double_is
      - the UICM fit doubles IS
      - test_recovers_is
@@ -551,11 +672,7 @@ signoff/core.toml` on commit 8054484.
 12 Open items
 =============
 
-One item stays open, and signoff/pending lists it. Some whole-macro transients still stall with
-"timestep too small" at the reference's own regenerative start and finish on a retry with the
-KLU solver or a tighter truncation tolerance (section 10), most often in the model bench.
-
-Bench startup also holds the reference at its zero state until 2 us after START ends, so that the
-sink comes up with the gate still high, and prints the time from letting it go until VOUT is
-within 1 mV (late_sink_us). The loop recovers at every corner, within the range of the other
-start-up cases.
+No item is open in signoff/pending. Bench startup also holds the reference at its zero state until
+2 us after START ends, so that the sink comes up with the gate still high, and prints the time from
+letting it go until VOUT is within 1 mV (late_sink_us). The loop recovers at every corner, within
+the range of the other start-up cases.

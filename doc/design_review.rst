@@ -230,6 +230,59 @@ or run that covers it.
      - Bench vddup at every corner in the sign-off run, at trim code 63, where each high bit adds
        one flipping latch.
 
+   * - RV9
+     - The reference's start had no margin under mismatch: start_disturbed_us of 31.83 us on one of
+       four samples at fs_hot, and 29.83 us at sf with 85 C, VDDA 3.0 V and VDD 1.32 V. About
+       12 pF of loop mirror gate hung on DP, fed by about 90 nA.
+     - high
+     - A follower drives the loop mirror's gate line, so DP carries only drains and 1 pF. 2 pF on
+       GC damps the take-off. A comparator switches the 1.4 uA kick off once the loop runs, in
+       place of shunting it to VSS for the whole reading, and HOLD_H pulls the loop amplifier's
+       bias on during START (design failure notes, sections 23 to 26).
+     - Row startup at every corner and the project's row startup_mismatch, 20 samples at fs_hot
+       that must each hold. make crossings runs bench startup at the four crossings. The figures
+       are in the results record.
+   * - RV10
+     - VDDA ramping over 10 us with EN high, ending about 10 us before READY, left VOUT 1.37 V
+       wrong at READY, because READY counted clock edges only.
+     - high
+     - mvx_aok drives the sequencer's new input ANALOG_OK high while VDDA is above its detector's
+       threshold and the reference's comparator (RUN_H) sees it running, and shifts it down to
+       VDD with no latch, so it reads low with either supply off. The sequencer holds START and
+       clears its count while the synchronised ANALOG_OK is low.
+     - Bench vddalate at every corner with the project's row vdda_late (VOUT at READY within 1 mV
+       of its settled value, for ramps ending 15 us and 35 us after EN), and the planted fault
+       seq_ok_ignored, caught by that row. The sequencer's testbench, the seq bench and the reset
+       test cover ANALOG_OK on the RTL and the model, and the flow constrains it.
+   * - RV11
+     - The VDDA peak when VDD is lost was stated for one phase only.
+     - low
+     - None in the circuit. Bench vddphase loses VDD in each phase of a reading and the datasheet
+       gives the 50 ns and 1 us peaks for each.
+     - Bench vddphase at the five corners, make figures, outside CI.
+   * - RV12
+     - The model shipped tt parameters only, had no VDDA term, printed misuse without a
+       severity, left VOUT NaN with EN low and VDDA out of range, and failed Verilator's lint.
+     - medium
+     - The model reads a corner's parameter file (model/params, written by bench model), has the
+       term K_VDDA, uses $error and $warning, drives VOUT to 0 V with EN low whatever the
+       supplies, and lints clean. Under Verilator READY reads low during a violation, as the
+       datasheet states.
+     - Rows model and model_vdda (a third VDDA) at every corner, make lint in CI, and the seq
+       bench's check of each message's severity.
+   * - RV13
+     - No figure was given for a VDDA step while READY is high.
+     - low
+     - None in the circuit. Bench supply steps VDDA by 100 mV in 1 us each way and the datasheet
+       gives the peak, recovery and settled shift.
+     - Bench supply at the five corners, make figures, outside CI.
+   * - RV14
+     - The datasheet gave the ADC kick's overshoot as up to 0.20 V where the bench saw 205 mV.
+     - low
+     - Bench sample prints the largest excursion for each precharge, and the datasheet gives the
+       measured figures.
+     - Bench sample at every corner in the sign-off run (row sample_recovery).
+
 4 Departures from the plan
 ==========================
 
@@ -282,6 +335,16 @@ limit or the architecture's blocks.
    * - The start-up of mvx_ref no longer uses START_H, which still reaches the cell.
      - Review case RV2: the start-up is armed for the whole released time. START still holds the
        sensor's gate and drain at its source and the loop amplifier's output stage off.
+   * - mvx_ref's loop mirror is driven by a follower, and its start-up kick is switched off by a
+       comparator that also gives RUN_H.
+     - Review case RV9: the mirror's gate set the start time, and the shunted kick cost 1.4 uA
+       of the active current.
+   * - mvx_analog has a ninth block, mvx_aok, and an output ANALOG_OK to the sequencer, whose
+       settling count needs it.
+     - Review case RV10: READY must wait for the analog, whatever the order of the supplies.
+   * - The sign-off configuration sets a truncation tolerance of 1 for every simulation.
+     - The benches run each transient once, and the stalls came from nodes that moved by volts
+       within one time step (design failure notes, section 27).
    * - The array is drawn as one mirrored row, the sensor in its own well at the centre and each
        reference stack split half to each side, with dummies at both ends.
      - A two-dimensional common centroid needs wiring that the short layout script does not

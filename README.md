@@ -28,6 +28,8 @@ VOUT = VDDA - |VT| to a 2 pF ADC sampling load, with READY marking a valid readi
                (SystemVerilog)     |          mvx_vddok          ^          |
                                    |          mvx_sw             +----------+
                READY <-------------+
+                                   ^
+                      ANALOG_OK ---+--- mvx_aok (VDDA in range, reference running)
 ```
 
 ## Results
@@ -79,7 +81,8 @@ open.
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the design machines, together
-with ngspice 45 (with XSPICE d_cosim and its Icarus bridge), Icarus Verilog 13, Yosys,
+with ngspice 45 (with XSPICE d_cosim and its Icarus bridge), Icarus Verilog 13, Verilator 5
+(`make lint`), Yosys,
 OpenROAD and OpenROAD-flow-scripts in `$FLOW_HOME` (for the sequencer's flow), KLayout with its
 Python module in `$PYTHON_EXE` (for layout/core.py), Magic and Netgen, and the IHP SG13G2 kit
 under `PDK_ROOT`. Python 3.11 with numpy, scipy, pytest and matplotlib runs the measurement and
@@ -93,25 +96,32 @@ SIGNOFF OPEN means that everything that failed is listed in signoff/pending, whi
 
 ## Use
 
-The two commands below cover normal work.
+The two commands below cover normal work. The times are for a machine of 8 cores.
 
-| Command | What it does |
-|---|---|
-| `make sim` | runs every bench at the typical corner through `signoff sim` |
-| `make test` | what CI runs: the sequencer's testbench, the UICM fit's tests, the layout, both `signoff run`s and the pending list |
+| Command | What it does | Time |
+|---|---|---|
+| `make sim` | runs every bench of signoff/majvtx.toml at the typical corner through `signoff sim`, with no mismatch samples, and fails at the end if any bench failed | about 25 min |
+| `make test` | what CI runs: lint, the sequencer's testbench, the Python tests, the layout, both `signoff run`s and the pending list | about 35 min |
 
-The other targets are listed below.
+The other targets are listed below. `JOBS=N` limits the cores that `signoff sim` uses.
 
-| Command | What it does |
-|---|---|
-| `make layout` | draws the core's GDS under build/layout/ |
-| `make flow` | runs the sequencer through the kit's stock OpenROAD flow under build/flow/ |
-| `make results` | runs the sign-off and writes doc/results.md, doc/results.rst, this README's table and the model's dose linearity from it |
-| `make linearity` | the model's full dose linearity from the last sign-off run, into doc/linearity.md and doc/linearity.rst |
-| `make crossings` | each block's shortest bench at the crossings of the specification's ranges |
-| `make blocks` | the plain decks of the level shifter, the sensor switches and the VDD detector at tt |
-| `make plots` | the datasheet's curves at tt |
+| Command | What it does | Time |
+|---|---|---|
+| `make layout` | draws the core's GDS under build/layout/ | 1 s |
+| `make lint` | lints the model and the sequencer with Verilator, as integrators do | 1 s |
+| `make flow` | runs the sequencer through the kit's stock OpenROAD flow under build/flow/ | 1 min |
+| `make results` | runs the sign-off and writes doc/results.md, doc/results.rst, this README's table, the model's dose linearity and its corner files from it | about 35 min |
+| `make linearity` | the model's full dose linearity from the last sign-off run, into doc/linearity.md and doc/linearity.rst | 10 s |
+| `make model-params` | copies bench model's five corner files from the last sign-off run into model/params/ | 1 s |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges | about 20 min |
+| `make figures` | the benches with no row (noise, vddup, supply, vddphase) at the five corners, for the datasheet | about 15 min |
+| `make blocks` | the plain decks of the level shifter, the sensor switches, the VDD detector and the analog-OK detector at tt | 1 min |
+| `make plots` | the datasheet's curves at tt | about 5 min |
 
-The microcontroller's own simulations use model/mvx_model.sv with rtl/mvx_seq.sv (datasheet,
-section 7). The datasheet is doc/datasheet.rst, the design review table doc/design_review.rst,
+The times of make sim, make figures and make plots were measured before the truncation tolerance
+of 1 was set for every simulation, which makes a transient about 1.5 times as long, and are scaled
+by that factor. make test and make results come from the CI run of this release.
+
+The microcontroller's own simulations use model/mvx_model.sv with rtl/mvx_seq.sv and a corner's
+parameter file from model/params, given as +mvx_params=FILE (datasheet, section 7). The datasheet is doc/datasheet.rst, the design review table doc/design_review.rst,
 and the design failures met doc/failures.md.

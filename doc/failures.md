@@ -246,3 +246,78 @@ high, so row pm_iref failed at 40 % (sign-off run of commit 04451fb). The same d
 with gmin and source stepping off, found the settled point. Bench pm now solves the operating
 point again with KLU, then without stepping, whenever it misses the settled sink current by more
 than 0.5 %, and says so in its log. Its row still fails if every solver misses.
+
+## 23 Reference start limited by its loop mirror's gate
+
+The loop mirror of mvx_ref hung about 12 pF of NMOS gate on DP, which I4 of about 90 nA charged
+with a time constant near 5 us. After GC was let go in the disturbed case of bench startup, the
+sink current dipped 58 % below its final value and crept back, and start_us reached 31.8 us on one
+of four mismatch samples at fs_hot against the 30 us limit. A follower (xnf) now drives the mirror's
+gate line NG with its own current, set by a compact diode outside the ratio (xnd), so DP sees only
+drains and 1 pF (xcdp) that keeps the follower's local loop below the pole of NG. The slow mode of
+the loop then sat on GP, and 2 pF from VDDA to GC (xcgc) halved the overshoot as the loop takes off
+(scratch start-up runs at fs_hot with 1 to 4 pF). Bench startup then gave 12.3 to 16.7 us over the
+five corners (run named in the results record).
+
+## 24 Kick node leaking into DP after the kick was switched off
+
+Once RUN_H switched the kick source off, the kick node floated near 1.5 V and leaked through the
+one-way device xsi into DP, a current that decayed over tens of microseconds and held the sink
+current about 1 % high 20 us after START (scratch start-up run at fs_hot). RUN_H now also holds the
+kick node at VSS (xsk).
+
+## 25 Loop slew waited for the amplifier's bias line
+
+With the reference fast, the loop amplifier's PMOS bias line still started from VDDA and was pulled
+down by its 0.2 uA alone. Its 4 pF of mirror gate took about 10 us to reach its operating point, and
+the sensor's drain sat at VSS with no sink current for 11 us after START (scratch start-up run at
+fs_hot). HOLD_H, which is START in the loop amplifier, now pulls the line down through a long NMOS
+(mvx_ota, xdn5), whose current the mirror's own diode limits to a few microamperes. The loop then
+closed 5 us after START at fs_hot.
+
+## 26 Stalls below the release switches of the new start-up
+
+The first comparator and kick chains of section 23 stalled at RELEASE's rise in bench startup at
+tt and ff_hot. A run at a 2 ns maximum step showed the nodes just below each switch driven by RELB_H
+(kick1, ks1, run1 and kick2) reaching -6.6 V in an accepted solution: only drains held them, and
+the release edge coupled into them through the switches' gates. Each now carries 24 fF to VDDA, and
+KS and RUN_H carry 100 fF with 10 um long drivers, so that they cross over hundreds of nanoseconds.
+
+## 27 One attempt per transient
+
+The retry ladder of the command benches (section 12) was removed, so a stall now fails its bench.
+With the circuit changes of sections 23 to 26, a run of every bench at the five corners (scratch,
+one attempt each) stalled once in 60 transients: drift at ff_hot at -20 C, 14.5 us into the VDD
+ramp, where the VDD detector's trigger flips within one 200 ns step. The stall moves with the step
+sequence, as section 4 found, and no node of the detector moved faster than 10 V/us in a rerun at a
+2 ns step. The sign-off configuration now sets a truncation tolerance of 1 (trtol) for every
+simulation, so the time step follows a node that moves by volts in place of stepping across it.
+Scratch runs of bench startup at the five corners took about 1.5 times as long with it. The
+retry ladder's last two rungs used the same setting.
+
+## 28 The flow passed with the new input unconstrained
+
+Once ANALOG_OK was on the sequencer, both timing sessions of bench flow reported one input port
+without set_input_delay and one unconstrained endpoint, ok_sync[0]/D. flow/run.py still printed
+its figures and the three flow rows were met, because it failed on errors only (bench flow at tt).
+constraint.sdc now gives ANALOG_OK the treatment of EN, and run.py fails on every check_setup
+warning that counts ports, endpoints, flops or loops left out. The same bench then gave no warning.
+
+## 29 The model's trim ran on every Verilator evaluation
+
+Built with Verilator, the model's testbench took 8.7 s of CPU time for 1 ms of simulated time,
+against 0.06 s in Icarus. The trim term, two nested bisections, sat in a combinational block, which
+Verilator evaluated again with the model's other logic. As a process that waits on TRIM, SLOPE_N
+and TEMP_C it took 6 ms, with the same readings (scratch Verilator build of the model's testbench).
+
+## 30 Icarus compared garbage in a case on a string
+
+The parameter reader's first form chose the parameter with a case statement on the name. Icarus 13
+compiled it, then gave "VVP ERROR: %cmp/u operand width mismatch" at run time and matched the wrong
+branch, so the tt file stopped with "GAIN given twice" (bench model at tt). The name is now mapped
+to an index by a chain of string comparisons.
+
+## 31 $error stops a Verilator simulation
+
+Verilator's run-time default stops at the first $error, where Icarus prints it and goes on. The
+model keeps $error for misuse, and the datasheet tells integrators about +verilator+error+limit+N.
