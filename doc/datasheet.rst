@@ -161,8 +161,56 @@ by make plots on the commit of the run named in section 5.
 
 The ADC's sampling capacitor disturbs VOUT when its switch closes. With 2 pF precharged to VSS or
 to VDDA and a 1 kOhm switch, VOUT is back within 1 mV after the time sample_recovery of section 5,
-so the ADC's acquisition must last at least that long after its switch closes. The buffer
-overshoots by up to 0.20 V on the way back (bench sample at ss_cold in the sign-off run of CI on a clean clone of commit 50cacb9).
+so the ADC's acquisition must last at least that long after its switch closes. VOUT is first pulled
+towards the precharge level, and the buffer then overshoots on the way back. The table below gives
+the largest excursions of VOUT from its settled value (bench sample in the sign-off run of commit
+64ba430, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VSS precharge, dip
+     - VSS precharge, overshoot
+     - back within 1 mV
+     - VDDA precharge, rise
+     - VDDA precharge, undershoot
+     - back within 1 mV
+   * - tt
+     - 2288 mV
+     - 182 mV
+     - 4.44 us
+     - 567 mV
+     - 51 mV
+     - 0.55 us
+   * - ss_cold
+     - 1958 mV
+     - 207 mV
+     - 5.96 us
+     - 664 mV
+     - 87 mV
+     - 1.08 us
+   * - ff_hot
+     - 2618 mV
+     - 158 mV
+     - 3.61 us
+     - 452 mV
+     - 38 mV
+     - 0.76 us
+   * - sf_cold
+     - 2538 mV
+     - 200 mV
+     - 5.45 us
+     - 593 mV
+     - 63 mV
+     - 0.53 us
+   * - fs_hot
+     - 2055 mV
+     - 152 mV
+     - 3.20 us
+     - 522 mV
+     - 41 mV
+     - 0.44 us
 
 4.4 Special sequences
 ---------------------
