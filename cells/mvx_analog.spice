@@ -27,4 +27,6 @@ xcore VDDA VSS rel_h relb_h start_h startb_h
 
 *------------------------------------------------------------------ analog running, to the sequencer
 xaok  VDD VDDA VSS rel_h relb_h run_h ib_aok ANALOG_OK mvx_aok
+* ANALOG_OK runs to the sequencer's synchroniser, about 150 um
+xcwk  ANALOG_OK VSS cparasitic c=30f
 .ends mvx_analog

@@ -5,12 +5,12 @@
 
 *------------------------------------------------------------------ enable
 * EN is RUN_H and REL_H
-xnap   ENB     RUN_H   VDDA    VDDA    sg13_hv_pmos w=0.3u  l=0.5u
-xnbp   ENB     REL_H   VDDA    VDDA    sg13_hv_pmos w=0.3u  l=0.5u
-xnan   ENB     RUN_H   NE      VSS     sg13_hv_nmos w=0.3u  l=0.5u
-xnbn   NE      REL_H   VSS     VSS     sg13_hv_nmos w=0.3u  l=0.5u
-xenp   EN      ENB     VDDA    VDDA    sg13_hv_pmos w=0.3u  l=0.5u
-xenn   EN      ENB     VSS     VSS     sg13_hv_nmos w=0.3u  l=0.5u
+xnap   ENB     RUN_H   VDDA    VDDA    sg13_hv_pmos w=0.3u  l=0.5u  $ NAND, minimum hv device: it drives 3 fF and two gates
+xnbp   ENB     REL_H   VDDA    VDDA    sg13_hv_pmos w=0.3u  l=0.5u  $ as xnap
+xnan   ENB     RUN_H   NE      VSS     sg13_hv_nmos w=0.3u  l=0.5u  $ as xnap, two in series still pull ENB down in tens of ns
+xnbn   NE      REL_H   VSS     VSS     sg13_hv_nmos w=0.3u  l=0.5u  $ as xnan
+xenp   EN      ENB     VDDA    VDDA    sg13_hv_pmos w=0.3u  l=0.5u  $ inverter, minimum hv device: it drives xcs, xyo and 3 fF
+xenn   EN      ENB     VSS     VSS     sg13_hv_nmos w=0.3u  l=0.5u  $ as xenp
 xcenb  VDDA    ENB     cap_cmim w=1.5u l=1.5u                       $ 3 fF to VDDA, ENB starts high
 xcen   EN      VSS     cap_cmim w=1.5u l=1.5u                       $ 3 fF, EN starts low
 

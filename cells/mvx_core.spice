@@ -36,4 +36,7 @@ xcwl1  REL_H    VSS cparasitic c=60f
 xcwl2  RELB_H   VSS cparasitic c=60f
 xcwl3  START_H  VSS cparasitic c=40f
 xcwl4  STARTB_H VSS cparasitic c=40f
+* RUN_H and IB_AOK run from the reference to mvx_aok, about 150 um each
+xcwl5  RUN_H    VSS cparasitic c=30f
+xcwb   IB_AOK   VSS cparasitic c=30f
 .ends mvx_core

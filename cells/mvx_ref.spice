@@ -110,10 +110,10 @@ xsn  KS    sense  VSS  VSS  sg13_hv_nmos w=12u  l=4u       $ twelve xsd, equals 
 * RUN_H = not KS and released. Long devices and 100 fF give edges of
 * hundreds of ns, since a node that snaps within one time step stalls the
 * simulator (design failure notes).
-xrp1 run1  RELB_H VDDA  VDDA sg13_hv_pmos w=0.5u l=10u
-xrp2 RUN_H KS     run1  VDDA sg13_hv_pmos w=0.5u l=10u
-xrn1 RUN_H KS     VSS   VSS  sg13_hv_nmos w=0.5u l=10u
-xrn2 RUN_H RELB_H VSS   VSS  sg13_hv_nmos w=0.5u l=10u
+xrp1 run1  RELB_H VDDA  VDDA sg13_hv_pmos w=0.5u l=10u     $ series PMOS of the NOR, long and narrow for a slow edge and a few nA
+xrp2 RUN_H KS     run1  VDDA sg13_hv_pmos w=0.5u l=10u     $ as xrp1, trips where KS falls about a VTP below VDDA
+xrn1 RUN_H KS     VSS   VSS  sg13_hv_nmos w=0.5u l=10u     $ as xrp1, alone it holds RUN_H low while KS is high
+xrn2 RUN_H RELB_H VSS   VSS  sg13_hv_nmos w=0.5u l=10u     $ as xrn1, holds RUN_H low in power-down
 xcrn RUN_H VSS    cap_cmim w=8u l=8u                       $ 100 fF
 
 *------------------------------------------------------------------ disable
