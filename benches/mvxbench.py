@@ -12,7 +12,6 @@ into a non-zero exit, so no figure is printed from a broken run.
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 
@@ -159,6 +158,14 @@ def emit(name, value, digits=6):
     if value is None or not math.isfinite(value):
         raise BenchError(f"{name} is not a number")
     print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def emit_runs(runs):
+    """Every figure of each labelled run, as STEM_LABEL_UNIT."""
+    for label, run in runs.items():
+        for name, value in run.items():
+            stem, unit = name.rsplit("_", 1)
+            emit(f"{stem}_{label}_{unit}", value)
 
 
 def main(bench):

@@ -77,10 +77,7 @@ def measure(corner):
     bench.emit("overshoot_mv", max(run["overshoot_mv"] for run in runs.values()))
     bench.emit("excursion_mv", max(run["excursion_mv"] for run in runs.values()))
     bench.emit("isink_change_pct", max(run["isink_change_pct"] for run in runs.values()))
-    for label, run in runs.items():
-        for name, value in run.items():
-            stem, unit = name.rsplit("_", 1)
-            bench.emit(f"{stem}_{label}_{unit}", value)
+    bench.emit_runs(runs)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,8 @@
 #----------------------------------------------------------------------
 # startup.py  reference start, restart, recovery and late start
 #----------------------------------------------------------------------
+import sys
+
 import numpy as np
 
 import mvxbench as bench
@@ -23,13 +25,23 @@ LATE_STOP_US = LATE_RELEASE_US + 70.0
 LATE_TAIL_US = 10.0
 
 
+class NotStarted(Exception):
+    """The reference carries no current, or still moves, at a window's end."""
+
+    def __init__(self, begin_us, end_us, what):
+        super().__init__(f"reference {what} between {begin_us:g} and {end_us:g} us")
+        self.window_us = end_us - begin_us
+
+
 def settled(time, current, begin_us, end_us):
     """Time from begin_us to within 1 % of the mean of the window's last 8 us."""
     window = (time > begin_us * 1e-6) & (time < end_us * 1e-6)
     tail = (time > (end_us - 8.0) * 1e-6) & (time <= end_us * 1e-6)
     final = float(np.mean(current[tail]))
     if final < 1e-7:
-        raise bench.BenchError(f"reference did not start after {begin_us} us")
+        raise NotStarted(begin_us, end_us, "did not start")
+    if abs(current[window][-1] - final) > 0.01 * final:
+        raise NotStarted(begin_us, end_us, "did not settle to 1 %")
     return bench.settle_time(time[window], current[window], begin_us * 1e-6,
                              (final, 0.01 * final)), final
 
@@ -141,11 +153,23 @@ wrdata late.txt isink output drain gate vref
 
 
 def measure(corner):
-    cold, restart = start_and_restart(corner)
-    recovery = disturbed(corner)
+    # A reference that never starts, or has not settled by a window's end,
+    # is a start-up that fails, not a bench that cannot run: start_us is
+    # then the window's length, a lower bound of the start time, and the
+    # cases that need a running reference are not run.
+    try:
+        cold, restart = start_and_restart(corner)
+        recovery = disturbed(corner)
+    except NotStarted as stop:
+        print(f"startup: {stop}; start_us is the window's length, a lower bound,"
+              " and the late-sink case is not run", file=sys.stderr)
+        bench.emit("start_us", stop.window_us)
+        bench.emit("started", 0)
+        return
     late = late_sink(corner, cold[1])
 
     bench.emit("start_us", 1e6 * max(cold[0], restart[0], recovery[0]))
+    bench.emit("started", 1)
     bench.emit("start_cold_us", 1e6 * cold[0])
     bench.emit("start_restart_us", 1e6 * restart[0])
     bench.emit("start_disturbed_us", 1e6 * recovery[0])

@@ -114,10 +114,7 @@ wrdata supply.txt v(vdda) v(vout)
         for name, value in worst([run for label, run in runs.items() if label.startswith(direction)]).items():
             stem, unit = name.rsplit("_", 1)
             bench.emit(f"{stem}_{direction}_{unit}", value)
-    for label, run in runs.items():
-        for name, value in run.items():
-            stem, unit = name.rsplit("_", 1)
-            bench.emit(f"{stem}_{label}_{unit}", value)
+    bench.emit_runs(runs)
 
 
 if __name__ == "__main__":

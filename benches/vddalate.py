@@ -1,8 +1,6 @@
 #----------------------------------------------------------------------
 # vddalate.py  VDDA arriving after EN, READY against the settled VOUT
 #----------------------------------------------------------------------
-import os
-import shutil
 
 import numpy as np
 
@@ -61,17 +59,12 @@ wrdata vddalate_{label}.txt v(vout) v(vdda) v(en) v(ready) v(start) v(aok)
 
 
 def measure(corner):
-    if not os.path.isfile(wakeup.VVP):
-        raise bench.BenchError(f"missing {wakeup.VVP}: run make first")
-    shutil.copy(wakeup.VVP, os.path.join(corner.folder, "mvx_seq.vvp"))
+    wakeup.sequencer(corner)
 
     runs = {label: one_run(corner, label, ramp_end) for label, ramp_end in RAMP_ENDS}
     bench.emit("ready_error_mv", max(run["ready_error_mv"] for run in runs.values()))
     bench.emit("ready_margin_us", min(run["ready_margin_us"] for run in runs.values()))
-    for label, run in runs.items():
-        for name, value in run.items():
-            stem, unit = name.rsplit("_", 1)
-            bench.emit(f"{stem}_{label}_{unit}", value)
+    bench.emit_runs(runs)
 
 
 if __name__ == "__main__":

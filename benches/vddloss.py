@@ -1,9 +1,7 @@
 #----------------------------------------------------------------------
 # vddloss.py  whole macro, VDD lost while released and in power-down
 #----------------------------------------------------------------------
-import os
 import re
-import shutil
 
 import numpy as np
 
@@ -11,8 +9,8 @@ import mvxbench as bench
 import wakeup
 
 #------------------------------------------------------------------ timeline, us
-VDD_DOWN = 140.0
-STOP = 180.0
+VDD_DOWN = 160.0
+STOP = 200.0
 VDD_LOW = 1.08
 GROUNDED = 1e-3
 WINDOW = 50e-9
@@ -168,9 +166,7 @@ def pd_figures(corner, data):
 
 
 def measure(corner, code=32):
-    if not os.path.isfile(wakeup.VVP):
-        raise bench.BenchError(f"missing {wakeup.VVP}: run make first")
-    shutil.copy(wakeup.VVP, os.path.join(corner.folder, "mvx_seq.vvp"))
+    wakeup.sequencer(corner)
 
     runs = {"fresh": one_run(corner, "fresh", None, code),
             "dosed": one_run(corner, "dosed", bench.VFBO_SHIFTED, code)}
@@ -183,12 +179,8 @@ def measure(corner, code=32):
         bench.emit(name, max(run[name] for run in runs.values()))
     for name in ("idda_pd_vdd_loss_na", "pd_vdd_loss_charge_pc"):
         bench.emit(name, max(run[name] for run in pd_runs.values()))
-    for label, run in runs.items():
-        for name, value in run.items():
-            bench.emit(f"{name.rsplit('_', 1)[0]}_{label}_{name.rsplit('_', 1)[1]}", value)
-    for label, run in pd_runs.items():
-        for name, value in run.items():
-            bench.emit(f"{name.rsplit('_', 1)[0]}_{label}_{name.rsplit('_', 1)[1]}", value)
+    bench.emit_runs(runs)
+    bench.emit_runs(pd_runs)
 
 
 if __name__ == "__main__":

@@ -1,8 +1,6 @@
 #----------------------------------------------------------------------
 # vddphase.py  whole macro, VDD lost in each phase of a reading
 #----------------------------------------------------------------------
-import os
-import shutil
 
 import numpy as np
 
@@ -121,9 +119,7 @@ def loss_figures(corner, data, down, levels, powerdown):
 
 
 def measure(corner, code=32):
-    if not os.path.isfile(wakeup.VVP):
-        raise bench.BenchError(f"missing {wakeup.VVP}: run make first")
-    shutil.copy(wakeup.VVP, os.path.join(corner.folder, "mvx_seq.vvp"))
+    wakeup.sequencer(corner)
 
     found, reading = reference_run(corner, code)
     runs = {label: loss_run(corner, label, levels, 1e6 * found[edge] + LOSS_DELAY, code)
@@ -132,10 +128,7 @@ def measure(corner, code=32):
     for name in ("vdd_loss_us", "vddok_fall_us", "idda_50ns_ua", "idda_1us_ua"):
         bench.emit(name, max(run[name] for run in runs.values()))
     bench.emit("idda_1us_reading_ua", 1e6 * reading)
-    for label, run in runs.items():
-        for name, value in run.items():
-            stem, unit = name.rsplit("_", 1)
-            bench.emit(f"{stem}_{label}_{unit}", value)
+    bench.emit_runs(runs)
 
 
 if __name__ == "__main__":

@@ -12,9 +12,9 @@ import mvxbench as bench
 VDDA_UP = 0.0
 VDD_UP = 40.0
 EN_RISE = 80.3
-EN_FALL = 230.0
-VDD_DOWN = 275.0
-STOP = 310.0
+EN_FALL = 250.0
+VDD_DOWN = 295.0
+STOP = 330.0
 HOLD = 100.0
 DISCHARGE = 20.0
 
@@ -152,10 +152,15 @@ def figures(corner, data, vt):
     return result
 
 
-def measure(corner, code=32):
+def sequencer(corner):
+    """The compiled sequencer, copied into the corner's folder for d_cosim."""
     if not os.path.isfile(VVP):
         raise bench.BenchError(f"missing {VVP}: run make first")
     shutil.copy(VVP, os.path.join(corner.folder, "mvx_seq.vvp"))
+
+
+def measure(corner, code=32):
+    sequencer(corner)
 
     runs = {"fresh": one_run(corner, "fresh", None, code),
             "dosed": one_run(corner, "dosed", bench.VFBO_SHIFTED, code)}
@@ -172,9 +177,7 @@ def measure(corner, code=32):
     }
     for name, value in worst.items():
         bench.emit(name, value)
-    for label, run in runs.items():
-        for name, value in run.items():
-            bench.emit(f"{name.rsplit('_', 1)[0]}_{label}_{name.rsplit('_', 1)[1]}", value)
+    bench.emit_runs(runs)
 
 
 if __name__ == "__main__":

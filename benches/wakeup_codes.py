@@ -1,17 +1,13 @@
 #----------------------------------------------------------------------
 # wakeup_codes.py  wake-up at the lowest and highest trim codes
 #----------------------------------------------------------------------
-import os
-import shutil
 
 import mvxbench as bench
 import wakeup
 
 
 def measure(corner):
-    if not os.path.isfile(wakeup.VVP):
-        raise bench.BenchError(f"missing {wakeup.VVP}: run make first")
-    shutil.copy(wakeup.VVP, os.path.join(corner.folder, "mvx_seq.vvp"))
+    wakeup.sequencer(corner)
 
     runs = {code: wakeup.one_run(corner, f"code{code}", None, code) for code in (0, 63)}
     bench.emit("ready_margin_us", min(run["ready_margin_us"] for run in runs.values()))

@@ -36,6 +36,15 @@ xcwl1  REL_H    VSS cparasitic c=60f
 xcwl2  RELB_H   VSS cparasitic c=60f
 xcwl3  START_H  VSS cparasitic c=40f
 xcwl4  STARTB_H VSS cparasitic c=40f
+* The trim lines run from their level shifters to the sink's switches,
+* about 100 um each. They also keep each shifter's latch from flipping
+* within a time step when the power-down force takes it (failure notes).
+xcwt0  TRIM_H0  VSS cparasitic c=20f
+xcwt1  TRIM_H1  VSS cparasitic c=20f
+xcwt2  TRIM_H2  VSS cparasitic c=20f
+xcwt3  TRIM_H3  VSS cparasitic c=20f
+xcwt4  TRIM_H4  VSS cparasitic c=20f
+xcwt5  TRIM_H5  VSS cparasitic c=20f
 * RUN_H and IB_AOK run from the reference to mvx_aok, about 150 um each
 xcwl5  RUN_H    VSS cparasitic c=30f
 xcwb   IB_AOK   VSS cparasitic c=30f

@@ -521,8 +521,8 @@ EN is asynchronous. Its clear is held to 10 ns and its release needs no timing, 
 rise only the first synchroniser stage can see its input differ from its reset value. ANALOG_OK
 comes from the VDDA domain at any time and feeds only the first stage of its own synchroniser. It
 is held to the same 10 ns bound and has no hold check. The flow fails if any input lacks a delay or
-any endpoint is unconstrained. The routed block's timing is listed below, from bench flow in the
-run named in section 5.
+any endpoint is unconstrained. The routed block's timing is listed below, from bench flow run
+alone (signoff sim) on the sequencer of this release.
 
 .. list-table::
    :header-rows: 1
@@ -531,11 +531,11 @@ run named in section 5.
      - Slow
      - Fast
    * - worst setup slack
-     - {FLOW_SETUP_SLOW}
-     - {FLOW_SETUP_FAST}
+     - 9.09 ns
+     - 9.62 ns
    * - worst hold slack
-     - {FLOW_HOLD_SLOW}
-     - {FLOW_HOLD_FAST}
+     - 0.453 ns
+     - 0.159 ns
 
 The routed block has 47 cells (13 flops) on a die of 10274 um2 (core 4226 um2), with no routing,
 DRC or antenna violation and no unrouted net (bench flow at tt on the sequencer of this release).

@@ -61,9 +61,13 @@ covers it. A finding whose test is not built yet names the pending row that says
      - Settling judged against the value at READY passes by construction.
      - medium
      - EN is held 100 us after READY and the final value is the mean of its last 10 us.
-     - Bench wakeup. The planted start-up fault startup_sense_gp_only (the start-up senses GP
-       alone) fails row startup. A half-strength kick no longer fails a row, since the start-up
-       of RV2 is armed for the whole reading.
+     - Bench wakeup. Departure: a half-strength start-up no longer drives ready_margin_us below
+       0, because READY now waits for ANALOG_OK, which needs the reference's comparator to see the
+       loop running (RV10); a weak start-up delays READY in place of marking a wrong reading. The
+       start-up fault that stands in is startup_release_early (the comparator's sense mirror ten
+       times its width, so the kick stops at about 3 % of the settled current), which row startup
+       must catch. The earlier fault startup_sense_gp_only is no longer caught and is listed as a
+       miss in signoff/pending.
    * - DR7
      - AC analysis finds the self-biased reference's zero-current point.
      - medium
@@ -241,7 +245,9 @@ or run that covers it.
        bias on during START (design failure notes, sections 23 to 26).
      - Row startup at every corner and the project's row startup_mismatch, 20 samples at fs_hot
        that must each hold. make crossings runs bench startup at the four crossings. The figures
-       are in the results record.
+       are in the results record. The planted fault startup_release_early guards the
+       comparator's threshold through row startup; startup_divert_narrow (a threshold that never
+       trips, so the kick stays on) guards it through row gain.
    * - RV10
      - VDDA ramping over 10 us with EN high, ending about 10 us before READY, left VOUT 1.37 V
        wrong at READY, because READY counted clock edges only.

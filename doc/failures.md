@@ -321,3 +321,34 @@ to an index by a chain of string comparisons.
 
 Verilator's run-time default stops at the first $error, where Icarus prints it and goes on. The
 model keeps $error for misuse, and the datasheet tells integrators about +verilator+error+limit+N.
+
+## 32 The wake-up bench dropped EN inside READY's hold
+
+Once READY waited for ANALOG_OK, the sign-off run of commit 64ba430 gave no value for the rows of
+bench wakeup at ss_cold: "EN falls before the 100 us hold after READY ends". The bench's timeline
+still had EN fall 150 us after its rise, set when READY came at a fixed count. EN now falls at
+250 us (170 us after its rise), VDD at 295 us and the run ends at 330 us; bench vddloss loses VDD at
+160 us in place of 140 us. Bench wakeup at ss_cold then gave READY 51.2 and 52.2 us after EN
+(fresh and dosed sensor) and a ready margin of 28.8 us (signoff sim, this release).
+
+## 33 A start-up that never starts stopped its bench
+
+A sense mirror drawn ten times its width (the planted fault startup_release_early) lets RUN_H
+switch the kick off at about 3 % of the settled current. The reference then stayed near zero at
+fs_hot and still crept at tt, and bench startup stopped with "reference did not start" or "signal
+never settles inside the window", which is a bench that cannot run, not a start-up that fails its
+row. Bench startup now gives start_us as the window's length, a lower bound, with started = 0, when
+the sink current is below 0.1 uA or still outside 1 % of its tail at the window's end. With the
+fault it gives start_us = 50 us at tt (signoff sim, scratch copy with the patch). Without it, a
+sense mirror three times its width still starts in 18.9 us at fs_hot (same bench, scratch copy).
+
+## 34 The power-down case of bench vddloss stalls on some machines only
+
+In CI on commit 4c5a1aa and in the sign-off run of commit 64ba430, the power-down case of bench
+vddloss stopped with "timestep too small" at tt and two more corners. On this release's design
+machine (AMD EPYC) the same deck at tt ran in one attempt, three times alone and four times beside
+other runs, with the same 5811 time points each time, and in one attempt each with eight other
+step settings (print step 25 to 60 ns, maximum step 100 to 250 ns). The cause is not found; the
+known stall site of this circuit is the VDD detector's trigger (section 27), which flips in this
+case as X rises at 0.3 nA after VDD is lost. The rows vdd_loss and pd_vdd_loss stay in
+signoff/pending until a run on the CI machine shows the case in one attempt.
