@@ -8,7 +8,7 @@ CORE   := signoff/core.toml
 BENCHES = $(shell $(PYTHON) -c 'import tomllib; print(*(bench["name"] for bench in tomllib.load(open("$(CONFIG)", "rb"))["bench"]))')
 FIGURE_BENCHES := noise vddup supply vddphase
 BLOCK_BENCHES := startup pm error sample
-CROSSINGS := ss_cold_high ff_hot_low ss_bcs ff_wcs
+CROSSINGS := ss_cold_high ff_hot_low ss_bcs ff_wcs sf_hot_mixed
 BLOCK_DECKS := ls sw vddok aok
 SOURCES := cells benches layout measure rtl signoff tests
 # Cores for signoff sim, all of them unless JOBS is given

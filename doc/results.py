@@ -139,11 +139,12 @@ mvx_ref, mvx_ls, mvx_vddok and mvx_sw have no layout.
 CROSSINGS = """
 ## Crossings
 
-Each block's shortest bench ran once outside CI at four crossings of the specification's ranges,
+Each block's shortest bench ran once outside CI at five crossings of the specification's ranges,
 by `make crossings` (benches/crossings.toml) on commit {commit}: ss_cold_high (ss, -20 C, VDDA 3.6 V, VDD 1.32 V,
 wcs passives), ff_hot_low (ff, 85 C, VDDA 3.0 V, VDD 1.08 V, bcs), ss_bcs (ss transistors with bcs
-passives, -20 C, 3.0 V, 1.08 V) and ff_wcs (ff transistors with wcs passives, 85 C, 3.6 V,
-1.32 V). The table gives each row's worst figure over the four. Rows missed or not measured at a
+passives, -20 C, 3.0 V, 1.08 V), ff_wcs (ff transistors with wcs passives, 85 C, 3.6 V,
+1.32 V) and sf_hot_mixed (sf, 85 C, VDDA 3.0 V, VDD 1.32 V, review case RV9). The table gives
+each row's worst figure over the five. Rows missed or not measured at a
 crossing: {misses}.
 
 """
