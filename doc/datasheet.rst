@@ -720,12 +720,12 @@ signoff/core.toml` on commit 8054484.
 12 Open items
 =============
 
-signoff/pending lists what is open. In the sign-off run of commit 64ba430 the rows that use bench
-wakeup gave no value at ss_cold, because READY now rises up to about 61 us after EN and the bench
-drops EN before its 100 us hold ends. Bench model timed out at ss_cold on a loaded machine, bench
-vddloss stalled in its power-down case at three corners, and the planted fault
-startup_sense_gp_only is no longer caught by row startup. Every other row was met, startup_mismatch
-and vdda_late included. Bench startup also holds the reference at its zero state until
-2 us after START ends, so that the sink comes up with the gate still high, and prints the time from
-letting it go until VOUT is within 1 mV (late_sink_us). The loop recovers at every corner, within
-the range of the other start-up cases.
+signoff/pending lists what is open. Two planted faults are not caught: startup_sense_gp_only (the
+start-up senses GP alone), because the comparator-switched kick restarts the reference within the
+limit even then, and startup_divert_narrow (the kick never switches off), because with it the gain
+run at sf_cold does not finish within 30 minutes. The fault startup_release_early (the kick stops at
+about 3 % of the settled current) is caught by row startup at every corner. A stall of the
+analog-OK detector's block deck under mismatch, outside CI, is not yet mended. Bench startup also
+holds the reference at its zero state until 2 us after START ends, so that the sink comes up with
+the gate still high, and prints the time from letting it go until VOUT is within 1 mV
+(late_sink_us). The loop recovers at every corner, within the range of the other start-up cases.

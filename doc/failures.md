@@ -350,5 +350,10 @@ machine (AMD EPYC) the same deck at tt ran in one attempt, three times alone and
 other runs, with the same 5811 time points each time, and in one attempt each with eight other
 step settings (print step 25 to 60 ns, maximum step 100 to 250 ns). The cause is not found; the
 known stall site of this circuit is the VDD detector's trigger (section 27), which flips in this
-case as X rises at 0.3 nA after VDD is lost. The rows vdd_loss and pd_vdd_loss stay in
-signoff/pending until a run on the CI machine shows the case in one attempt.
+case as X rises at 0.3 nA after VDD is lost. Another is the level shifters' latch: when VDDOK_H
+falls, the power-down force flips the latch of each high trim bit in about 2 ns, and the trim lines
+carried no wire load, so their latches' outputs held only gate and drain capacitance. They now
+carry an estimated 20 fF each for their 100 um to the sink's switches, which the schematic lacked
+anyway. Bench vddloss then ran in one attempt at tt (signoff sim, this release); at ss_cold,
+ff_hot, sf_cold and fs_hot it had run in one attempt before the change. Whether this was the
+stall of the other machines is not shown until a run there.
