@@ -101,12 +101,47 @@ VDDA (bench vddloss in the run named in section 5, row pd_vdd_loss).
 
 If VDD is lost during a reading, the detector acts faster while the macro is released, and every
 sensor terminal is back below 1 mV within the time vdd_loss of section 5 after VDD falls below
-1.08 V. VDDA draws a short peak as the sensor's switches change over (73 to 104 uA averaged over 50 ns,
-bench vddloss in the run named in section 5).
+1.08 V. VDDA draws a short peak as the sensor's switches change over. The table gives, for VDD
+falling to 0 over 5 us in each phase, the largest VDDA current averaged over 50 ns and over 1 us
+and the time until the sensor is grounded, each the worst of the five corners (bench vddphase,
+make figures on commit 90ac668, extracted core). The loss half a period after START rises gives
+the largest currents, at ff_hot and sf_cold. Its 1 us figure is no larger than the reading's own:
+in the same bench's reading with no loss, the largest 1 us average of IDDA is 54.8 to 109 uA over
+the five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VDD lost
+     - IDDA, 50 ns average
+     - IDDA, 1 us average
+     - sensor grounded after
+   * - half a CLK period after RELEASE
+     - 110 uA
+     - 24.9 uA
+     - 4.72 us
+   * - half a period after START rises
+     - 211 uA
+     - 109.0 uA
+     - 5.26 us
+   * - half a period after START falls
+     - 114 uA
+     - 29.7 uA
+     - 5.14 us
+   * - half a period after READY
+     - 112 uA
+     - 17.0 uA
+     - 5.21 us
+   * - EN low
+     - 22 uA
+     - 1.7 uA
+     - already grounded
+
 
 When VDD comes up, the detector frees the eight level shifters at once and VDDA draws a spike of
 1.0 to 2.0 mA for a few nanoseconds, worst at sf_cold, and 2.5 to 3.2 pC within 50 ns of the
-edge (3.7 pC within 1 us), with every trim bit high (bench vddup, make figures on commit 50cacb9).
+edge (3.7 pC within 1 us), with every trim bit high (bench vddup, make figures on commit 50cacb9,
+an earlier release; not run again on this one).
 
 4.2 Wake-up
 -----------
@@ -152,7 +187,7 @@ READY stays high for 2 to 3 CLK periods after ANALOG_OK falls, while VOUT is no 
 ADC that converts on READY alone must allow for that window.
 
 The timing diagram below is taken from the wakeup bench at tt (extracted core, fresh threshold),
-by make plots on the commit of the run named in section 5.
+drawn by doc/plots.py from the sign-off run named in section 5.
 
 .. image:: timing_tt.png
 
@@ -262,15 +297,76 @@ bench vddalate checks VDDA arriving late on the transistors.
    * - A second reading 5 us after EN falls
      - READY rises 43 edges after ANALOG_OK is first sampled high, and VOUT is valid at READY.
 
+4.5 Supply steps
+----------------
+
+A step of VDDA while READY is high moves VOUT less than VDDA at first, because the loop and the
+buffer take microseconds to follow, so VDDA - VOUT jumps and then recovers. The table gives, for
+VDDA stepped by 100 mV in 1 us with the reading settled and 2 pF on VOUT, the largest change of
+VDDA - VOUT, the time from the step's start until it is back within 1 mV of its new settled value,
+and the settled shift. Each direction is the worse of two steps, one each side of the corner's
+VDDA (bench supply, make figures on commit 90ac668, extracted core). An ADC reading taken within
+about 7 us of a supply step of this size may be off by tens of millivolts. The curve below is the
+tt run of the same make figures, drawn by doc/plots.py.
+
+.. image:: supply_tt.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - +100 mV, peak
+     - back within 1 mV
+     - settled shift
+     - -100 mV, peak
+     - back within 1 mV
+     - settled shift
+   * - tt
+     - +49.3 mV
+     - 5.78 us
+     - +0.34 mV
+     - -35.7 mV
+     - 5.91 us
+     - -0.34 mV
+   * - ss_cold
+     - +51.5 mV
+     - 6.48 us
+     - +0.17 mV
+     - -37.5 mV
+     - 6.70 us
+     - -0.17 mV
+   * - ff_hot
+     - +47.0 mV
+     - 5.02 us
+     - +0.84 mV
+     - -36.6 mV
+     - 5.16 us
+     - -0.84 mV
+   * - sf_cold
+     - +49.5 mV
+     - 5.53 us
+     - +0.49 mV
+     - -34.1 mV
+     - 5.71 us
+     - -0.49 mV
+   * - fs_hot
+     - +50.9 mV
+     - 6.13 us
+     - +0.24 mV
+     - -39.0 mV
+     - 6.26 us
+     - -0.24 mV
+
 5 Characteristics
 =================
 
 The table gives each row with its limit and the worst figure over the five corners of section 6,
-from the sign-off run of CI on a clean clone of commit 50cacb9 (every bench of section 10 that a row uses, at each corner, error with 50
-fixed-seed mismatch samples at tt). The drawn core cells were simulated from their extracted
+from the sign-off run of .ci/run on a clean clone of commit 90ac668 with an empty HOME (every
+bench of section 10 that a row uses, at each corner, error with 50 fixed-seed mismatch samples at
+tt, startup with 20 at fs_hot). The drawn core cells were simulated from their extracted
 netlists and the other cells from their schematics with estimated wire loads. The rows pd_vref,
-pm_iref, pm_loop_dosed, pm_buffer_dosed, pair_headroom, wakeup_codes, sample_recovery, vdd_loss
-and pd_vdd_loss are the project's own. The model, sequencer, reset and flow rows come from the
+pm_iref, pm_loop_dosed, pm_buffer_dosed, pair_headroom, wakeup_codes, sample_recovery, vdd_loss,
+pd_vdd_loss, startup_mismatch, vdda_late and model_vdda are the project's own. The model, sequencer, reset and flow rows come from the
 model, the sequencer's RTL in Icarus and the routed sequencer.
 
 .. include:: results.rst
@@ -290,35 +386,35 @@ Further figures at tt from the same run are listed below.
      - 1.502
      - error
    * - sink current over the sensor's fitted IS
-     - 1.525
+     - 1.503
      - error
    * - sink current, 1.54 IS
-     - 0.834 uA
+     - 0.822 uA
      - startup
    * - drain-source voltage over phit
      - 0.987
      - error
    * - loop amplifier unity-gain frequency
-     - 331 kHz
+     - 329 kHz
      - pm
    * - buffer unity-gain frequency
-     - 1.37 MHz
+     - 1.34 MHz
      - pm
    * - READY after EN
-     - 44.2 us
+     - 49.2 us
      - wakeup
    * - VOUT back within 1 mV after the ADC's kick
-     - 4.38 us
+     - 4.44 us
      - sample
    * - sensor grounded after VDD falls below 1.08 V
-     - 4.45 us
+     - 4.49 us
      - vddloss
    * - VDDA charge when VDD is lost in power-down
      - 2.5 pC
      - vddloss
 
-The plots below are from the wakeup bench at tt on the extracted core (make plots on commit
-04451fb, whose cells and benches wakeup and model equal those of 50cacb9). The first gives VDDA -
+The plots below are from the wakeup bench at tt on the extracted core, in the same run, drawn by
+doc/plots.py. The first gives VDDA -
 VOUT - \|VT\| over the first 50 us after EN with the 1 mV band, and the second the whole reading.
 
 .. image:: settling_tt.png
@@ -495,7 +591,7 @@ difference at six shifts from 25 to 275 mV from which no parameter was taken. Ro
 the difference at a 150 mV shift and a third VDDA, the other end of the range or else its middle.
 The VDDA term is linear, but the transistors' is not (about 4.2 mV/V from 3.3 to 3.6 V and 2.3 mV/V
 from 3.0 to 3.3 V at tt), and that curvature is most of row model_vdda. The plot below shows the
-transfer at tt.
+transfer at tt, from bench model in the sign-off run named in section 5.
 
 .. image:: transfer_tt.png
 
@@ -547,7 +643,8 @@ The worst setup path is the 10 ns bound on EN's clear.
 VOUT's noise is an estimate from .noise, because ngspice has no periodic noise analysis and its
 devices are silent in transient. Bench noise settles the analog core with its 2 pF load, pins that
 operating point with nodesets and integrates VOUT's noise from 1 Hz to 10 MHz. The estimate is
-listed below, from make figures on commit 50cacb9 (extracted core).
+listed below, from make figures on commit 50cacb9 (extracted core), a release before the start-up
+and mvx_aok of this one; bench noise was not run again on this release.
 
 .. list-table::
    :header-rows: 1

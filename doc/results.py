@@ -132,7 +132,7 @@ its worst figure over the five corners, from `signoff run signoff/majvtx.toml` o
 mvx_pair, mvx_phit) from the netlist extracted from their layout, and the other cells from their
 schematics with estimated wire loads. The error_sigma row is the sigma of 50 fixed-seed mismatch
 samples at tt. The sign-off tool words each of these rows as met "on the schematic", because
-mvx_ref, mvx_ls, mvx_vddok and mvx_sw have no layout.
+mvx_ref, mvx_ls, mvx_vddok, mvx_sw and mvx_aok have no layout.
 
 """
 

@@ -11,22 +11,22 @@ module mvx_model #(
 
     // Transfer at trim code 32,
     // VDDA - VOUT = VOS_V + GAIN * |VT| + K_VDDA * (VDDA - VDDA_NOM_V)
-    parameter real VOS_V         = 1.58401e-3,
-    parameter real GAIN          = 0.997735,
-    parameter real K_VDDA        = 4.23816e-3,
+    parameter real VOS_V         = 0.000571029,
+    parameter real GAIN          = 0.997741,
+    parameter real K_VDDA        = 0.00415881,
     parameter real VDDA_NOM_V    = 3.3,
 
     // Trim, through the sensor's UICM operating point
     parameter real SLOPE_N       = 1.50211,
-    parameter real TEMP_C        = 27.0,
+    parameter real TEMP_C        = 27,
 
     // RELEASE to the analog running, and START's fall to VOUT within 1 mV
-    parameter real T_OK_US       = 13.6805,
-    parameter real T_SETTLE_US   = 9.81839,
+    parameter real T_OK_US       = 4.00318,
+    parameter real T_SETTLE_US   = 8.27275,
 
     // VDDA current
-    parameter real IDDA_ACTIVE_A = 10.2774e-6,
-    parameter real IDDA_PD_A     = 5.10245e-9,
+    parameter real IDDA_ACTIVE_A = 9.42954e-06,
+    parameter real IDDA_PD_A     = 5.53152e-09,
 
     // Output update step while VOUT settles
     parameter real STEP_NS       = 50.0,

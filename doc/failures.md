@@ -355,5 +355,6 @@ falls, the power-down force flips the latch of each high trim bit in about 2 ns,
 carried no wire load, so their latches' outputs held only gate and drain capacitance. They now
 carry an estimated 20 fF each for their 100 um to the sink's switches, which the schematic lacked
 anyway. Bench vddloss then ran in one attempt at tt (signoff sim, this release); at ss_cold,
-ff_hot, sf_cold and fs_hot it had run in one attempt before the change. Whether this was the
-stall of the other machines is not shown until a run there.
+ff_hot, sf_cold and fs_hot it had run in one attempt before the change, and in .ci/run on a clean
+clone of commit 90ac668 on the same machine it ran in one attempt at all five. Whether this was
+the stall of the other machines is not shown until a run there.
