@@ -37,8 +37,8 @@ xcwl2  RELB_H   VSS cparasitic c=60f
 xcwl3  START_H  VSS cparasitic c=40f
 xcwl4  STARTB_H VSS cparasitic c=40f
 * The trim lines run from their level shifters to the sink's switches,
-* about 100 um each. They also keep each shifter's latch from flipping
-* within a time step when the power-down force takes it (failure notes).
+* about 100 um each. They also slow each shifter's latch when the
+* power-down force flips it (failure notes).
 xcwt0  TRIM_H0  VSS cparasitic c=20f
 xcwt1  TRIM_H1  VSS cparasitic c=20f
 xcwt2  TRIM_H2  VSS cparasitic c=20f

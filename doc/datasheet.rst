@@ -819,9 +819,12 @@ signoff/core.toml` on commit 8054484.
 
 signoff/pending lists what is open. Two planted faults are not caught: startup_sense_gp_only (the
 start-up senses GP alone), because the comparator-switched kick restarts the reference within the
-limit even then, and startup_divert_narrow (the kick never switches off), because with it the gain
-run at sf_cold does not finish within 30 minutes. The fault startup_release_early (the kick stops at
-about 3 % of the settled current) is caught by row startup at every corner. A stall of the
+limit even then (start_us at most 27.9 us, at ss_cold), and startup_divert_narrow (the
+comparator's sense mirror a tenth of its width), because with it the start-up oscillates and the
+gain run at sf_cold does not finish within 30 minutes, although gain is 0.873 to 0.938 at the other
+four corners. The fault startup_release_early (the kick stops at about 3 % of the settled current)
+is caught by row startup at every corner, with start_us of 40.1 to 50 us. These are the faults'
+runs in the sign-off run named in section 5. A stall of the
 analog-OK detector's block deck under mismatch, outside CI, is not yet mended. Bench startup also
 holds the reference at its zero state until 2 us after START ends, so that the sink comes up with
 the gate still high, and prints the time from letting it go until VOUT is within 1 mV

@@ -66,7 +66,7 @@ covers it. A finding whose test is not built yet names the pending row that says
        loop running (RV10); a weak start-up delays READY in place of marking a wrong reading. The
        start-up fault that stands in is startup_release_early (the comparator's sense mirror ten
        times its width, so the kick stops at about 3 % of the settled current), which row startup
-       must catch. The earlier fault startup_sense_gp_only is no longer caught and is listed as a
+       catches at every corner (.ci/run of commit 90ac668). The earlier fault startup_sense_gp_only is no longer caught and is listed as a
        miss in signoff/pending.
    * - DR7
      - AC analysis finds the self-biased reference's zero-current point.
@@ -246,8 +246,11 @@ or run that covers it.
      - Row startup at every corner and the project's row startup_mismatch, 20 samples at fs_hot
        that must each hold. make crossings runs bench startup at the four crossings. The figures
        are in the results record. The planted fault startup_release_early guards the
-       comparator's threshold through row startup; startup_divert_narrow (a threshold that never
-       trips, so the kick stays on) guards it through row gain.
+       comparator's threshold through row startup (caught at every corner in .ci/run of commit
+       90ac668, start_us 40.1 to 50 us); startup_divert_narrow (the sense mirror a tenth of its
+       width, so the threshold is hardly reached) guards it through row gain, which it fails at
+       four corners (0.873 to 0.938) while its sf_cold run reaches the time-out, so it is listed as
+       a miss.
    * - RV10
      - VDDA ramping over 10 us with EN high, ending about 10 us before READY, left VOUT 1.37 V
        wrong at READY, because READY counted clock edges only.

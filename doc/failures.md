@@ -339,8 +339,10 @@ fs_hot and still crept at tt, and bench startup stopped with "reference did not 
 never settles inside the window", which is a bench that cannot run, not a start-up that fails its
 row. Bench startup now gives start_us as the window's length, a lower bound, with started = 0, when
 the sink current is below 0.1 uA or still outside 1 % of its tail at the window's end. With the
-fault it gives start_us = 50 us at tt (signoff sim, scratch copy with the patch). Without it, a
-sense mirror three times its width still starts in 18.9 us at fs_hot (same bench, scratch copy).
+fault it gives start_us = 50 us at tt, ss_cold, ff_hot and fs_hot and 40.1 us at sf_cold, where
+the reference starts late (the fault's run in .ci/run on a clean clone of commit 90ac668). A
+scratch variant with the sense mirror three times its width still started in 18.9 us at fs_hot
+(signoff sim of bench startup on a patched copy), so the row catches a slip of ten, not of three.
 
 ## 34 The power-down case of bench vddloss stalls on some machines only
 
