@@ -421,6 +421,28 @@ def core_fixture(code=32, release_us=RELEASE_US, start_us=START_US, restart_us=N
     return "\n".join(lines)
 
 
+def budget(points):
+    """Point budget of a transient, a few times the points of a clean run.
+
+    ngspice interrupts the run once it has taken this many time points, so
+    a circuit that oscillates or a step that collapses ends the run.
+    """
+    return f"stop after {points}"
+
+
+def reached(name, time, stop_us):
+    """Fail a transient that its point budget stopped before its end."""
+    if time[-1] < (stop_us - 1e-3) * 1e-6:
+        raise BenchError(f"{name}: point budget spent at {1e6 * time[-1]:.4g} us of {stop_us:g} us")
+
+
+def rises(time, signal, threshold, begin_us, end_us):
+    """Rising crossings of threshold between begin_us and end_us."""
+    window = (time >= begin_us * 1e-6) & (time <= end_us * 1e-6)
+    high = signal[window] > threshold
+    return int(np.count_nonzero(high[1:] & ~high[:-1]))
+
+
 def settle_time(time, signal, begin, level):
     """Time from begin until signal last leaves final +- level."""
     outside = np.nonzero(np.abs(signal - level[0]) > level[1])[0]

@@ -24,6 +24,11 @@ LATE_RELEASE_US = START_US + 3.0
 LATE_STOP_US = LATE_RELEASE_US + 70.0
 LATE_TAIL_US = 10.0
 
+# Point budgets, about five times a clean run's points at tt
+POINTS_START = 30000
+POINTS_DISTURBED = 20000
+POINTS_LATE = 20000
+
 
 class NotStarted(Exception):
     """The reference carries no current, or still moves, at a window's end."""
@@ -53,18 +58,23 @@ def start_and_restart(corner):
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vsink)
+save i(vsink) v(run_h)
+{bench.budget(POINTS_START)}
 tran 20n {STOP_US}u 0 200n
 let isink = i(vsink)
-wrdata startup.txt isink
+let run = v(run_h)
+wrdata startup.txt isink run
 .endc
 """
     bench.run(corner, "startup", bench.compose(corner, "* startup", body, upper=("mvx_ota", "mvx_core")))
     data = bench.table(corner, "startup.txt")
     time, current = data["time"], data["isink"]
+    bench.reached("startup", time, STOP_US)
+    switches = [bench.rises(time, data["run"], 0.5 * corner.vdda, bench.RELEASE_US, RESTART_US),
+                bench.rises(time, data["run"], 0.5 * corner.vdda, RESTART_US, STOP_US)]
     cold = settled(time, current, START_US, RESTART_US - 2.0)
     restart = settled(time, current, RESTART_US + START_US - bench.RELEASE_US, STOP_US)
-    return cold, restart
+    return cold, restart, switches
 
 
 def disturbed(corner):
@@ -79,23 +89,27 @@ sdisturb vdda xcore.gc disturb 0 pull
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vsink) v(xcore.gc)
+save i(vsink) v(xcore.gc) v(run_h)
+{bench.budget(POINTS_DISTURBED)}
 tran 20n {DISTURB_STOP_US}u 0 200n
 let isink = i(vsink)
 let gate = v(xcore.gc)
-wrdata disturbed.txt isink gate
+let run = v(run_h)
+wrdata disturbed.txt isink gate run
 .endc
 """
     bench.run(corner, "startup_disturbed",
               bench.compose(corner, "* startup_disturbed", body, upper=("mvx_ota", "mvx_core")))
     data = bench.table(corner, "disturbed.txt")
     time, current, gate = data["time"], data["isink"], data["gate"]
+    bench.reached("startup_disturbed", time, DISTURB_STOP_US)
 
     # The pull must have reached the gate, or the case proves nothing
     pulled = (time > (DISTURB_US + 0.5) * 1e-6) & (time < release_us * 1e-6)
     if np.min(gate[pulled]) < corner.vdda - 0.05:
         raise bench.BenchError("GC was not pulled to VDDA during the disturbance")
-    return settled(time, current, release_us, DISTURB_STOP_US)
+    switches = bench.rises(time, data["run"], 0.5 * corner.vdda, DISTURB_US, DISTURB_STOP_US)
+    return settled(time, current, release_us, DISTURB_STOP_US), switches
 
 
 def late_sink(corner, current):
@@ -110,6 +124,7 @@ shold xcore.dp 0 hold 0 pull
 set wr_singlescale
 set wr_vecnames
 save i(vsink) v(vout) v(d) v(g) v(xcore.vref)
+{bench.budget(POINTS_LATE)}
 tran 20n {LATE_STOP_US}u 0 200n
 let isink = i(vsink)
 let output = v(vout)
@@ -123,6 +138,7 @@ wrdata late.txt isink output drain gate vref
               bench.compose(corner, "* startup_late", body, upper=("mvx_ota", "mvx_core")))
     data = bench.table(corner, "late.txt")
     time, drain = data["time"], data["drain"]
+    bench.reached("startup_late", time, LATE_STOP_US)
 
     # The sink must still be off once START has ended, or the case proves
     # nothing. START's own edges couple nearly 1 uA into the ammeter.
@@ -158,8 +174,8 @@ def measure(corner):
     # then the window's length, a lower bound of the start time, and the
     # cases that need a running reference are not run.
     try:
-        cold, restart = start_and_restart(corner)
-        recovery = disturbed(corner)
+        cold, restart, switches = start_and_restart(corner)
+        recovery, switches_disturbed = disturbed(corner)
     except NotStarted as stop:
         print(f"startup: {stop}; start_us is the window's length, a lower bound,"
               " and the late-sink case is not run", file=sys.stderr)
@@ -168,8 +184,15 @@ def measure(corner):
         return
     late = late_sink(corner, cold[1])
 
+    # RUN_H must rise exactly once in each start: the cold one, the restart
+    # and the restart after the disturbance
+    counts = switches + [switches_disturbed]
     bench.emit("start_us", 1e6 * max(cold[0], restart[0], recovery[0]))
     bench.emit("started", 1)
+    bench.emit("run_h_rises", max(counts, key=lambda count: abs(count - 1)))
+    bench.emit("run_h_rises_cold", counts[0])
+    bench.emit("run_h_rises_restart", counts[1])
+    bench.emit("run_h_rises_disturbed", counts[2])
     bench.emit("start_cold_us", 1e6 * cold[0])
     bench.emit("start_restart_us", 1e6 * restart[0])
     bench.emit("start_disturbed_us", 1e6 * recovery[0])

@@ -73,6 +73,14 @@ xcd2 mid  mid  VSS  VSS  sg13_hv_nmos w=1u l=10u           $ as xcd1
 * and the loop finishes on its own. Because GC must conduct too, a loop
 * stopped at GC gets the whole kick. Should the loop collapse, KS rises
 * again and the kick returns. START is not used here.
+* KS waits at VDDA in power-down, so RUN_H stays low through the release
+* and rises once. While RUN_H is high a second mirror leg of three times
+* the first holds KS down too, so the sense current must fall to a quarter
+* of its trip level, about a sixteenth of its settled value, before the
+* kick returns. Without it the dip that follows the kick switched the kick
+* back on for a few us. The sense mirror is drawn at 1 um length, since
+* its gate node discharges through xsd alone once the loop stops, and at
+* 4 um it held the kick off for 6 us after GC was pulled up.
 * The kick source is 50 um long in five devices, since the model stops at
 * 10 um. Only the top two switch, so no node between them floats.
 xsb1 kick1 RELB_H VDDA  VDDA sg13_hv_pmos w=1u l=10u       $ switch, and a fifth of the source's length
@@ -104,8 +112,10 @@ xcks KS    VSS    cap_cmim w=8u l=8u                       $ 100 fF, so KS takes
 * Sense, copies of M2 and M3 in series
 xsc  both  GC     VDDA VDDA sg13_hv_pmos w=2u   l=3.4u     $ unit length, as xss
 xss  sense GP     both VDDA sg13_hv_pmos w=2u   l=3.4u     $ 0.43 of M3 at the unit length, about 80 nA settled
-xsd  sense sense  VSS  VSS  sg13_hv_nmos w=1u   l=4u       $ narrow, a dense diode keeps xsn small
-xsn  KS    sense  VSS  VSS  sg13_hv_nmos w=12u  l=4u       $ twelve xsd, equals the comparator source near a quarter of the settled sense current
+xsd  sense sense  VSS  VSS  sg13_hv_nmos w=0.25u l=1u      $ short and narrow, a dense diode and little gate on sense
+xsn  KS    sense  VSS  VSS  sg13_hv_nmos w=3u   l=1u       $ twelve xsd, equals the comparator source near a quarter of the settled sense current
+xsh  KS    sense  hys  VSS  sg13_hv_nmos w=9u   l=1u       $ hysteresis leg, three times xsn
+xhs  hys   RUN_H  VSS  VSS  sg13_hv_nmos w=1u   l=0.5u     $ switch, deep triode at the leg's 0.3 uA
 
 * RUN_H = not KS and released. Long devices and 100 fF give edges of
 * hundreds of ns, since a node that snaps within one time step stalls the
@@ -127,5 +137,5 @@ xo6  kick  RELB_H VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u     $ as xo1
 xo7  sense RELB_H VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u     $ as xo1, or xsd keeps its last level through power-down
 xo8  both  REL_H  VDDA VDDA sg13_hv_pmos w=0.5u l=0.5u     $ as xo1, the node between two off sense devices
 xo9  NG   RELB_H VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u      $ as xo1
-xo10 KS   RELB_H VSS  VSS  sg13_hv_nmos w=0.5u l=0.5u      $ as xo1
+xo10 KS   REL_H  VDDA VDDA sg13_hv_pmos w=0.5u l=0.5u      $ as xo1, KS high keeps RUN_H low as the release comes
 .ends mvx_ref
