@@ -150,7 +150,9 @@ EN is synchronised to CLK by two flops. On the third CLK edge after EN rises, RE
 grounding switches, connects the sensor's source and well to VDDA and enables the bias. The
 reference's start-up is armed from then on. It injects about 1.4 uA into the reference until a
 comparator sees about a quarter of the settled current in a copy of the loop, and then switches
-the kick off. Should the reference later collapse, the comparator switches the kick on again.
+the kick off. The comparator's hysteresis keeps the kick off until that copy falls to about a
+sixteenth of the settled current, so the kick switches off once in each start. Should the
+reference later collapse, the comparator switches the kick on again.
 START rises on the fourth edge. It holds the sensor's gate and drain at its source, turns the loop
 amplifier's output stage off and pulls the amplifier's bias on, so that the loop only has to slew
 the gate down by \|VT\| when START ends.
@@ -768,10 +770,12 @@ fail.
    * - startup_sense_gp_only
      - the start-up senses the PTAT gate GP alone
      - row startup
+   * - startup_release_early
+     - the start-up comparator's sense mirror ten times its width
+     - row startup
    * - startup_divert_narrow
-     - the start-up comparator's sense mirror a tenth of its width, so the kick keeps flowing
-       while the macro reads and the model's gain and offset move
-     - row gain
+     - the start-up comparator's sense mirror a tenth of its width
+     - row startup_once (not caught, section 12)
    * - seq_ready_early
      - READY one CLK edge early in the sequencer's RTL, with ANALOG_OK early or late
      - row sequencer
@@ -817,15 +821,12 @@ signoff/core.toml` on commit 8054484.
 12 Open items
 =============
 
-signoff/pending lists what is open. Two planted faults are not caught: startup_sense_gp_only (the
-start-up senses GP alone), because the comparator-switched kick restarts the reference within the
-limit even then (start_us at most 27.9 us, at ss_cold), and startup_divert_narrow (the
-comparator's sense mirror a tenth of its width), because with it the start-up oscillates and the
-gain run at sf_cold does not finish within 30 minutes, although gain is 0.873 to 0.938 at the other
-four corners. The fault startup_release_early (the kick stops at about 3 % of the settled current)
-is caught by row startup at every corner, with start_us of 40.1 to 50 us. These are the faults'
-runs in the sign-off run named in section 5. A stall of the
-analog-OK detector's block deck under mismatch, outside CI, is not yet mended. Bench startup also
-holds the reference at its zero state until 2 us after START ends, so that the sink comes up with
-the gate still high, and prints the time from letting it go until VOUT is within 1 mV
+signoff/pending lists what is open. The planted fault startup_divert_narrow (the comparator's sense
+mirror a tenth of its width) is not caught: the weak mirror trips once the kick has driven the loop
+above its settled current, the hysteresis then holds the kick off, and the macro reads correctly at
+every corner (start_us 13.4 to 18.4 us, signoff sim of bench startup on a patched copy of commit
+aadbdd7). The faults startup_sense_gp_only and startup_release_early are caught by row startup. A
+stall of the analog-OK detector's block deck under mismatch, outside CI, is not yet mended. Bench
+startup also holds the reference at its zero state until 2 us after START ends, so that the sink
+comes up with the gate still high, and prints the time from letting it go until VOUT is within 1 mV
 (late_sink_us). The loop recovers at every corner, within the range of the other start-up cases.

@@ -64,10 +64,11 @@ covers it. A finding whose test is not built yet names the pending row that says
      - Bench wakeup. Departure: a half-strength start-up no longer drives ready_margin_us below
        0, because READY now waits for ANALOG_OK, which needs the reference's comparator to see the
        loop running (RV10); a weak start-up delays READY in place of marking a wrong reading. The
-       start-up fault that stands in is startup_release_early (the comparator's sense mirror ten
-       times its width, so the kick stops at about 3 % of the settled current), which row startup
-       catches at every corner (.ci/run of commit 90ac668). The earlier fault startup_sense_gp_only is no longer caught and is listed as a
-       miss in signoff/pending.
+       start-up faults that stand in are startup_sense_gp_only (the start-up senses GP alone) and
+       startup_release_early (the comparator's sense mirror ten times its width), both aimed at
+       row startup. With the comparator's hysteresis each holds the kick off after GC is pulled
+       up, so the reference restarts late (signoff sim of bench startup on patched copies of
+       commit aadbdd7: start_us 26.7 to 50 us with the first, 33.3 us at ss_cold with the second).
    * - DR7
      - AC analysis finds the self-biased reference's zero-current point.
      - medium
@@ -244,13 +245,13 @@ or run that covers it.
        place of shunting it to VSS for the whole reading, and HOLD_H pulls the loop amplifier's
        bias on during START (design failure notes, sections 23 to 26).
      - Row startup at every corner and the project's row startup_mismatch, 20 samples at fs_hot
-       that must each hold. make crossings runs bench startup at the four crossings. The figures
-       are in the results record. The planted fault startup_release_early guards the
-       comparator's threshold through row startup (caught at every corner in .ci/run of commit
-       90ac668, start_us 40.1 to 50 us); startup_divert_narrow (the sense mirror a tenth of its
-       width, so the threshold is hardly reached) guards it through row gain, which it fails at
-       four corners (0.873 to 0.938) while its sf_cold run reaches the time-out, so it is listed as
-       a miss.
+       that must each hold. make crossings runs bench startup at the five crossings. The figures
+       are in the results record. The planted faults startup_sense_gp_only and
+       startup_release_early guard the comparator's sensing and threshold through row startup.
+       startup_divert_narrow (the sense mirror a tenth of its width) is aimed at row
+       startup_once, which would see a kick that never switches off, but the comparator's
+       hysteresis latches the weak mirror once the kick has driven the loop above its settled
+       current, and the macro then reads correctly, so it is listed as a miss (RV23).
    * - RV10
      - VDDA ramping over 10 us with EN high, ending about 10 us before READY, left VOUT 1.37 V
        wrong at READY, because READY counted clock edges only.
@@ -291,6 +292,18 @@ or run that covers it.
      - Bench sample prints the largest excursion for each precharge, and the datasheet gives the
        measured figures.
      - Bench sample at every corner in the sign-off run (row sample_recovery).
+   * - RV23
+     - The start-up comparator had no hysteresis and KS waited at VSS, so RUN_H rose at the
+       release, fell and rose again in every wake-up, ANALOG_OK pulsed for 0.3 to 0.5 us, and with
+       the sense mirror at a tenth of its width the kick switched on and off while the macro read.
+     - medium
+     - KS waits at VDDA in power-down, and a mirror leg switched by RUN_H quadruples the comparator's
+       pull-down once RUN_H is high, so the kick returns only when the sense current falls near
+       zero. The sense mirror is drawn at 1 um length so that it lets go within a microsecond of
+       a collapse (design failure notes, section 35).
+     - The project's row startup_once on bench startup at every corner: RUN_H rises exactly once
+       in each start (cold, restart, and after GC is pulled up). Point budgets end bench
+       startup's transients by count.
 
 4 Departures from the plan
 ==========================

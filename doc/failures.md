@@ -360,3 +360,28 @@ anyway. Bench vddloss then ran in one attempt at tt (signoff sim, this release);
 ff_hot, sf_cold and fs_hot it had run in one attempt before the change, and in .ci/run on a clean
 clone of commit 90ac668 on the same machine it ran in one attempt at all five. Whether this was
 the stall of the other machines is not shown until a run there.
+
+## 35 The start-up comparator switched three times, and a weak sense mirror oscillated
+
+KS, the comparator's input, waited at VSS in power-down. At the release RUN_H therefore rose at
+once, switched the kick off and drove ANALOG_OK high for 0.3 to 0.5 us, then fell as the
+comparator's source charged KS, and rose again once the loop ran (a scratch copy of bench startup's first deck at tt on
+commit 20e8f6c: rises at 0.14 and 3.12 us after RELEASE, a fall at 0.77 us). The comparator had
+no hysteresis either, so with the sense mirror at a tenth of its width (the planted fault
+startup_divert_narrow) KS hovered at the NOR's threshold, the kick switched on and off while the
+macro read, and the simulator stepped at about 12 ps until the sign-off's time-out.
+
+KS now waits at VDDA, and a second mirror leg of three times the first, switched by RUN_H, holds KS
+down once RUN_H is high. With the legs at the first mirror's 4 um length, the sense node's 0.9 pF
+discharged through its diode alone after GC was pulled up, and the kick returned 6 us late
+(start_disturbed_us 20.2 us at tt, 23.8 us at fs_hot, signoff sim of bench startup). The sense diode and both legs are now drawn
+at 1 um length with the same W/L. Bench startup then gives one rise of RUN_H in every start at
+the five corners, and start_us of 12.2 to 17.3 us (worst ss_cold), against 16.8 us before
+(signoff sim of bench startup at the five corners on commit aadbdd7).
+
+With the hysteresis, the weak sense mirror trips once the kick has driven the loop above its
+settled current, and then stays tripped, so the macro reads correctly with that fault at every
+corner (start_us 13.4 to 18.4 us on a patched copy). The fault is kept, and listed as a miss. The
+fault startup_sense_gp_only, which the old comparator tolerated, is now caught: with GP alone
+sensed, the held sense current keeps RUN_H high after GC is pulled up, and start_us reaches 32.5
+to 50 us at four corners.
