@@ -104,19 +104,29 @@ wrdata pm_loops_{label}.txt t_loop_re t_loop_im t_buf_re t_buf_im
 """
     # Where Newton still misses the nodesets, the stepping that follows can
     # land on another operating point, with the loop latched (seen at tt
-    # once the detector's trigger held its state by feedback). The solver is
-    # then changed, and the point kept is the first within 0.5 % of the
-    # settled sink current.
+    # once the detector's trigger held its state by feedback), or fail
+    # (sf_cold, once the start-up comparator latched). The solver is then
+    # changed, and the point kept is the first within 0.5 % of the settled
+    # sink current.
+    name = f"pm_ac_{label}"
+    solved = None
     for solver in OP_SOLVERS:
-        output = bench.run(corner, f"pm_ac_{label}",
-                           bench.compose(corner, "* pm ac", analysis.replace("{solver}", solver),
-                                         upper=("mvx_ota", "mvx_core")))
+        text = bench.compose(corner, "* pm ac", analysis.replace("{solver}", solver),
+                             upper=("mvx_ota", "mvx_core"))
+        output = bench.run_once(corner, f"{name}_{solver.split('=')[0] or 'default'}", text)
+        failed = bench.FATAL.search(output)
+        if failed:
+            print(f"{name}: '{failed.group(0).strip()}' with '{solver}', solved again", file=sys.stderr)
+            continue
         isink_op = bench.values(output, ["isink_op"])["isink_op"]
+        solved = bench.table(corner, f"pm_loops_{label}.txt")
         if abs(isink_op / isink_tran - 1) <= OP_MATCH:
             break
-        print(f"pm_ac_{label}: operating point {100 * (isink_op / isink_tran - 1):.2f} % off the"
+        print(f"{name}: operating point {100 * (isink_op / isink_tran - 1):.2f} % off the"
               f" settled sink current with '{solver}', solved again", file=sys.stderr)
-    data = bench.table(corner, f"pm_loops_{label}.txt")
+    if solved is None:
+        raise bench.BenchError(f"{name}: the operating point failed with every solver")
+    data = solved
     frequency = data["frequency"]
     results = {}
     for name in ("loop", "buf"):

@@ -11,6 +11,17 @@
 xok   VDD VDDA VSS rel_h vddok mvx_vddok
 
 *------------------------------------------------------------------ level shifters
+* The VDD-side inputs run about 100 um from the macro's pins to their
+* shifters. Without these loads an input held by its driver saw only
+* gate capacitance (design failure notes, section 36).
+xcwr  RELEASE VSS cparasitic c=20f
+xcws  START   VSS cparasitic c=20f
+xcw0  TRIM0   VSS cparasitic c=20f
+xcw1  TRIM1   VSS cparasitic c=20f
+xcw2  TRIM2   VSS cparasitic c=20f
+xcw3  TRIM3   VSS cparasitic c=20f
+xcw4  TRIM4   VSS cparasitic c=20f
+xcw5  TRIM5   VSS cparasitic c=20f
 xlrel VDD VDDA VSS RELEASE rel_h   relb_h   vddok mvx_ls
 xlst  VDD VDDA VSS START   start_h startb_h vddok mvx_ls
 xlt0  VDD VDDA VSS TRIM0   trim_h0 trimb0   vddok mvx_ls

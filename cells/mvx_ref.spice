@@ -115,7 +115,7 @@ xss  sense GP     both VDDA sg13_hv_pmos w=2u   l=3.4u     $ 0.43 of M3 at the u
 xsd  sense sense  VSS  VSS  sg13_hv_nmos w=0.25u l=1u      $ short and narrow, a dense diode and little gate on sense
 xsn  KS    sense  VSS  VSS  sg13_hv_nmos w=3u   l=1u       $ twelve xsd, equals the comparator source near a quarter of the settled sense current
 xsh  KS    sense  hys  VSS  sg13_hv_nmos w=9u   l=1u       $ hysteresis leg, three times xsn
-xhs  hys   RUN_H  VSS  VSS  sg13_hv_nmos w=1u   l=0.5u     $ switch, deep triode at the leg's 0.3 uA
+xhs  hys   RUN_H  VSS  VSS  sg13_hv_nmos w=1u   l=0.5u     $ switch, deep triode at the source's 0.2 uA
 
 * RUN_H = not KS and released. Long devices and 100 fF give edges of
 * hundreds of ns, since a node that snaps within one time step stalls the

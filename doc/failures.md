@@ -385,3 +385,24 @@ corner (start_us 13.4 to 18.4 us on a patched copy). The fault is kept, and list
 fault startup_sense_gp_only, which the old comparator tolerated, is now caught: with GP alone
 sensed, the held sense current keeps RUN_H high after GC is pulled up, and start_us reaches 32.5
 to 50 us at four corners.
+
+## 36 Two decks failed at sf_cold once the start-up comparator changed
+
+In .ci/run on a clean clone of commit 1cc3be6, the first with the comparator of section 35, two
+decks at sf_cold failed that had run at every corner before. Every other deck ran in one attempt.
+
+Bench pm's operating point, pinned by nodesets from the settled transient (pm_ac_fresh), failed
+in Newton, gmin stepping, source stepping and the transient fallback, where the default solver had
+converged before. The same deck with KLU, or without stepping, reached 0.7154 uA, the settled sink
+current. Bench pm already changed the solver when the point landed elsewhere. It now also does so
+when the operating point fails, and fails only when every solver fails. signoff sim of bench pm at
+sf_cold then met every pm row (72.7 to 79.4 degrees).
+
+The power-down case of bench vddloss stopped with "timestep too small" at 578 us, 473 us after VDD
+was lost, with "trouble with node trim0", as the third stage of the VDD detector's trigger flipped.
+The deck stopped at the same point outside signoff with the sign-off's start-up file and with
+another. TRIM0 is a VDD-side input of mvx_analog, and those inputs carried nothing but gate
+capacitance behind the bench's 1 kOhm driver, though each runs about 100 um from the macro's pin
+to its shifter. They now carry an estimated 20 fF each, and the deck runs to its end. The same
+deck without the loads also ran to its end with a maximum step of 170 ns in place of 200 ns, so the
+missing load is not shown to be the stall's only cause, which stays the sensitivity of section 34.
