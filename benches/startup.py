@@ -51,6 +51,11 @@ def settled(time, current, begin_us, end_us):
                              (final, 0.01 * final)), final
 
 
+def worst_count(counts):
+    """The count furthest from one, the first of equals."""
+    return max(counts, key=lambda count: abs(count - 1))
+
+
 def start_and_restart(corner):
     body = f"""
 .param vdd={corner.vdda} vdd_dig={corner.vdd}
@@ -189,7 +194,7 @@ def measure(corner):
     counts = switches + [switches_disturbed]
     bench.emit("start_us", 1e6 * max(cold[0], restart[0], recovery[0]))
     bench.emit("started", 1)
-    bench.emit("run_h_rises", max(counts, key=lambda count: abs(count - 1)))
+    bench.emit("run_h_rises", worst_count(counts))
     bench.emit("run_h_rises_cold", counts[0])
     bench.emit("run_h_rises_restart", counts[1])
     bench.emit("run_h_rises_disturbed", counts[2])

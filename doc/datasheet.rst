@@ -100,14 +100,14 @@ bias, so VDD may be switched off while the macro is in power-down at a cost of 1
 VDDA (bench vddloss in the run named in section 5, row pd_vdd_loss).
 
 If VDD is lost during a reading, the detector acts faster while the macro is released, and every
-sensor terminal is back below 1 mV within the time vdd_loss of section 5 after VDD falls below
-1.08 V. VDDA draws a short peak as the sensor's switches change over. The table gives, for VDD
-falling to 0 over 5 us in each phase, the largest VDDA current averaged over 50 ns and over 1 us
-and the time until the sensor is grounded, each the worst of the five corners (bench vddphase,
-make figures on commit 90ac668, extracted core). The loss half a period after START rises gives
-the largest currents, at ff_hot and sf_cold. Its 1 us figure is no larger than the reading's own:
-in the same bench's reading with no loss, the largest 1 us average of IDDA is 54.8 to 109 uA over
-the five corners.
+sensor terminal is back below 1 mV within the time vdd_loss of section 5 after VDD falls below 1.08
+V. VDDA draws a short peak as the sensor's switches change over. The table gives, for VDD falling
+to 0 over 5 us in each phase, the largest VDDA current averaged over 50 ns and over 1 us and the
+time until the sensor is grounded, each the worst of the five corners (bench vddphase, make figures
+on commit 90ac668, an earlier release, extracted core). The loss half a period after START rises
+gives the largest currents, at ff_hot and sf_cold. Its 1 us figure is no larger than the reading's
+own: in the same bench's reading with no loss, the largest 1 us average of IDDA is 54.8 to 109 uA
+over the five corners.
 
 .. list-table::
    :header-rows: 1
@@ -306,10 +306,10 @@ A step of VDDA while READY is high moves VOUT less than VDDA at first, because t
 buffer take microseconds to follow, so VDDA - VOUT jumps and then recovers. The table gives, for
 VDDA stepped by 100 mV in 1 us with the reading settled and 2 pF on VOUT, the largest change of
 VDDA - VOUT, the time from the step's start until it is back within 1 mV of its new settled value,
-and the settled shift. Each direction is the worse of two steps, one each side of the corner's
-VDDA (bench supply, make figures on commit 90ac668, extracted core). An ADC reading taken within
-about 7 us of a supply step of this size may be off by tens of millivolts. The curve below is the
-tt run of the same make figures, drawn by doc/plots.py.
+and the settled shift. Each direction is the worse of two steps, one each side of the corner's VDDA
+(bench supply, make figures on commit 90ac668, an earlier release, extracted core). An ADC reading
+taken within about 7 us of a supply step of this size may be off by tens of millivolts. The curve
+below is the tt run of the same make figures, drawn by doc/plots.py.
 
 .. image:: supply_tt.png
 
@@ -363,13 +363,14 @@ tt run of the same make figures, drawn by doc/plots.py.
 =================
 
 The table gives each row with its limit and the worst figure over the five corners of section 6,
-from the sign-off run of .ci/run on a clean clone of commit 90ac668 with an empty HOME (every
-bench of section 10 that a row uses, at each corner, error with 50 fixed-seed mismatch samples at
-tt, startup with 20 at fs_hot). The drawn core cells were simulated from their extracted
-netlists and the other cells from their schematics with estimated wire loads. The rows pd_vref,
-pm_iref, pm_loop_dosed, pm_buffer_dosed, pair_headroom, wakeup_codes, sample_recovery, vdd_loss,
-pd_vdd_loss, startup_mismatch, vdda_late and model_vdda are the project's own. The model, sequencer, reset and flow rows come from the
-model, the sequencer's RTL in Icarus and the routed sequencer.
+from the sign-off run of .ci/run on a clean clone of commit 90ac668 with an empty HOME (every bench
+of section 10 that a row uses, at each corner, error with 50 fixed-seed mismatch samples at tt,
+startup with 20 at fs_hot). The drawn core cells were simulated from their extracted netlists and
+the other cells from their schematics with estimated wire loads. The rows pd_vref, pm_iref,
+pm_loop_dosed, pm_buffer_dosed, pair_headroom, wakeup_codes, sample_recovery, vdd_loss,
+pd_vdd_loss, startup_mismatch, startup_once, vdda_late and model_vdda are the project's own. The
+model, sequencer, reset and flow rows come from the model, the sequencer's RTL in Icarus and the
+routed sequencer.
 
 .. include:: results.rst
 
