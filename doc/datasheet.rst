@@ -162,9 +162,10 @@ ANALOG_OK high while VDDA is above its detector's threshold and the reference's 
 the reference running, and brings that signal down to VDD level. ANALOG_OK passes its own two-flop
 synchroniser, and the settling count advances only while the synchronised signal is high. If
 ANALOG_OK is first sampled high on edge k, START falls on edge k + 3 and READY rises on edge
-k + 43. Because the reference is off in power-down, ANALOG_OK rises only after RELEASE, about 4 us
-later at tt, so READY comes on edge 49 or later. READY stays high until EN falls or the analog
-stops. EN falling returns the macro to power-down at once.
+k + 43. Because the reference is off in power-down, ANALOG_OK rises only after RELEASE, 3.0 us
+later at tt and 2.1 to 5.5 us later over the five corners (bench model, t_ok_us), so READY rises
+47 to 52 us after EN (bench wakeup, fresh and shifted sensor). READY stays high until EN falls or
+the analog stops. EN falling returns the macro to power-down at once.
 
 The edges are listed below, counted in CLK rising edges after EN rises, with ANALOG_OK first
 sampled high on edge k.
@@ -309,7 +310,7 @@ VDDA - VOUT, the time from the step's start until it is back within 1 mV of its 
 and the settled shift. Each direction is the worse of two steps, one each side of the corner's VDDA
 (bench supply, make figures on commit 90ac668, an earlier release, extracted core). An ADC reading
 taken within about 7 us of a supply step of this size may be off by tens of millivolts. The curve
-below is the tt run of the same make figures, drawn by doc/plots.py.
+below is a run of bench supply at tt on commit ac7c965 (signoff sim), drawn by doc/plots.py.
 
 .. image:: supply_tt.png
 
@@ -363,7 +364,7 @@ below is the tt run of the same make figures, drawn by doc/plots.py.
 =================
 
 The table gives each row with its limit and the worst figure over the five corners of section 6,
-from the sign-off run of .ci/run on a clean clone of commit 90ac668 with an empty HOME (every bench
+from the sign-off run of .ci/run on a clean clone of commit ac7c965 with an empty HOME (every bench
 of section 10 that a row uses, at each corner, error with 50 fixed-seed mismatch samples at tt,
 startup with 20 at fs_hot). The drawn core cells were simulated from their extracted netlists and
 the other cells from their schematics with estimated wire loads. The rows pd_vref, pm_iref,
@@ -404,7 +405,7 @@ Further figures at tt from the same run are listed below.
      - 1.34 MHz
      - pm
    * - READY after EN
-     - 49.2 us
+     - 48.2 us
      - wakeup
    * - VOUT back within 1 mV after the ADC's kick
      - 4.44 us

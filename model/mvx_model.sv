@@ -21,12 +21,12 @@ module mvx_model #(
     parameter real TEMP_C        = 27,
 
     // RELEASE to the analog running, and START's fall to VOUT within 1 mV
-    parameter real T_OK_US       = 4.00318,
-    parameter real T_SETTLE_US   = 8.27275,
+    parameter real T_OK_US       = 3.02883,
+    parameter real T_SETTLE_US   = 8.07415,
 
     // VDDA current
-    parameter real IDDA_ACTIVE_A = 9.42954e-06,
-    parameter real IDDA_PD_A     = 5.53152e-09,
+    parameter real IDDA_ACTIVE_A = 9.42999e-06,
+    parameter real IDDA_PD_A     = 5.30558e-09,
 
     // Output update step while VOUT settles
     parameter real STEP_NS       = 50.0,

@@ -386,6 +386,13 @@ fault startup_sense_gp_only, which the old comparator tolerated, is now caught: 
 sensed, the held sense current keeps RUN_H high after GC is pulled up, and start_us reaches 32.5
 to 50 us at four corners.
 
+The sign-off run of commit ac7c965 gave error_sigma 2.84 mV on its 50 samples at tt, against 3.33 mV
+in that of commit 90ac668. The nominal fit at tt did not move (fitted |VT| 0.6766 V, n 1.502 and
+sink current over IS 1.503 in both runs), and the cause of the change was not traced.
+mvx_ref gained two devices and changed three, so the samples' mismatch draws need not be the same,
+and a sigma from 50 samples has a standard error near 10 %, so the two figures differ by about 1.5
+of it.
+
 ## 36 Two decks failed at sf_cold once the start-up comparator changed
 
 In .ci/run on a clean clone of commit 1cc3be6, the first with the comparator of section 35, two
@@ -406,3 +413,7 @@ capacitance behind the bench's 1 kOhm driver, though each runs about 100 um from
 to its shifter. They now carry an estimated 20 fF each, and the deck runs to its end. The same
 deck without the loads also ran to its end with a maximum step of 170 ns in place of 200 ns, so the
 missing load is not shown to be the stall's only cause, which stays the sensitivity of section 34.
+
+The stall was not removed. make crossings on commit ac7c965 met it again at the crossing
+ss_cold_high (ss, -20 C, VDDA 3.6 V, VDD 1.32 V), at 617 us with the same node named, and
+signoff/pending lists that crossing.
