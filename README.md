@@ -107,7 +107,7 @@ The two commands below cover normal work. The times are for a machine of 8 cores
 | Command | What it does | Time |
 |---|---|---|
 | `make sim` | runs every bench of signoff/majvtx.toml at the typical corner through `signoff sim`, with no mismatch samples, and fails at the end if any bench failed | about 60 min |
-| `make test` | what CI runs: lint, the sequencer's testbench, the Python tests, the layout, both `signoff run`s and the pending list | 112 min |
+| `make test` | what CI runs: lint, the sequencer's testbench, the Python tests, the layout, both `signoff run`s and the pending list | 83 min |
 
 The other targets are listed below. `JOBS=N` limits the cores that `signoff sim` uses.
 
@@ -116,22 +116,22 @@ The other targets are listed below. `JOBS=N` limits the cores that `signoff sim`
 | `make layout` | draws the core's GDS under build/layout/ | 1 s |
 | `make lint` | lints the model and the sequencer with Verilator, as integrators do | 1 s |
 | `make flow` | runs the sequencer through the kit's stock OpenROAD flow under build/flow/ | 1 min |
-| `make results` | runs the sign-off and writes doc/results.md, doc/results.rst, this README's table, the model's dose linearity and its corner files from it | about 110 min |
+| `make results` | runs the sign-off and writes doc/results.md, doc/results.rst, this README's table, the model's dose linearity and its corner files from it | about 85 min |
 | `make linearity` | the model's full dose linearity from the last sign-off run, into doc/linearity.md and doc/linearity.rst | 10 s |
 | `make model-params` | copies bench model's five corner files from the last sign-off run into model/params/ | 1 s |
-| `make crossings` | each block's shortest bench at the five crossings of the specification's ranges | 34 min with JOBS=5 (this release) |
+| `make crossings` | each block's shortest bench at the five crossings of the specification's ranges | 44 min with JOBS=3, beside a CI run (this release) |
 | `make figures` | the benches with no row (noise, vddup, supply, vddphase) at the five corners, for the datasheet | about 45 min |
 | `make blocks` | the plain decks of the level shifter, the sensor switches, the VDD detector and the analog-OK detector at tt | 1 min |
 | `make plots` | the datasheet's curves at tt | about 5 min |
 
-make test took 112 min in .ci/run on a clean clone of commit 90ac668, with an empty HOME, while
-supply and vddphase ran beside it on four cores for its first 40 min; the sign-off's spec check
-took 57 min and its faults 55 min, most of them the planted fault startup_divert_narrow, whose
-gain runs at ss_cold and ff_hot take about 20 min each and one at sf_cold reaches the 30 min
-time-out. make results runs the same sign-off. make sim is the sum of the benches' runs at tt in
-that sign-off (39 min) and the figure benches' at tt. make figures is supply and vddphase at the
-five corners with two cores each beside that run (about 40 min), and noise and vddup from an
-earlier release. make plots is an estimate from bench model's 9 min at tt.
+make test took 83 min in .ci/run on a clean clone of commit ac7c965, with an empty HOME, while
+make crossings ran beside it on three cores for its first 44 min. The sign-off's spec check took
+57 min and its faults 26 min, each fault's row running its corners one after another on one
+core; the longest were the three start-up faults on bench startup, whose run at sf_cold takes
+about 7 min. make results runs the same sign-off. make sim is the sum of the benches' runs at tt
+in the sign-off of commit 90ac668 (39 min) and the figure benches' at tt. make figures is supply
+and vddphase at the five corners with two cores each beside that run (about 40 min), and noise
+and vddup from an earlier release. make plots is an estimate from bench model's 9 min at tt.
 
 The microcontroller's own simulations use model/mvx_model.sv with rtl/mvx_seq.sv and a corner's
 parameter file from model/params, given as +mvx_params=FILE (datasheet, section 7). The datasheet is doc/datasheet.rst, the design review table doc/design_review.rst,
