@@ -827,8 +827,11 @@ signoff/pending lists what is open. The planted fault startup_divert_narrow (the
 mirror a tenth of its width) is not caught: the weak mirror trips once the kick has driven the loop
 above its settled current, the hysteresis then holds the kick off, and the macro reads correctly at
 every corner (start_us 13.4 to 18.4 us, signoff sim of bench startup on a patched copy of commit
-aadbdd7). The faults startup_sense_gp_only and startup_release_early are caught by row startup. A
-stall of the analog-OK detector's block deck under mismatch, outside CI, is not yet mended. Bench
-startup also holds the reference at its zero state until 2 us after START ends, so that the sink
-comes up with the gate still high, and prints the time from letting it go until VOUT is within 1 mV
-(late_sink_us). The loop recovers at every corner, within the range of the other start-up cases.
+aadbdd7). The faults startup_sense_gp_only and startup_release_early are caught by row startup.
+Outside CI, the power-down case of bench vddloss stops with "timestep too small" at the crossing
+ss_cold_high (make crossings on commit ac7c965), so rows vdd_loss and pd_vdd_loss have no value
+there (design failure notes, section 36). A stall of the analog-OK detector's block deck under
+mismatch, outside CI, is not yet mended. Bench startup also holds the reference at its zero state
+until 2 us after START ends, so that the sink comes up with the gate still high, and prints the
+time from letting it go until VOUT is within 1 mV (late_sink_us). The loop recovers at every
+corner, within the range of the other start-up cases.
