@@ -100,14 +100,14 @@ bias, so VDD may be switched off while the macro is in power-down at a cost of 1
 VDDA (bench vddloss in the run named in section 5, row pd_vdd_loss).
 
 If VDD is lost during a reading, the detector acts faster while the macro is released, and every
-sensor terminal is back below 1 mV within the time vdd_loss of section 5 after VDD falls below 1.08
-V. VDDA draws a short peak as the sensor's switches change over. The table gives, for VDD falling
-to 0 over 5 us in each phase, the largest VDDA current averaged over 50 ns and over 1 us and the
-time until the sensor is grounded, each the worst of the five corners (bench vddphase, make figures
-on commit 90ac668, an earlier release, extracted core). The loss half a period after START rises
-gives the largest currents, at ff_hot and sf_cold. Its 1 us figure is no larger than the reading's
-own: in the same bench's reading with no loss, the largest 1 us average of IDDA is 54.8 to 109 uA
-over the five corners.
+sensor terminal is back below 1 mV within the time vdd_loss of section 5 after VDD falls below
+1.08 V. VDDA draws a short peak as the sensor's switches change over. The table gives, for VDD
+falling to 0 over 5 us in each phase, the largest VDDA current averaged over 50 ns and over 1 us
+and the time until the sensor is grounded, each the worst of the five corners (bench vddphase, make
+figures on commit 90ac668, an earlier release, extracted core). The loss half a period after START
+rises gives the largest currents, at ff_hot and sf_cold. Its 1 us figure is no larger than the
+reading's own: in the same bench's reading with no loss, the largest 1 us average of IDDA is 54.8
+to 109 uA over the five corners.
 
 .. list-table::
    :header-rows: 1

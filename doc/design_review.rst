@@ -297,9 +297,9 @@ or run that covers it.
        release, fell and rose again in every wake-up, ANALOG_OK pulsed for 0.3 to 0.5 us, and with
        the sense mirror at a tenth of its width the kick switched on and off while the macro read.
      - medium
-     - KS waits at VDDA in power-down, and a mirror leg switched by RUN_H quadruples the comparator's
-       pull-down once RUN_H is high, so the kick returns only when the sense current falls near
-       zero. The sense mirror is drawn at 1 um length so that it lets go within a microsecond of
+     - KS waits at VDDA in power-down, and a mirror leg switched by RUN_H quadruples the
+       comparator's pull-down once RUN_H is high, so the kick returns only when the sense current
+       falls near zero. The sense mirror is drawn at 1 um length so that it lets go within a microsecond of
        a collapse (design failure notes, section 35).
      - The project's row startup_once on bench startup at every corner: RUN_H rises exactly once
        in each start (cold, restart, and after GC is pulled up). Point budgets end bench

@@ -365,19 +365,19 @@ the stall of the other machines is not shown until a run there.
 
 KS, the comparator's input, waited at VSS in power-down. At the release RUN_H therefore rose at
 once, switched the kick off and drove ANALOG_OK high for 0.3 to 0.5 us, then fell as the
-comparator's source charged KS, and rose again once the loop ran (a scratch copy of bench startup's first deck at tt on
-commit 20e8f6c: rises at 0.14 and 3.12 us after RELEASE, a fall at 0.77 us). The comparator had
-no hysteresis either, so with the sense mirror at a tenth of its width (the planted fault
-startup_divert_narrow) KS hovered at the NOR's threshold, the kick switched on and off while the
-macro read, and the simulator stepped at about 12 ps until the sign-off's time-out.
+comparator's source charged KS, and rose again once the loop ran (a scratch copy of bench startup's
+first deck at tt on commit 20e8f6c: rises at 0.14 and 3.12 us after RELEASE, a fall at 0.77 us).
+The comparator had no hysteresis either, so with the sense mirror at a tenth of its width (the
+planted fault startup_divert_narrow) KS hovered at the NOR's threshold, the kick switched on and
+off while the macro read, and the simulator stepped at about 12 ps until the sign-off's time-out.
 
 KS now waits at VDDA, and a second mirror leg of three times the first, switched by RUN_H, holds KS
 down once RUN_H is high. With the legs at the first mirror's 4 um length, the sense node's 0.9 pF
 discharged through its diode alone after GC was pulled up, and the kick returned 6 us late
-(start_disturbed_us 20.2 us at tt, 23.8 us at fs_hot, signoff sim of bench startup). The sense diode and both legs are now drawn
-at 1 um length with the same W/L. Bench startup then gives one rise of RUN_H in every start at
-the five corners, and start_us of 12.2 to 17.3 us (worst ss_cold), against 16.8 us before
-(signoff sim of bench startup at the five corners on commit aadbdd7).
+(start_disturbed_us 20.2 us at tt, 23.8 us at fs_hot, signoff sim of bench startup). The sense
+diode and both legs are now drawn at 1 um length with the same W/L. Bench startup then gives one
+rise of RUN_H in every start at the five corners, and start_us of 12.2 to 17.3 us (worst ss_cold),
+against 16.8 us before (signoff sim of bench startup at the five corners on commit aadbdd7).
 
 With the hysteresis, the weak sense mirror trips once the kick has driven the loop above its
 settled current, and then stays tripped, so the macro reads correctly with that fault at every
@@ -386,12 +386,11 @@ fault startup_sense_gp_only, which the old comparator tolerated, is now caught: 
 sensed, the held sense current keeps RUN_H high after GC is pulled up, and start_us reaches 32.5
 to 50 us at four corners.
 
-The sign-off run of commit ac7c965 gave error_sigma 2.84 mV on its 50 samples at tt, against 3.33 mV
-in that of commit 90ac668. The nominal fit at tt did not move (fitted |VT| 0.6766 V, n 1.502 and
-sink current over IS 1.503 in both runs), and the cause of the change was not traced.
-mvx_ref gained two devices and changed three, so the samples' mismatch draws need not be the same,
-and a sigma from 50 samples has a standard error near 10 %, so the two figures differ by about 1.5
-of it.
+The sign-off run of commit ac7c965 gave error_sigma 2.84 mV on its 50 samples at tt, against 3.33
+mV in that of commit 90ac668. The nominal fit at tt did not move (fitted |VT| 0.6766 V, n 1.502 and
+sink current over IS 1.503 in both runs), and the cause of the change was not traced. mvx_ref
+gained two devices and changed three, so the samples' mismatch draws need not be the same, and a
+sigma from 50 samples has a standard error near 10 %, so the two figures differ by about 1.5 of it.
 
 ## 36 Two decks failed at sf_cold once the start-up comparator changed
 
