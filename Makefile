@@ -75,12 +75,14 @@ pending:
 test: unit signoff pending
 
 #------------------------------------------------------------------ benches at typical
-# Every bench of the configuration at tt, with no mismatch samples. A bench
-# that fails does not stop the others, and the target fails at the end.
+# Every bench of the configuration at tt, with no mismatch samples, in one
+# signoff sim call on JOBS cores (all of them unless JOBS is given). It
+# prints a line of figures as each bench ends, and its logs, decks,
+# waveforms and figures land in build/signoff/majvtx.sim/spec/BENCH/tt
+# (values.csv and table.md beside them). A bench that fails does not stop
+# the others, and the target then fails.
 sim: deps rtl layout
-	@failed=""; for bench in $(BENCHES); do \
-	  $(SIGNOFF) sim $(JOBS_FLAG) $(CONFIG) $$bench --corner tt --samples 0 || failed="$$failed $$bench"; done; \
-	if [ -n "$$failed" ]; then echo "make sim: failed:$$failed" >&2; exit 1; fi
+	$(SIGNOFF) sim $(JOBS_FLAG) $(CONFIG) $(BENCHES) --corner tt --samples 0 --out build/signoff/majvtx.sim
 
 # The sign-off run and the crossings give the results tables. Not part of
 # CI, which runs the same sign-off but cannot commit its figures.

@@ -41,6 +41,10 @@ CLOCK_US = 1.0
 SYNC_RISES = 3
 SETTLED_US = 50.0
 
+# Point budget of a run, about three times a clean run's points (3209 at
+# most over the corners, sign-off run of commit ac7c965)
+POINTS = 10000
+
 # Without an ANALOG_OK output, the analog counts as running once the sink
 # current stays within this fraction of its settled value
 OK_BAND = 0.10
@@ -117,7 +121,7 @@ def transient(corner, label, shift_mv, start_end_us, stop_us, probes=()):
 {alter}set wr_singlescale
 set wr_vecnames
 save v(vout) v(vdda) i(vdda) {saved}
-tran 20n {stop_us}u 0 200n
+{bench.transient("20n", stop_us, "200n", POINTS)}
 let idda = -i(vdda)
 {lets}wrdata {label}.txt {' '.join(names)}
 .endc

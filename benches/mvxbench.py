@@ -52,6 +52,10 @@ RELEASE_US = 26.0
 START_US = 27.0
 SETTLED_US = START_US + 58.0
 
+# Point budget of a settled reading, about three times a clean run's
+# points (2959 at most over the corners, sign-off run of commit ac7c965)
+POINTS_SETTLED = 10000
+
 class BenchError(Exception):
     pass
 
@@ -102,12 +106,16 @@ def run(corner, name, text):
     """Run one deck in the corner's folder and return its log.
 
     A transient runs once. A stall ("timestep too small") or any other
-    fatal message fails the bench.
+    fatal message fails the bench, and so does a transient of transient()
+    that its point budget stopped before its end.
     """
     output = run_once(corner, name, text)
     match = FATAL.search(output)
     if match:
         raise BenchError(f"{name}: '{match.group(0).strip()}' in {corner.folder}/{name}.log")
+    if "stop after" in text:
+        ends = values(output, ["tran_end_us", "tran_stop_us"])
+        reached(name, ends["tran_end_us"], ends["tran_stop_us"])
     return output
 
 
@@ -287,7 +295,7 @@ def settled_reading(corner, name, temp=None, code=32, vfbo=None, stop_us=SETTLED
 {macro_fixture(corner, code=code)}
 .control
 {alter}save v(vout) v(vdda) v(xdut.xcore.s) v(xdut.d) v(xdut.xcore.vref) v(xdut.g) {SINK}{extra_save}
-tran 20n {stop_us}u 0 200n
+{transient("20n", stop_us, "200n", POINTS_SETTLED)}
 {extra_meas}
 meas tran vout_end avg v(vout) from={stop_us - 10}u to={stop_us}u
 meas tran vdda_end avg v(vdda) from={stop_us - 10}u to={stop_us}u
@@ -421,19 +429,28 @@ def core_fixture(code=32, release_us=RELEASE_US, start_us=START_US, restart_us=N
     return "\n".join(lines)
 
 
-def budget(points):
-    """Point budget of a transient, a few times the points of a clean run.
+def transient(step, stop_us, max_step, points):
+    """The transient of a deck's .control block, with its solver and point budget.
 
-    ngspice interrupts the run once it has taken this many time points, so
-    a circuit that oscillates or a step that collapses ends the run.
+    KLU solves the macro's matrix about three times as fast as the default
+    solver, on the same time points (design failure notes, section 37).
+    ngspice interrupts the run once it has taken `points` time points, so
+    a circuit that oscillates or a step that collapses ends the run; the
+    deck then prints the time it reached, and run() fails the bench.
     """
-    return f"stop after {points}"
+    return (f"option klu\n"
+            f"stop after {points}\n"
+            f"tran {step} {stop_us:g}u 0 {max_step}\n"
+            f"let tran_end_us = 1e6 * time[length(time) - 1]\n"
+            f"let tran_stop_us = {stop_us:g}\n"
+            f"print tran_end_us\n"
+            f"print tran_stop_us")
 
 
-def reached(name, time, stop_us):
+def reached(name, end_us, stop_us):
     """Fail a transient that its point budget stopped before its end."""
-    if time[-1] < (stop_us - 1e-3) * 1e-6:
-        raise BenchError(f"{name}: point budget spent at {1e6 * time[-1]:.4g} us of {stop_us:g} us")
+    if end_us < stop_us - 1e-3:
+        raise BenchError(f"{name}: point budget spent at {end_us:.4g} us of {stop_us:g} us")
 
 
 def rises(time, signal, threshold, begin_us, end_us):

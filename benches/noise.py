@@ -20,6 +20,9 @@ IREF_LIMIT_PCT = 2.0
 TOTAL_MATCH = 0.01
 NULLING = ("xcore.xloop.xrz.", "xcore.xbuf.xrz.")
 
+# Point budget of the settling run, as bench pm's
+POINTS_SETTLE = 10000
+
 
 def settle(corner):
     body = f"""
@@ -28,7 +31,7 @@ def settle(corner):
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n {SETTLE_US}u 0 200n
+{bench.transient("20n", SETTLE_US, "200n", POINTS_SETTLE)}
 let isink = i(vsink)
 wrdata noise_settle.txt all isink
 .endc

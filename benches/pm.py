@@ -14,13 +14,17 @@ SETTLE_US = bench.SETTLED_US
 OP_SOLVERS = ("", "klu", "gminsteps=0 srcsteps=0")
 OP_MATCH = 0.005
 
+# Point budget of the settling run, about three times a clean run's points
+# (2922 at most over the corners, sign-off run of commit ac7c965)
+POINTS_SETTLE = 10000
+
 
 def nodesets(corner, name):
     """Every node voltage at the end of the settled transient."""
     data = bench.table(corner, name)
     lines = []
     for key, column in data.items():
-        if key in ("time", "isink") or "#" in key:
+        if key in ("time", "isink", "tran_end_us", "tran_stop_us") or "#" in key:
             continue
         node = re.fullmatch(r"v\((.+)\)", key)
         lines.append(f".nodeset v({node.group(1) if node else key})={column[-1]:.9g}")
@@ -56,7 +60,7 @@ def loops(corner, label, vfbo):
 .control
 {alter}set wr_singlescale
 set wr_vecnames
-tran 20n {SETTLE_US}u 0 200n
+{bench.transient("20n", SETTLE_US, "200n", POINTS_SETTLE)}
 let isink = i(vsink)
 wrdata pm_settle_{label}.txt all isink
 .endc

@@ -25,8 +25,10 @@ EXPECT = re.compile(r"^expect (error|warning): \S.*$")
 FLAG = re.compile(r"^(ERROR|WARNING): \S*mvx_model\.sv:\d+: -?\d+\.\d+ us: \S.*, so (.*)$")
 SCOPE = re.compile(r"^\s+Time: \d+\s+Scope: [\w.$]+$")
 OUTCOME = {
-    "ERROR": "VOUT and READY are invalid until EN falls with both supplies in range",
-    "WARNING": "VOUT is invalid, READY falls and the reading starts again once VDDA is back",
+    "ERROR": ("VOUT and READY are invalid until EN falls with both supplies in range",),
+    "WARNING": ("VOUT is invalid, READY falls and the reading starts again once VDDA is back",
+                "the model reads its unknown bits as 0",
+                "VOUT moves while READY stays high"),
 }
 
 
@@ -82,7 +84,7 @@ def parse(top, lines, names):
                 print(f"{top}: no model flag after '{waiting.group(0)}'", file=sys.stderr)
                 flag_errors += 1
             waiting = expect
-        elif flag and flag.group(2) == OUTCOME[flag.group(1)]:
+        elif flag and flag.group(2) in OUTCOME[flag.group(1)]:
             if index >= len(lines) or not SCOPE.match(lines[index]):
                 raise BenchError(f"{top} line {number}: model flag without its scope line: {line}")
             index += 1

@@ -718,6 +718,36 @@ module seq_tb;
         disable_en("after READY");
         watch_power_down(3, "at the end");
 
+        // ------------------------------------------------------------ i
+        // TRIM not held while EN is high: the model warns, and READY stays
+        // as the sequencer holds it, since the macro cannot see the change
+        label = "i_trim_changed";
+        reading();
+        unknown_allowed = 1'b1;
+        async_delay();
+        expect_message("warning", "TRIM changed with EN high");
+        trim = 6'(TRIM_CODE + 8);
+        #0.001;
+        check(ready === 1'b1, $sformatf("READY still high as TRIM changes, got %b", ready));
+        check(!is_nan(vout) && vout < vdda, $sformatf("VOUT a reading as TRIM changes, got %g V", vout));
+        repeat (3) @(posedge clk);
+        async_delay();
+        disable_en("after TRIM changed");
+        trim = 6'(TRIM_CODE);
+        watch_power_down(3, "after TRIM changed");
+
+        label = "i_trim_undriven";
+        trim = 6'bz;
+        async_delay();
+        expect_message("warning", "TRIM undriven with EN high");
+        enable();
+        follow(1, RELEASE_EDGE);
+        async_delay();
+        disable_en("with TRIM undriven");
+        trim = 6'(TRIM_CODE);
+        unknown_allowed = 1'b0;
+        watch_power_down(3, "after TRIM was undriven");
+
         $display("failures = %0d", failures);
         $display("checks = %0d", checks);
         $finish(0);

@@ -64,8 +64,7 @@ def start_and_restart(corner):
 set wr_singlescale
 set wr_vecnames
 save i(vsink) v(run_h)
-{bench.budget(POINTS_START)}
-tran 20n {STOP_US}u 0 200n
+{bench.transient("20n", STOP_US, "200n", POINTS_START)}
 let isink = i(vsink)
 let run = v(run_h)
 wrdata startup.txt isink run
@@ -74,7 +73,6 @@ wrdata startup.txt isink run
     bench.run(corner, "startup", bench.compose(corner, "* startup", body, upper=("mvx_ota", "mvx_core")))
     data = bench.table(corner, "startup.txt")
     time, current = data["time"], data["isink"]
-    bench.reached("startup", time, STOP_US)
     switches = [bench.rises(time, data["run"], 0.5 * corner.vdda, bench.RELEASE_US, RESTART_US),
                 bench.rises(time, data["run"], 0.5 * corner.vdda, RESTART_US, STOP_US)]
     cold = settled(time, current, START_US, RESTART_US - 2.0)
@@ -95,8 +93,7 @@ sdisturb vdda xcore.gc disturb 0 pull
 set wr_singlescale
 set wr_vecnames
 save i(vsink) v(xcore.gc) v(run_h)
-{bench.budget(POINTS_DISTURBED)}
-tran 20n {DISTURB_STOP_US}u 0 200n
+{bench.transient("20n", DISTURB_STOP_US, "200n", POINTS_DISTURBED)}
 let isink = i(vsink)
 let gate = v(xcore.gc)
 let run = v(run_h)
@@ -107,7 +104,6 @@ wrdata disturbed.txt isink gate run
               bench.compose(corner, "* startup_disturbed", body, upper=("mvx_ota", "mvx_core")))
     data = bench.table(corner, "disturbed.txt")
     time, current, gate = data["time"], data["isink"], data["gate"]
-    bench.reached("startup_disturbed", time, DISTURB_STOP_US)
 
     # The pull must have reached the gate, or the case proves nothing
     pulled = (time > (DISTURB_US + 0.5) * 1e-6) & (time < release_us * 1e-6)
@@ -129,8 +125,7 @@ shold xcore.dp 0 hold 0 pull
 set wr_singlescale
 set wr_vecnames
 save i(vsink) v(vout) v(d) v(g) v(xcore.vref)
-{bench.budget(POINTS_LATE)}
-tran 20n {LATE_STOP_US}u 0 200n
+{bench.transient("20n", LATE_STOP_US, "200n", POINTS_LATE)}
 let isink = i(vsink)
 let output = v(vout)
 let drain = v(d)
@@ -143,7 +138,6 @@ wrdata late.txt isink output drain gate vref
               bench.compose(corner, "* startup_late", body, upper=("mvx_ota", "mvx_core")))
     data = bench.table(corner, "late.txt")
     time, drain = data["time"], data["drain"]
-    bench.reached("startup_late", time, LATE_STOP_US)
 
     # The sink must still be off once START has ended, or the case proves
     # nothing. START's own edges couple nearly 1 uA into the ammeter.

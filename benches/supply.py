@@ -18,6 +18,10 @@ STEP_V = 0.1
 BAND = 1e-3
 FLAT = 0.25e-3
 
+# Point budget of the run, about three times a clean run's points (5901
+# at tt, make sim on this release)
+POINTS = 20000
+
 # Up from the corner's VDDA and back, then down below it and back. Each step
 # is named by its direction and by the side of the corner's VDDA it visits.
 STEPS = (("up_high", 1), ("down_high", 0), ("down_low", -1), ("up_low", 0))
@@ -93,7 +97,7 @@ def measure(corner):
 set wr_singlescale
 set wr_vecnames
 save v(vdda) v(vout)
-tran 20n {stop_time()}u 0 50n
+{bench.transient("20n", stop_time(), "50n", POINTS)}
 wrdata supply.txt v(vdda) v(vout)
 .endc
 """

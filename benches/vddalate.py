@@ -12,6 +12,10 @@ EN_RISE = wakeup.EN_RISE
 RAMP_US = 10.0
 HOLD = 100.0
 
+# Point budget of a run, about three times a clean run's points (11309 at
+# most over the corners, sign-off run of commit ac7c965)
+POINTS = 35000
+
 # VDDA's 10 us ramp ends 15 us after EN, or about 10 us before READY
 # would rise with VDDA up from the start
 RAMP_ENDS = (("early", 15.0), ("late", 35.0))
@@ -27,7 +31,7 @@ def one_run(corner, label, ramp_end):
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(vdda) v(en) v(ready) v(start) v(aok)
-tran 50n {stop}u 0 200n
+{bench.transient("50n", stop, "200n", POINTS)}
 wrdata vddalate_{label}.txt v(vout) v(vdda) v(en) v(ready) v(start) v(aok)
 .endc
 """

@@ -29,6 +29,11 @@ PD_GRID = 0.5
 PD_QUIET = 20.0
 PD_SETTLE = 50.0
 
+# Point budgets, about three times a clean run's points (6854 and 5901 at
+# most over the corners, sign-off run of commit ac7c965)
+POINTS = 20000
+POINTS_PD = 20000
+
 
 def one_run(corner, label, vfbo, code):
     alter = "" if vfbo is None else f"alterparam sg13g2_hv_pmos_vfbo = {vfbo}\nreset\n"
@@ -37,7 +42,7 @@ def one_run(corner, label, vfbo, code):
 {alter}set wr_singlescale
 set wr_vecnames
 save v(vdda) v(vdd) v(en) v(ready) v(xdut.vddok) v(xdut.xcore.s) v(xdut.d) v(xdut.g) i(vdda)
-tran 50n {STOP}u 0 200n
+{bench.transient("50n", STOP, "200n", POINTS)}
 let idda = -i(vdda)
 let vs = v(xdut.xcore.s)
 let vd = v(xdut.d)
@@ -127,7 +132,7 @@ def pd_run(corner, label, vfbo, code):
 {alter}set wr_singlescale
 set wr_vecnames
 save v(vdd) v(en) v(release) v(xdut.vddok) i(vdda)
-tran 50n {PD_STOP}u 0 200n
+{bench.transient("50n", PD_STOP, "200n", POINTS_PD)}
 let idda = -i(vdda)
 let vddok = v(xdut.vddok)
 wrdata vddloss_pd_{label}.txt v(vdd) v(en) v(release) vddok idda

@@ -17,6 +17,11 @@ PD_SETTLE = vddloss.PD_SETTLE
 SHORT_WINDOW = 50e-9
 LONG_WINDOW = 1e-6
 
+# Point budgets: the reference reading as bench wakeup's run, a loss as
+# bench vddloss's runs
+POINTS_REFERENCE = wakeup.POINTS
+POINTS_LOSS = vddloss.POINTS
+
 # Each phase with the edge that opens it and the levels of RELEASE, START
 # and READY within it. The wake-up deck stops CLK as VDD starts to fall, so
 # the sequencer stays in the phase that the loss meets, and VDD falls half
@@ -37,7 +42,7 @@ def reference_run(corner, code):
 set wr_singlescale
 set wr_vecnames
 save v(en) v(release) v(start) v(ready) i(vdda)
-tran 50n {REFERENCE_STOP}u 0 200n
+{bench.transient("50n", REFERENCE_STOP, "200n", POINTS_REFERENCE)}
 let idda = -i(vdda)
 wrdata vddphase_reference.txt v(en) v(release) v(start) v(ready) idda
 .endc
@@ -70,7 +75,7 @@ def loss_run(corner, label, levels, down, code):
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(release) v(start) v(ready) v(xdut.vddok) v(xdut.xcore.s) v(xdut.d) v(xdut.g) i(vdda)
-tran 50n {stop}u 0 200n
+{bench.transient("50n", stop, "200n", POINTS_LOSS)}
 let idda = -i(vdda)
 let vs = v(xdut.xcore.s)
 let vd = v(xdut.d)

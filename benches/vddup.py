@@ -8,6 +8,10 @@ import mvxbench as bench
 STOP_US = 25.0
 STEP_NS = 0.5
 
+# Point budget of the run, about three times a clean run's points (50054
+# at tt, make sim on this release)
+POINTS = 150000
+
 # Every high trim bit flips one more latch, so code 63 is the worst
 CODE = 63
 
@@ -20,7 +24,7 @@ def measure(corner):
 set wr_singlescale
 set wr_vecnames
 save i(vdda) v(xdut.vddok)
-tran 0.1n {STOP_US}u 0 {STEP_NS}n
+{bench.transient("0.1n", STOP_US, f"{STEP_NS}n", POINTS)}
 let idda = -i(vdda)
 wrdata vddup.txt idda v(xdut.vddok)
 .endc

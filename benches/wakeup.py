@@ -18,6 +18,10 @@ STOP = 330.0
 HOLD = 100.0
 DISCHARGE = 20.0
 
+# Point budget of a run, about three times a clean run's points (10688 at
+# most over the corners, sign-off run of commit ac7c965)
+POINTS = 30000
+
 # Power-down windows: VDD off and on before the read, on and off after it
 WINDOWS = (("before_vdd_off", 20.0, 40.0), ("before_vdd_on", 55.0, 75.0),
            ("after_vdd_on", EN_FALL + DISCHARGE, EN_FALL + DISCHARGE + 20.0),
@@ -37,9 +41,14 @@ def stdcells():
     return path
 
 
-def deck(corner, code, en_fall=EN_FALL, vdd_down=VDD_DOWN, vdda_ramp=(VDDA_UP, VDDA_UP + 10.0)):
-    """mvx_analog and the sequencer in Icarus, with 1.2 V output gates."""
+def deck(corner, code, en_fall=EN_FALL, vdd_down=VDD_DOWN, vdda_ramp=(VDDA_UP, VDDA_UP + 10.0),
+         load=True):
+    """mvx_analog and the sequencer in Icarus, with 1.2 V output gates.
+
+    With load, VOUT carries the ADC's 2 pF sampling capacitor for good.
+    """
     hold = f"{vdda_ramp[0]}u 0 " if vdda_ramp[0] > 0 else ""
+    adc = "xadc vout 0 cap_cmim w=36.5u l=36.5u" if load else "* VOUT carries its wire alone"
     return f"""
 .param vdd={corner.vdda} vdd_dig={corner.vdd}
 .include {stdcells()}
@@ -70,7 +79,7 @@ xwready  ready 0 cparasitic c=20f
 
 *------------------------------------------------------------------ macro
 xdut vdda vdd 0 release start trim0 trim1 trim2 trim3 trim4 trim5 vout aok mvx_analog
-xadc vout 0 cap_cmim w=36.5u l=36.5u
+{adc}
 """
 
 
@@ -81,7 +90,7 @@ def one_run(corner, label, vfbo, code):
 {alter}set wr_singlescale
 set wr_vecnames
 save v(vout) v(vdda) v(en) v(ready) v(release) v(start) v(clk) v(xdut.xcore.s) v(xdut.d) v(xdut.g) v(xdut.xcore.vref) i(vdda)
-tran 50n {STOP}u 0 200n
+{bench.transient("50n", STOP, "200n", POINTS)}
 let idda = -i(vdda)
 let vs = v(xdut.xcore.s)
 let vd = v(xdut.d)

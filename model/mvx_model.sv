@@ -261,6 +261,24 @@ module mvx_model #(
         vdda_warned = en === 1'b1 && !vdda_ok;
     end
 
+    // TRIM is held while EN is high: the sink follows the code at once, so a
+    // change moves VOUT by up to one trim step with READY still high, and
+    // Icarus reads an undriven (z) or unknown bit as 0
+    logic [5:0] trim_held;
+
+    always begin
+        @(trim or en);
+        if (en === 1'b1 && !violated) begin
+            if ($isunknown(trim))
+                $warning("%0.3f us: TRIM = %b with EN high, so the model reads its unknown bits as 0",
+                         $realtime / 1000.0, trim);
+            else if (trim !== trim_held)
+                $warning("%0.3f us: TRIM changed from %b to %b with EN high, so VOUT moves while READY stays high",
+                         $realtime / 1000.0, trim_held, trim);
+        end
+        trim_held = trim;
+    end
+
     // The sequencer is only defined for EN rising 10 us after VDD is up
     always begin
         @(posedge en);

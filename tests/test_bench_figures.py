@@ -146,25 +146,34 @@ def test_loss_powerdown_sensor_released_fails():
 
 # ------------------------------------------------------------------ ADC kick
 
+KICK_US = 140.0
+READY_US = 139.0
+
+
 def kicked(rising, dip=2.0, overshoot=0.18):
-    """VOUT at 2.6 V kicked by dip at KICK, then past its level by overshoot and back."""
-    time = np.arange(0, (sample.KICK + 30.0) * 1e-6, 10e-9)
-    late = time - sample.KICK * 1e-6
+    """VOUT at 2.6 V kicked by dip at KICK_US, a cycle after READY, then past its level by
+    overshoot and back."""
+    time = np.arange(0, (KICK_US + 40.0) * 1e-6, 10e-9)
+    late = time - KICK_US * 1e-6
     shape = np.interp(late, [-1e-9, 0, 0.5e-6, 1.5e-6], [0, dip, -overshoot, 0])
     towards = 1 if rising else -1
-    return {"time": time, "v(vout)": 2.6 + towards * shape, "isink": np.full_like(time, 0.83e-6)}
+    ready = np.where(time >= READY_US * 1e-6, CORNER.vdd, 0.0)
+    control = np.interp(late, [-15e-9, 15e-9], [0.0, 1.0])
+    return {"time": time, "v(vout)": 2.6 + towards * shape, "isink": np.full_like(time, 0.83e-6),
+            "v(ready)": ready, "v(sample_ctl)": control}
 
 
 @pytest.mark.parametrize("rising", [False, True])
 def test_kick_excursion_is_largest_either_way(rising):
-    found = sample.figures(kicked(rising), rising)
+    found = sample.figures(CORNER, kicked(rising), rising)
     assert found["excursion_mv"] == pytest.approx(2000.0, rel=0.001)
     assert found["kick_mv"] == pytest.approx(2000.0, rel=0.001)
     assert found["overshoot_mv"] == pytest.approx(180.0, rel=0.001)
+    assert found["kick_after_ready_us"] == pytest.approx(1.0, abs=0.02)
 
 
 def test_kick_excursion_takes_the_overshoot_when_larger():
-    found = sample.figures(kicked(False, dip=0.1, overshoot=0.5), False)
+    found = sample.figures(CORNER, kicked(False, dip=0.1, overshoot=0.5), False)
     assert found["excursion_mv"] == pytest.approx(500.0, rel=0.001)
     assert found["kick_mv"] == pytest.approx(100.0, rel=0.001)
 

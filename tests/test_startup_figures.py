@@ -56,9 +56,15 @@ def test_worst_count_in_both_orders(counts, worst):
 # ------------------------------------------------------------------ point budget
 
 def test_reached_run_passes():
-    mvxbench.reached("deck", np.array([0.0, 50e-6, 133e-6]), 133.0)
+    mvxbench.reached("deck", 133.0, 133.0)
 
 
 def test_interrupted_run_fails_with_its_time():
     with pytest.raises(mvxbench.BenchError, match=r"deck: point budget spent at 41.2 us of 133 us"):
-        mvxbench.reached("deck", np.array([0.0, 20e-6, 41.2e-6]), 133.0)
+        mvxbench.reached("deck", 41.2, 133.0)
+
+
+def test_transient_prints_its_end_and_stop():
+    lines = mvxbench.transient("20n", 85.0, "200n", 10000).splitlines()
+    assert lines[:3] == ["option klu", "stop after 10000", "tran 20n 85u 0 200n"]
+    assert "print tran_end_us" in lines and "print tran_stop_us" in lines

@@ -69,7 +69,15 @@ while pass < 2
     alterparam sg13g2_hv_pmos_vfbo = 0.7201
     reset
   end
+  * Point budget, about three times a clean run's points (@AOK@ at tt, make blocks on this release):
+  * a run that spends it ends early and fails here, naming the time reached
+  stop after 20000
   tran 0.1u 3540u 0 1u
+  let tran_end_us = 1e6 * time[length(time) - 1]
+  if tran_end_us < 3539.999
+    echo "error: point budget spent at $&tran_end_us us of 3540 us"
+    quit 1
+  end
 
   * VDD up, VDDA off or ramping, power-down
   meas tran aok_up     max v(aok)     from=3u    to=40u

@@ -34,7 +34,15 @@ xcw2   outb   0      cap_cmim w=3.65u l=3.65u
 .save v(in) v(out) v(outb) v(ok) i(vsense)
 
 .control
+* Point budget, about three times a clean run's points (62395 at tt, make blocks on this release):
+* a run that spends it ends early and fails here, naming the time reached
+stop after 200000
 tran 1n 62u
+let tran_end_us = 1e6 * time[length(time) - 1]
+if tran_end_us < 61.999
+  echo "error: point budget spent at $&tran_end_us us of 62 us"
+  quit 1
+end
 
 * edges, IN at half VDD to OUT at 90 % or 10 % of VDDA
 meas tran t_in_up   when v(in)='0.5*vdd_v'    rise=1 td=39u

@@ -55,7 +55,15 @@ ileakg vdda   g      pwl(0 10n  19.9u 10n  20u 0  36u 0  36.1u 10n)
 .save v(s) v(d) v(g) v(rel) v(relb) v(st) v(stb) i(vsense) i(vmd) i(vms)
 
 .control
+* Point budget, about three times a clean run's points (22777 at tt, make blocks on this release):
+* a run that spends it ends early and fails here, naming the time reached
+stop after 70000
 tran 2n 45u
+let tran_end_us = 1e6 * time[length(time) - 1]
+if tran_end_us < 44.999
+  echo "error: point budget spent at $&tran_end_us us of 45 us"
+  quit 1
+end
 let vsg = v(s)-v(g)
 
 * power-down windows, fresh and after a read

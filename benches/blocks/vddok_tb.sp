@@ -39,7 +39,15 @@ xcw    ok     0      cap_cmim w=5.77u l=5.77u
 .save v(ok) v(vddd) v(vdda) v(rel_h) i(vsense)
 
 .control
+* Point budget, about three times a clean run's points (28601 at tt, make blocks on this release):
+* a run that spends it ends early and fails here, naming the time reached
+stop after 90000
 tran 5u 136m 0 5u
+let tran_end_us = 1e6 * time[length(time) - 1]
+if tran_end_us < 135999.999
+  echo "error: point budget spent at $&tran_end_us us of 136000 us"
+  quit 1
+end
 
 * VDD off while VDDA rises
 meas tran ok_off   max v(ok)  from=0 to=2m

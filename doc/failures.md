@@ -416,3 +416,22 @@ missing load is not shown to be the stall's only cause, which stays the sensitiv
 The stall was not removed. make crossings on commit ac7c965 met it again at the crossing
 ss_cold_high (ss, -20 C, VDDA 3.6 V, VDD 1.32 V), at 617 us with the same node named, and
 signoff/pending lists that crossing.
+
+## 37 Twelve minutes a corner for the whole-macro transients
+
+.ci/run on commit ac7c965 took 83 minutes: bench model took 30 minutes at ss_cold and bench
+wakeup 16, with every other corner's runs beside them. Scratch copies of four of that run's decks
+at ss_cold (model_tran_0mv, wakeup_fresh, startup and vddloss_pd_fresh) ran 4 to 7 times as fast
+with the KLU solver and the default truncation tolerance, on the same accepted time points
+(the same number of rows in each deck's output) and with the same last values to ten digits:
+model_tran_0mv 128 s to 20 s, and error_tran 111 s to 18 s. The truncation tolerance of 1 that
+section 27 set for every run is therefore gone from the configuration, and every transient of the
+command benches now goes through one helper that asks for KLU and a point budget. The noise
+analysis still runs on the default solver, which it needs.
+
+make sim on this release (every bench at tt, 8 cores) took 6 minutes. Its rows at tt against the
+sign-off run of commit ac7c965: pm_buffer 74.00 to 73.84 degrees, startup 14.35 to 14.30 us,
+sample_recovery 4.44 to 4.48 us (bench sample now kicks one CLK cycle after the sequencer's
+READY), idda_pd 2.79 to 2.78 nA; the other rows moved in their fifth digit or not at all. Whether
+the default truncation tolerance brings back the stall of section 27 at other corners was not yet
+run.
