@@ -69,7 +69,8 @@ while pass < 2
     alterparam sg13g2_hv_pmos_vfbo = 0.7201
     reset
   end
-  * Point budget, about three times a clean run's points (@AOK@ at tt, make blocks on this release):
+  * Point budget, about three times a clean run's points (4957 at tt,
+  * signoff sim of benches/blocks.toml on this release):
   * a run that spends it ends early and fails here, naming the time reached
   stop after 20000
   tran 0.1u 3540u 0 1u
