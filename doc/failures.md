@@ -422,16 +422,15 @@ signoff/pending lists that crossing.
 .ci/run on commit ac7c965 took 83 minutes: bench model took 30 minutes at ss_cold and bench
 wakeup 16, with every other corner's runs beside them. Scratch copies of four of that run's decks
 at ss_cold (model_tran_0mv, wakeup_fresh, startup and vddloss_pd_fresh) ran 4 to 7 times as fast
-with the KLU solver and the default truncation tolerance, on the same accepted time points
-(the same number of rows in each deck's output) and with the same last values to ten digits:
-model_tran_0mv 128 s to 20 s, and error_tran 111 s to 18 s. The truncation tolerance of 1 that
-section 27 set for every run is therefore gone from the configuration, and every transient of the
-command benches now goes through one helper that asks for KLU and a point budget. The noise
-analysis still runs on the default solver, which it needs.
+with the KLU solver and the default truncation tolerance, on the same number of accepted time
+points and with the same last values to ten digits: model_tran_0mv 128 s to 20 s, and error_tran
+111 s to 18 s (KLU alone, 35 s; the default tolerance alone, 71 s). make sim with both (every
+bench at tt on 8 cores) took 6 minutes, with its rows at tt within their noise of the sign-off
+run of commit ac7c965 (pm_buffer 74.00 to 73.84 degrees, startup 14.35 to 14.30 us).
 
-make sim on this release (every bench at tt, 8 cores) took 6 minutes. Its rows at tt against the
-sign-off run of commit ac7c965: pm_buffer 74.00 to 73.84 degrees, startup 14.35 to 14.30 us,
-sample_recovery 4.44 to 4.48 us (bench sample now kicks one CLK cycle after the sequencer's
-READY), idda_pd 2.79 to 2.78 nA; the other rows moved in their fifth digit or not at all. Whether
-the default truncation tolerance brings back the stall of section 27 at other corners was not yet
-run.
+A sign-off run with both, started on this release and stopped after 7 minutes, had already
+stalled ("timestep too small") in four decks: error_tran of mismatch samples 8 and 50 at tt,
+model_ok_300mv and pm_settle_dosed at ff_hot. That is the sensitivity of sections 4 and 27 again.
+This release therefore keeps the default solver and the truncation tolerance of 1 of section 27
+for every run; every transient now goes through one helper with a point budget, which makes KLU a
+one-line change once its stalls are understood. CI's time stays open.
