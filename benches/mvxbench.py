@@ -430,16 +430,20 @@ def core_fixture(code=32, release_us=RELEASE_US, start_us=START_US, restart_us=N
 
 
 def transient(step, stop_us, max_step, points):
-    """The transient of a deck's .control block, with its point budget.
+    """The transient of a deck's .control block, on KLU, with its point budget.
 
-    KLU ran the macro's decks 4 to 7 times as fast without the sign-off's
-    truncation tolerance of 1, but stalled four decks of a sign-off run
-    (design failure notes, section 37), so the default solver stays.
-    ngspice interrupts the run once it has taken `points` time points, so
-    a circuit that oscillates or a step that collapses ends the run; the
-    deck then prints the time it reached, and run() fails the bench.
+    KLU ran the macro's transients 3 to 7 times as fast as the default
+    sparse solver on the same points. With the default truncation
+    tolerance it stalled four decks of a sign-off run; with the sign-off's
+    truncation tolerance of 1 it stalled none (design failure notes,
+    sections 37 and 38). ngspice interrupts the run once it has taken
+    `points` time points, so a circuit that oscillates or a step that
+    collapses ends the run; the deck then prints the time it reached, and
+    run() fails the bench. .noise refuses KLU, and no deck runs it after
+    this.
     """
-    return (f"stop after {points}\n"
+    return ("option klu\n"
+            f"stop after {points}\n"
             f"tran {step} {stop_us:g}u 0 {max_step}\n"
             f"let tran_end_us = 1e6 * time[length(time) - 1]\n"
             f"let tran_stop_us = {stop_us:g}\n"

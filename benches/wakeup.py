@@ -16,6 +16,10 @@ EN_FALL = 250.0
 VDD_DOWN = 295.0
 STOP = 330.0
 HOLD = 100.0
+
+# CLK: rising edges from CLK_FIRST_US, one each CLK_PERIOD_US
+CLK_FIRST_US = VDD_UP + 10.5
+CLK_PERIOD_US = 1.0
 DISCHARGE = 20.0
 
 # Point budget of a run, about three times a clean run's points (10688 at
@@ -60,7 +64,7 @@ vvdd vdd 0 pwl(0 0 {VDD_UP}u 0 {VDD_UP + 5}u {{vdd_dig}} {vdd_down}u {{vdd_dig}}
 *------------------------------------------------------------------ EN, CLK and TRIM from the MCU
 ven en_src 0 pwl(0 0 {EN_RISE}u 0 {EN_RISE + 0.005}u {{vdd_dig}} {en_fall}u {{vdd_dig}} {en_fall + 0.005}u 0)
 ren en_src en 1k
-vclk clk_src 0 pulse(0 {{vdd_dig}} {VDD_UP + 10.5}u 5n 5n 495n 1u {int(vdd_down - VDD_UP - 10)})
+vclk clk_src 0 pulse(0 {{vdd_dig}} {CLK_FIRST_US}u 5n 5n 495n {CLK_PERIOD_US}u {int(vdd_down - CLK_FIRST_US + 0.5)})
 rclk clk_src clk 1k
 {chr(10).join(f"vt{bit} trim_src{bit} 0 pwl(0 0 {VDD_UP}u 0 {VDD_UP + 5}u {'{vdd_dig}' if level else 0} {vdd_down}u {'{vdd_dig}' if level else 0} {vdd_down + 5}u 0)" + chr(10) + f"rt{bit} trim_src{bit} trim{bit} 1k" for bit, level in enumerate(bench.code_bits(code)))}
 
@@ -78,7 +82,9 @@ xready   ready   ready_q   vdd 0 sg13g2_buf_1
 xwready  ready 0 cparasitic c=20f
 
 *------------------------------------------------------------------ macro
-xdut vdda vdd 0 release start trim0 trim1 trim2 trim3 trim4 trim5 vout aok mvx_analog
+* vmvdd reads the macro's own VDD current, apart from the sequencer's gates
+vmvdd vdd vdd_macro 0
+xdut vdda vdd_macro 0 release start trim0 trim1 trim2 trim3 trim4 trim5 vout aok mvx_analog
 {adc}
 """
 
@@ -89,14 +95,15 @@ def one_run(corner, label, vfbo, code):
 .control
 {alter}set wr_singlescale
 set wr_vecnames
-save v(vout) v(vdda) v(en) v(ready) v(release) v(start) v(clk) v(xdut.xcore.s) v(xdut.d) v(xdut.g) v(xdut.xcore.vref) i(vdda)
+save v(vout) v(vdda) v(en) v(ready) v(release) v(start) v(clk) v(xdut.xcore.s) v(xdut.d) v(xdut.g) v(xdut.xcore.vref) i(vdda) i(vmvdd)
 {bench.transient("50n", STOP, "200n", POINTS)}
 let idda = -i(vdda)
+let idd = i(vmvdd)
 let vs = v(xdut.xcore.s)
 let vd = v(xdut.d)
 let vg = v(xdut.g)
 let vref = v(xdut.xcore.vref)
-wrdata wakeup_{label}.txt v(vout) v(vdda) v(en) v(ready) v(release) v(start) v(clk) vs vd vg vref idda
+wrdata wakeup_{label}.txt v(vout) v(vdda) v(en) v(ready) v(release) v(start) v(clk) vs vd vg vref idda idd
 .endc
 """
     bench.run(corner, f"wakeup_{label}", bench.compose(corner, f"* wakeup {label}", body))
@@ -147,7 +154,9 @@ def figures(corner, data, vt):
         "t_ready_us": 1e6 * (t_ready - t_en),
         "ready_margin_us": 1e6 * (t_ready - t_en - t_settle),
         "idda_active_ua": 1e6 * average(time, data["idda"], t_ready + 10e-6, end),
+        "idd_active_ua": 1e6 * average(time, data["idd"], t_ready + 10e-6, end),
     }
+    pd_vdd = []
     currents, sensor, vref = [], [], []
     for name, begin, stop in WINDOWS:
         window = (time >= 1e-6 * begin) & (time <= 1e-6 * stop)
@@ -155,7 +164,9 @@ def figures(corner, data, vt):
         sensor.append(max(np.max(np.abs(data[node][window])) for node in ("vs", "vd", "vg")))
         vref.append(np.max(np.abs(data["vref"][window])))
         result[f"idda_pd_{name}_na"] = 1e9 * currents[-1]
+        pd_vdd.append(average(time, data["idd"], 1e-6 * begin, 1e-6 * stop))
     result["idda_pd_na"] = 1e9 * max(currents)
+    result["idd_pd_na"] = 1e9 * max(pd_vdd)
     result["pd_sensor_mv"] = 1e3 * max(sensor)
     result["pd_vref_mv"] = 1e3 * max(vref)
     return result
@@ -181,6 +192,8 @@ def measure(corner, code=32):
         "ready_margin_us": min(run["ready_margin_us"] for run in runs.values()),
         "idda_active_ua": max(run["idda_active_ua"] for run in runs.values()),
         "idda_pd_na": max(run["idda_pd_na"] for run in runs.values()),
+        "idd_active_ua": max(run["idd_active_ua"] for run in runs.values()),
+        "idd_pd_na": max(run["idd_pd_na"] for run in runs.values()),
         "pd_sensor_mv": max(run["pd_sensor_mv"] for run in runs.values()),
         "pd_vref_mv": max(run["pd_vref_mv"] for run in runs.values()),
     }

@@ -78,7 +78,7 @@ covers it. A finding whose test is not built yet names the pending row that says
    * - DR8
      - A slope factor of 1.3 understates every error coefficient.
      - medium
-     - Budgets use n = 1.5. The fit gives 1.50 for the sensor at tt (bench error at tt, make corners).
+     - Budgets use n = 1.5. The fit gives 1.50 for the sensor at tt (bench error at tt, signoff sim at the five corners).
      - Bench error prints n at every corner, and row error_sigma runs 50 samples at tt.
    * - DR9
      - The ADC's switch kicks VOUT by about 2.5 V while READY is high.
@@ -154,7 +154,7 @@ or run that covers it.
      - Fix
      - Covered by
    * - RV1
-     - error_sigma had no margin (4.68 mV on 49 samples, make corners of commit 909f211) and one sample never ran. The loop
+     - error_sigma had no margin (4.68 mV on 49 samples, signoff sim of commit 909f211) and one sample never ran. The loop
        mirror's ratio, the loop amplifier's offset and the buffer's offset led the sum.
      - high
      - The loop mirror of mvx_ref has fingers of 4 um by 10 um in place of 1 um by 10 um, and
@@ -196,7 +196,7 @@ or run that covers it.
        buffer's output each come out as two ports, which mvx_analog joins and a bench can break.
      - Benches startup, pm and sample.
    * - RV5
-     - The buffer's phase margin of 58.4 degrees at ff_hot on the schematic (make corners of
+     - The buffer's phase margin of 58.4 degrees at ff_hot on the schematic (signoff sim at the five corners of
        commit 909f211) left little for the
        drawn pair and the ADC's switch.
      - medium
@@ -214,8 +214,8 @@ or run that covers it.
        with the devices' spectra, so the bench integrates each spectrum itself and checks the
        sum against ngspice's total. Both nulling resistors show their noise. The datasheet
        states the figure as an estimate from .noise.
-     - Bench noise at every corner in the sign-off run, with no row, since the specification
-       gives no noise limit.
+     - Bench noise at the five corners, run by make figures outside CI, with no row, since the
+       specification gives no noise limit.
    * - RV7
      - benches/blocks/ holds three plain decks that nothing runs.
      - low
@@ -232,8 +232,8 @@ or run that covers it.
        which is the charge of VDDOK_H, the shifters' enable nodes and the latches that flip, and
        at code 63 the slower latches fought longer and drew more. The datasheet states the peak
        and the charge.
-     - Bench vddup at every corner in the sign-off run, at trim code 63, where each high bit adds
-       one flipping latch.
+     - Bench vddup at the five corners, run by make figures outside CI, at trim code 63, where
+       each high bit adds one flipping latch.
 
    * - RV9
      - The reference's start had no margin under mismatch: start_disturbed_us of 31.83 us on one of

@@ -66,5 +66,5 @@ def test_interrupted_run_fails_with_its_time():
 
 def test_transient_prints_its_end_and_stop():
     lines = mvxbench.transient("20n", 85.0, "200n", 10000).splitlines()
-    assert lines[:2] == ["stop after 10000", "tran 20n 85u 0 200n"]
+    assert lines[:3] == ["option klu", "stop after 10000", "tran 20n 85u 0 200n"]
     assert "print tran_end_us" in lines and "print tran_stop_us" in lines

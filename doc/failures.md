@@ -434,3 +434,41 @@ model_ok_300mv and pm_settle_dosed at ff_hot. That is the sensitivity of section
 This release therefore keeps the default solver and the truncation tolerance of 1 of section 27
 for every run; every transient now goes through one helper with a point budget, which makes KLU a
 one-line change once its stalls are understood. CI's time stays open.
+
+## 38 KLU kept for every transient, with the truncation tolerance of 1
+
+The stalls of section 37 came with KLU and the default truncation tolerance together. A scratch
+`signoff run signoff/majvtx.toml --only spec` on commit d8ac72c with KLU added to the sign-off's
+options and the truncation tolerance of 1 kept ran every row at every corner, with the 50 error
+samples and the 20 start-up samples, with no stall and every row met, in 24 minutes on 8 cores
+(180 core-minutes) against 57 minutes (405 core-minutes, loaded) in .ci/run of commit ac7c965.
+Bench model took 6.1 minutes at sf_cold against 28, wakeup 3.1 against 16 at ss_cold, and startup
+1.9 against 11 at sf_cold. Every transient of the benches now asks for KLU itself (mvxbench's
+transient()), so the fits' DC sweeps, pm's operating points and noise's .noise keep the sparse
+solver.
+
+## 39 A digital CLK reversed time in the Icarus shim
+
+More than half of the time points of the whole-macro benches (wakeup, vddalate, vddloss, sample) fall
+on the edges of the 1 MHz CLK source: each 5 ns edge is a breakpoint, after which the step starts
+again from 0.5 ns. A gated d_osc in place of the analog CLK cut bench wakeup's fresh run at tt from
+10229 to 943 points, but the run stopped at 82.5 us with "timestep too small" as RELEASE rose; with
+1 ns edges on the sequencer's output bridges it ran (4582 points, 34 s against 61 s, every figure
+within 0.1 us and 0.01 mV). A scratch signoff sim of the five benches then stopped in sample at tt
+and wakeup_codes at ss_cold with "time reversal in Icarus Shim VPI": the oscillator's events fall
+between analog points, and when a step after one is rejected the analog time goes back past a
+time that d_cosim has already seen. The analog CLK stays, since its edges are analog breakpoints.
+
+## 40 Settled readings from pinned operating points
+
+Benches error, gain, drift, trim and model read VOUT after a whole wake-up, 85 us of transient of
+which the release and the loop's settling take most of the points. A steady run in its place
+(supplies and controls at their released levels, every node pinned by nodesets from the last point
+of one wake-up of the same bench, the operating point solved with 5000 Newton iterations, then 20 us
+of transient) was tried in a scratch signoff sim of benches gain, drift, trim and model at the five
+corners on this release. The operating point held where the circuit was the one the nodesets came
+from (VOUT 2.624387 V at the first and last point at tt), but with the 300 mV shift it failed at every
+corner (gmin and source stepping failed, VOUT 1.51 V against 2.32 V after a wake-up), and it failed
+or stopped the deck at some corners for the model's other shifts and second VDDA, for trim code 47
+from code 31 and for -20 C from 27 C. Without nodesets it failed as well. The readings therefore stay
+whole wake-ups, and the benches' time was cut by the solver alone (section 38).
