@@ -133,9 +133,12 @@ blocks: deps
 	for bench in $(BLOCK_DECKS); do \
 	  $(SIGNOFF) sim $(JOBS_FLAG) benches/blocks.toml $$bench --corner tt --out build/blocks/$$bench || exit 1; done
 
+# The datasheet's curves at tt, from the three benches that hold them, run
+# into make sim's folder in one signoff sim call
 plots: deps rtl layout
-	for bench in wakeup model supply; do \
-	  $(SIGNOFF) sim $(JOBS_FLAG) $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
+	$(SIGNOFF) sim $(JOBS_FLAG) $(CONFIG) wakeup model supply --corner tt --samples 0 --out build/signoff/majvtx.sim
+	{ git rev-parse --short HEAD; git status --porcelain --untracked-files=no -- $(SOURCES); } \
+	  > build/plots.commit
 	$(PYTHON) doc/plots.py
 
 clean:

@@ -699,7 +699,8 @@ cells, and prints its figures as `name = value`. The benches are listed below.
    * - wakeup
      - whole macro with the sequencer in Icarus through d_cosim: VDDA up with VDD off, VDD up,
        EN, READY, a 100 us hold, EN low, VDD off. Run at the fresh threshold and after the
-       300 mV shift. Four power-down windows, two before and two after the read.
+       300 mV shift. Four power-down windows, two before and two after the read. A 0 V source
+       in the macro's VDD pin reads its own VDD current, apart from the sequencer's gates.
    * - wakeup_codes
      - wakeup at trim codes 0 and 63 at ss_cold
    * - error
@@ -716,8 +717,9 @@ cells, and prints its figures as `name = value`. The benches are listed below.
        10 us, the ramp ending 15 us after EN and 35 us after EN. VOUT at READY against its value
        settled 100 us later (row vdda_late)
    * - sample
-     - the analog core one cycle after READY time, 2 pF precharged to VSS and then to VDDA
-       closed onto VOUT through 1 kOhm, with the largest excursion of VOUT for each precharge
+     - whole macro with the sequencer in Icarus through d_cosim; a flop clocked by CLK closes
+       2 pF, precharged to VSS and then to VDDA, onto VOUT through 1 kOhm on the first CLK rise
+       after READY, with the largest excursion of VOUT for each precharge
    * - vddloss
      - whole macro with the sequencer, VDD falling to 0 over 5 us with EN high after READY, and
        again with EN low all along, fresh and shifted
@@ -754,8 +756,9 @@ cells, and prints its figures as `name = value`. The benches are listed below.
 Dose is emulated by setting the kit's sg13g2_hv_pmos_vfbo to 0.7201, which shifts every
 sg13_hv_pmos alike by about 0.30 V. The imposed shift is the change of the sensor's fitted \|VT\|.
 
-Every transient runs once, with a truncation tolerance of 1 (trtol) set for the whole
-configuration. A transient that stops with "timestep too small" fails its bench.
+Every transient runs once, on the KLU solver, with a truncation tolerance of 1 (trtol) set for
+the whole configuration and a point budget of about three times a clean run's points. A transient
+that stops with "timestep too small", or spends its budget before its end, fails its bench.
 
 The sign-off plants each fault below in a copy of the project and requires the check named to
 fail.

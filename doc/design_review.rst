@@ -292,6 +292,29 @@ or run that covers it.
      - Bench sample prints the largest excursion for each precharge, and the datasheet gives the
        measured figures.
      - Bench sample at every corner in the sign-off run (row sample_recovery).
+   * - RV21
+     - Tried as a new user would, the documents contradicted themselves. Bench sample's kick
+       came from a fixed READY 42 us after RELEASE and a START of 1 us, about 4 us before the
+       sequencer's READY. The datasheet's fault table left out startup_release_early. Benches
+       noise and vddup were said to run in the sign-off, their datasheet figures came from an
+       older release, `make corners` was cited but no longer existed, benches/crossings.toml
+       counted four crossings of five, the datasheet's plots were said to come from the sign-off
+       run, doc/failures.md kept a drift stall in signoff/pending and retries as a fallback that
+       were both gone, and mvx_vddok and doc/failures.md gave different margins for the released
+       threshold. The README left out the macro's views, the area drawn, VDD's current and where
+       make sim writes. The model stayed silent when TRIM changed with EN high, and read an
+       undriven TRIM as code 0.
+     - low
+     - Bench sample runs the whole macro with its sequencer in d_cosim, and a flop clocked by CLK
+       closes the ADC switch on the first CLK rise after READY. Bench wakeup reads the macro's
+       own VDD current. The model gives a $warning for each TRIM misuse. Each document was
+       corrected, its figures taken again from runs of this release that it names (make figures,
+       make plots, make blocks at the five corners), and the README gained the views, the area
+       and the supply currents.
+     - Bench sample at every corner in the sign-off (row sample_recovery, figure
+       kick_after_ready_us); bench wakeup's idd_active_ua and idd_pd_na; the seq bench's case i;
+       the block deck of mvx_vddok at the five corners for the margin (rel_margin_mv); make
+       figures for noise, vddup, supply and vddphase.
    * - RV23
      - The start-up comparator had no hysteresis and KS waited at VSS, so RUN_H rose at the
        release, fell and rose again in every wake-up, ANALOG_OK pulsed for 0.3 to 0.5 us, and with

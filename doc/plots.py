@@ -3,8 +3,8 @@
 #----------------------------------------------------------------------
 """Writes the datasheet's curves at tt into doc/.
 
-Run after `signoff sim signoff/majvtx.toml wakeup --corner tt` and the
-same for benches model and supply, whose run folders hold the waveforms,
+Run by make plots after its `signoff sim` of benches wakeup, model and
+supply at tt (or after make sim), whose run folders hold the waveforms,
 the sweep of the reference sensor and the readings over the shift. The
 PNG files are generated; this script is their source.
 """
@@ -26,9 +26,11 @@ from measure.uicm import fit_file  # noqa: E402
 import mvxbench  # noqa: E402
 import supply as supply_bench  # noqa: E402
 
-RUN = os.path.join(ROOT, "build", "signoff", "majvtx.sim.wakeup", "spec", "wakeup", "tt")
-MODEL_RUN = os.path.join(ROOT, "build", "signoff", "majvtx.sim.model", "spec", "model", "tt")
-SUPPLY_RUN = os.path.join(ROOT, "build", "signoff", "majvtx.sim.supply", "spec", "supply", "tt")
+# make sim and make plots both run into this folder
+SIM = os.path.join(ROOT, "build", "signoff", "majvtx.sim", "spec")
+RUN = os.path.join(SIM, "wakeup", "tt")
+MODEL_RUN = os.path.join(SIM, "model", "tt")
+SUPPLY_RUN = os.path.join(SIM, "supply", "tt")
 
 
 def load(name, run=RUN):

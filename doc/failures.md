@@ -96,8 +96,9 @@ mvx_vddok now takes REL_H from the RELEASE level shifter. While the macro is rel
 from the detector's own bias (xbn, xbp, xbx) adds 40 to 90 nA of pull-up on X, and a wide NMOS on
 VDD (xbd) adds pull-down, both switched by REL_H. X then crosses the trigger within about 3 us of
 VDD falling below the detector's threshold. The extra pull-down keeps the released threshold at
-least 85 mV below the rising threshold at every corner (scratch transient of the detector and
-eight level shifters, REL_H high, VDD falling over 1 ms), so the detector cannot release the macro
+least 75 mV below the rising threshold at every corner (75.1 mV at ff_hot to 109.6 mV at ss_cold,
+rel_margin_mv of the detector's block deck at the five corners on commit 574c11b; an earlier
+scratch transient gave 85 mV), so the detector cannot release the macro
 again once it has forced power-down. Both switches are open in power-down. Bench vddloss then gave
 5.8 us at tt and 6.1 us at ss_cold from VDD crossing 1.08 V to every sensor terminal below 1 mV.
 After the slower detector edges of section 12, the sign-off run of commit 289bce2 gives 6.4 us at
@@ -160,13 +161,14 @@ VDDOK_H give edges of tens to hundreds of nanoseconds (mvx_vddok). The fixtures 
 10 us, then VDD, and raise RELEASE 11 us after VDD is in range, as the pin rules of the datasheet
 ask, with the trim inputs following VDD up. The error bench's 50-sample run at tt then needed no
 retry (signoff sim at tt, and again in the sign-off run of commit 289bce2). The retries of the
-command benches stay as a fallback and print a line when they fire.
+command benches stayed as a fallback until section 27 removed them.
 
 One kind of stall remains. In the sign-off run of commit 289bce2, drift at tt and fs_hot (at
 -20 C and 0 C), gain at ss_cold after the shift and pm at sf_cold each needed a KLU retry. The
 drift stall at tt falls 1.5 us after RELEASE, while the reference takes off and GC falls by 0.8 V
-within about 0.3 us (scratch rerun of the drift deck at -20 C with a 5 ns maximum step). It is
-listed in signoff/pending.
+within about 0.3 us (scratch rerun of the drift deck at -20 C with a 5 ns maximum step). It was
+listed in signoff/pending until the truncation tolerance of 1 of section 27, after which no
+sign-off run has shown it, and the row left the list.
 
 ## 13 Buffer phase margin at ff_hot
 
