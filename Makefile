@@ -122,9 +122,8 @@ figures: deps rtl layout
 	mkdir -p build/figures
 	{ git rev-parse --short HEAD; git status --porcelain --untracked-files=no -- $(SOURCES); } \
 	  > build/figures.commit
-	for bench in $(FIGURE_BENCHES); do \
-	  $(SIGNOFF) sim $(JOBS_FLAG) $(CONFIG) $$bench --corner $(ALL_CORNERS) --out build/figures/$$bench \
-	    > build/figures/$$bench.log 2>&1 || exit 1; done
+	$(SIGNOFF) sim $(JOBS_FLAG) $(CONFIG) $(FIGURE_BENCHES) --corner $(ALL_CORNERS) --samples 0 \
+	  --out build/figures > build/figures.log 2>&1
 
 # The plain decks of the level shifter, the sensor switches, the VDD
 # detector and the analog-OK detector, each at typical, outside CI
