@@ -82,9 +82,7 @@ xready   ready   ready_q   vdd 0 sg13g2_buf_1
 xwready  ready 0 cparasitic c=20f
 
 *------------------------------------------------------------------ macro
-* vmvdd reads the macro's own VDD current, apart from the sequencer's gates
-vmvdd vdd vdd_macro 0
-xdut vdda vdd_macro 0 release start trim0 trim1 trim2 trim3 trim4 trim5 vout aok mvx_analog
+xdut vdda vdd 0 release start trim0 trim1 trim2 trim3 trim4 trim5 vout aok mvx_analog
 {adc}
 """
 
@@ -95,10 +93,10 @@ def one_run(corner, label, vfbo, code):
 .control
 {alter}set wr_singlescale
 set wr_vecnames
-save v(vout) v(vdda) v(en) v(ready) v(release) v(start) v(clk) v(xdut.xcore.s) v(xdut.d) v(xdut.g) v(xdut.xcore.vref) i(vdda) i(vmvdd)
+save v(vout) v(vdda) v(en) v(ready) v(release) v(start) v(clk) v(xdut.xcore.s) v(xdut.d) v(xdut.g) v(xdut.xcore.vref) i(vdda) i(vvdd)
 {bench.transient("50n", STOP, "200n", POINTS)}
 let idda = -i(vdda)
-let idd = i(vmvdd)
+let idd = -i(vvdd)
 let vs = v(xdut.xcore.s)
 let vd = v(xdut.d)
 let vg = v(xdut.g)

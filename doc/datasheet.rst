@@ -699,8 +699,8 @@ cells, and prints its figures as `name = value`. The benches are listed below.
    * - wakeup
      - whole macro with the sequencer in Icarus through d_cosim: VDDA up with VDD off, VDD up,
        EN, READY, a 100 us hold, EN low, VDD off. Run at the fresh threshold and after the
-       300 mV shift. Four power-down windows, two before and two after the read. A 0 V source
-       in the macro's VDD pin reads its own VDD current, apart from the sequencer's gates.
+       300 mV shift. Four power-down windows, two before and two after the read. VDD's current
+       is the macro's and that of the four gates that model the sequencer's outputs.
    * - wakeup_codes
      - wakeup at trim codes 0 and 63 at ss_cold
    * - error

@@ -32,6 +32,27 @@ VOUT = VDDA - |VT| to a 2 pF ADC sampling load, with READY marking a valid readi
                       ANALOG_OK ---+--- mvx_aok (VDDA in range, reference running)
 ```
 
+## Views
+
+What a user of the macro gets today, and what is not built yet:
+
+| View | State | Where |
+|---|---|---|
+| Transistor netlists of every cell | ships | cells/*.spice, one block a file |
+| Layout of the extractor core (mvx_array, mvx_pair, mvx_phit) | ships as its generator | layout/core.py writes build/layout/*.gds (make layout); GDS is not committed |
+| Sequencer RTL | ships | rtl/mvx_seq.sv |
+| Sequencer hardened by the kit's stock OpenROAD flow | ships as its flow | flow/ (make flow); the routed GDS is build/flow/results/ihp-sg13g2/mvx_seq/base/6_final.gds |
+| Real-number model with per-corner parameters | ships | model/mvx_model.sv, model/params/ |
+| Datasheet, review table, failure notes | ships | doc/ |
+| Layout of mvx_ref, mvx_ota, mvx_sw, mvx_ls, mvx_vddok, mvx_aok | not yet | simulated from their schematics with estimated wire loads |
+| Top-level layout, LEF abstract, Liberty view, post-layout reading of the whole macro | not yet | |
+
+Area drawn so far: AREA_TEXT
+
+## Supplies
+
+SUPPLY_TEXT
+
 ## Results
 
 The table gives each row with its worst figure over the five corners. It is written by

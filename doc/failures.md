@@ -474,3 +474,13 @@ corner (gmin and source stepping failed, VOUT 1.51 V against 2.32 V after a wake
 or stopped the deck at some corners for the model's other shifts and second VDDA, for trim code 47
 from code 31 and for -20 C from 27 C. Without nodesets it failed as well. The readings therefore stay
 whole wake-ups, and the benches' time was cut by the solver alone (section 38).
+
+## 41 An ammeter in the VDD pin made the power-down transient crawl
+
+For the README's VDD current, bench wakeup's deck put a 0 V source between VDD and the macro's VDD
+pin. The deck is shared by benches vddloss, vddalate, vddphase and sample. In make crossings on
+commit 1cc88e9 the power-down case of bench vddloss, where VDD falls to 0 V with EN low, then ran
+for more than 12 minutes at each crossing without ending, where the same deck without the source
+took 53 s (5708 points) at ff_hot_low; bench vddphase's power-down case crawled in make figures as
+well. The source was taken out, and bench wakeup reads VDD's current at the supply itself, which
+adds the four gates that model the sequencer's outputs (a few nanoamperes at rest).
