@@ -483,4 +483,4 @@ commit 1cc88e9 the power-down case of bench vddloss, where VDD falls to 0 V with
 for more than 12 minutes at each crossing without ending, where the same deck without the source
 took 53 s (5708 points) at ff_hot_low; bench vddphase's power-down case crawled in make figures as
 well. The source was taken out, and bench wakeup reads VDD's current at the supply itself, which
-adds the four gates that model the sequencer's outputs (a few nanoamperes at rest).
+adds the four gates that model the sequencer's outputs.
