@@ -97,7 +97,8 @@ inputs of the loop amplifier sit at VSS, and every bias is off. The level shifte
 without current. When VDD is off, the VDD-present detector (mvx_vddok) forces every level shifter
 to its power-down state, whatever it held. Its trigger is starved by mirrors of its own nanoampere
 bias, so VDD may be switched off while the macro is in power-down at a cost of 1.9 to 3.1 pC from
-VDDA (bench vddloss in the run named in section 5, row pd_vdd_loss).
+VDDA (bench vddloss in the run named in section 5, row pd_vdd_loss, the charge
+pd_vdd_loss_charge_pc at the five corners).
 
 If VDD is lost during a reading, the detector acts faster while the macro is released, and every
 sensor terminal is back below 1 mV within the time vdd_loss of section 5 after VDD falls below
@@ -190,7 +191,7 @@ READY stays high for 2 to 3 CLK periods after ANALOG_OK falls, while VOUT is no 
 ADC that converts on READY alone must allow for that window.
 
 The timing diagram below is taken from the wakeup bench at tt (extracted core, fresh threshold),
-drawn by doc/plots.py from the sign-off run named in section 5.
+drawn by doc/plots.py from make sim on commit 0398601.
 
 .. image:: timing_tt.png
 
@@ -201,8 +202,10 @@ The ADC's sampling capacitor disturbs VOUT when its switch closes. With 2 pF pre
 to VDDA and a 1 kOhm switch, VOUT is back within 1 mV after the time sample_recovery of section 5,
 so the ADC's acquisition must last at least that long after its switch closes. VOUT is first pulled
 towards the precharge level, and the buffer then overshoots on the way back. The table below gives
-the largest excursions of VOUT from its settled value (bench sample in the sign-off run of commit
-64ba430, extracted core).
+the largest excursions of VOUT from its settled value (bench sample in the sign-off run of .ci/run
+on commit 0398601, extracted core). The bench runs the whole macro with the sequencer's RTL, and a
+flop clocked by CLK closes the switch on the first CLK rise after READY, 1.02 us after
+READY rose at every corner (kick_after_ready_us).
 
 .. list-table::
    :header-rows: 1
@@ -217,21 +220,21 @@ the largest excursions of VOUT from its settled value (bench sample in the sign-
    * - tt
      - 2288 mV
      - 182 mV
-     - 4.44 us
+     - 4.48 us
      - 567 mV
      - 51 mV
-     - 0.55 us
+     - 0.51 us
    * - ss_cold
      - 1958 mV
-     - 207 mV
-     - 5.96 us
+     - 208 mV
+     - 5.98 us
      - 664 mV
      - 87 mV
-     - 1.08 us
+     - 1.04 us
    * - ff_hot
      - 2618 mV
      - 158 mV
-     - 3.61 us
+     - 3.69 us
      - 452 mV
      - 38 mV
      - 0.76 us
@@ -241,14 +244,14 @@ the largest excursions of VOUT from its settled value (bench sample in the sign-
      - 5.45 us
      - 593 mV
      - 63 mV
-     - 0.53 us
+     - 0.54 us
    * - fs_hot
      - 2055 mV
      - 152 mV
-     - 3.20 us
+     - 3.22 us
      - 522 mV
      - 41 mV
-     - 0.44 us
+     - 0.43 us
 
 4.4 Special sequences
 ---------------------
@@ -310,7 +313,7 @@ VDDA - VOUT, the time from the step's start until it is back within 1 mV of its 
 and the settled shift. Each direction is the worse of two steps, one each side of the corner's VDDA
 (bench supply, make figures on commit 90ac668, an earlier release, extracted core). An ADC reading
 taken within about 7 us of a supply step of this size may be off by tens of millivolts. The curve
-below is a run of bench supply at tt on commit ac7c965 (signoff sim), drawn by doc/plots.py.
+below is bench supply at tt from make sim on commit 0398601, drawn by doc/plots.py.
 
 .. image:: supply_tt.png
 
@@ -364,7 +367,7 @@ below is a run of bench supply at tt on commit ac7c965 (signoff sim), drawn by d
 =================
 
 The table gives each row with its limit and the worst figure over the five corners of section 6,
-from the sign-off run of .ci/run on a clean clone of commit ac7c965 with an empty HOME (every bench
+from the sign-off run of .ci/run on a clean clone of commit 0398601 with an empty HOME (every bench
 of section 10 that a row uses, at each corner, error with 50 fixed-seed mismatch samples at tt,
 startup with 20 at fs_hot). The drawn core cells were simulated from their extracted netlists and
 the other cells from their schematics with estimated wire loads. The rows pd_vref, pm_iref,
@@ -408,7 +411,7 @@ Further figures at tt from the same run are listed below.
      - 48.2 us
      - wakeup
    * - VOUT back within 1 mV after the ADC's kick
-     - 4.44 us
+     - 4.48 us
      - sample
    * - sensor grounded after VDD falls below 1.08 V
      - 4.49 us
@@ -417,15 +420,15 @@ Further figures at tt from the same run are listed below.
      - 2.5 pC
      - vddloss
 
-The plots below are from the wakeup bench at tt on the extracted core, in the same run, drawn by
-doc/plots.py. The first gives VDDA -
-VOUT - \|VT\| over the first 50 us after EN with the 1 mV band, and the second the whole reading.
+The plots below are from the wakeup bench at tt on the extracted core, from make sim on commit
+0398601, drawn by doc/plots.py. The first gives VDDA - VOUT - \|VT\| over the first 50 us after
+EN with the 1 mV band, and the second the whole reading.
 
 .. image:: settling_tt.png
 
 .. image:: wakeup_tt.png
 
-The UICM fit of the reference sensor at tt, from the same run, is shown below.
+The UICM fit of the reference sensor at tt, from the same make sim run, is shown below.
 
 .. image:: uicm_fit_tt.png
 
@@ -595,7 +598,7 @@ difference at six shifts from 25 to 275 mV from which no parameter was taken. Ro
 the difference at a 150 mV shift and a third VDDA, the other end of the range or else its middle.
 The VDDA term is linear, but the transistors' is not (about 4.2 mV/V from 3.3 to 3.6 V and 2.3 mV/V
 from 3.0 to 3.3 V at tt), and that curvature is most of row model_vdda. The plot below shows the
-transfer at tt, from bench model in the sign-off run named in section 5.
+transfer at tt, from bench model in make sim on commit 0398601.
 
 .. image:: transfer_tt.png
 
@@ -807,7 +810,7 @@ at the centre of one row, each reference stack split half to each side, and dumm
 mvx_pair places its two devices as halves in the order A B B A between dummies, and mvx_phit
 interleaves its three linear and five diode units between dummies. The drawn cells pass the kit's
 DRC and match their schematics in LVS. Their areas below are the figures of `signoff run
-signoff/core.toml` on commit 8054484.
+signoff/core.toml` in .ci/run on commit 0398601.
 
 .. list-table::
    :header-rows: 1
