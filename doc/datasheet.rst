@@ -104,11 +104,13 @@ If VDD is lost during a reading, the detector acts faster while the macro is rel
 sensor terminal is back below 1 mV within the time vdd_loss of section 5 after VDD falls below
 1.08 V. VDDA draws a short peak as the sensor's switches change over. The table gives, for VDD
 falling to 0 over 5 us in each phase, the largest VDDA current averaged over 50 ns and over 1 us
-and the time until the sensor is grounded, each the worst of the five corners (bench vddphase, make
-figures on commit 90ac668, an earlier release, extracted core). The loss half a period after START
-rises gives the largest currents, at ff_hot and sf_cold. Its 1 us figure is no larger than the
-reading's own: in the same bench's reading with no loss, the largest 1 us average of IDDA is 54.8
-to 109 uA over the five corners.
+and the time until the sensor is grounded, each the worst of four corners (bench vddphase, make
+figures on commit 0398601, extracted core). At sf_cold the bench's power-down case stopped with
+"timestep too small" as the VDD detector's trigger flipped, 463 us after VDD was lost, so that
+corner has no figures in this release (section 12). The loss half a period after START rises gives
+the largest currents, at ff_hot. Its 1 us figure is no larger than the reading's own: in the same
+bench's reading with no loss, the largest 1 us average of IDDA is 53.9 to 78.5 uA over those four
+corners.
 
 .. list-table::
    :header-rows: 1
@@ -118,20 +120,20 @@ to 109 uA over the five corners.
      - IDDA, 1 us average
      - sensor grounded after
    * - half a CLK period after RELEASE
-     - 110 uA
-     - 24.9 uA
+     - 122 uA
+     - 17.8 uA
      - 4.72 us
    * - half a period after START rises
-     - 211 uA
-     - 109.0 uA
+     - 222 uA
+     - 85.3 uA
      - 5.26 us
    * - half a period after START falls
-     - 114 uA
-     - 29.7 uA
+     - 125 uA
+     - 29.5 uA
      - 5.14 us
    * - half a period after READY
-     - 112 uA
-     - 17.0 uA
+     - 123 uA
+     - 17.6 uA
      - 5.21 us
    * - EN low
      - 22 uA
@@ -140,9 +142,9 @@ to 109 uA over the five corners.
 
 
 When VDD comes up, the detector frees the eight level shifters at once and VDDA draws a spike of
-1.0 to 2.0 mA for a few nanoseconds, worst at sf_cold, and 2.5 to 3.2 pC within 50 ns of the
-edge (3.7 pC within 1 us), with every trim bit high (bench vddup, make figures on commit 50cacb9,
-an earlier release; not run again on this one).
+1.03 to 1.99 mA for a few nanoseconds, worst at sf_cold, and 2.93 to 3.69 pC within 50 ns of the
+edge (3.24 to 4.18 pC within 1 us), with every trim bit high (bench vddup at the five corners, make
+figures on commit 0398601, extracted core).
 
 4.2 Wake-up
 -----------
@@ -311,7 +313,7 @@ buffer take microseconds to follow, so VDDA - VOUT jumps and then recovers. The 
 VDDA stepped by 100 mV in 1 us with the reading settled and 2 pF on VOUT, the largest change of
 VDDA - VOUT, the time from the step's start until it is back within 1 mV of its new settled value,
 and the settled shift. Each direction is the worse of two steps, one each side of the corner's VDDA
-(bench supply, make figures on commit 90ac668, an earlier release, extracted core). An ADC reading
+(bench supply at the five corners, make figures on commit 0398601, extracted core). An ADC reading
 taken within about 7 us of a supply step of this size may be off by tens of millivolts. The curve
 below is bench supply at tt from make sim on commit 0398601, drawn by doc/plots.py.
 
@@ -650,8 +652,7 @@ The worst setup path is the 10 ns bound on EN's clear.
 VOUT's noise is an estimate from .noise, because ngspice has no periodic noise analysis and its
 devices are silent in transient. Bench noise settles the analog core with its 2 pF load, pins that
 operating point with nodesets and integrates VOUT's noise from 1 Hz to 10 MHz. The estimate is
-listed below, from make figures on commit 50cacb9 (extracted core), a release before the start-up
-and mvx_aok of this one; bench noise was not run again on this release.
+listed below, from make figures on commit 0398601 (extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -661,30 +662,30 @@ and mvx_aok of this one; bench noise was not run again on this release.
      - 100 Hz to 10 MHz
      - Density at 1 kHz
    * - tt
-     - 325 uV rms
-     - 324 uV rms
-     - 639 nV/rtHz
+     - 329 uV rms
+     - 328 uV rms
+     - 638 nV/rtHz
    * - ss_cold
+     - 322 uV rms
      - 321 uV rms
-     - 320 uV rms
-     - 601 nV/rtHz
+     - 600 nV/rtHz
    * - ff_hot
-     - 355 uV rms
-     - 354 uV rms
+     - 362 uV rms
+     - 361 uV rms
      - 689 nV/rtHz
    * - sf_cold
-     - 311 uV rms
-     - 310 uV rms
-     - 578 nV/rtHz
+     - 313 uV rms
+     - 312 uV rms
+     - 577 nV/rtHz
    * - fs_hot
-     - 342 uV rms
-     - 341 uV rms
-     - 717 nV/rtHz
+     - 348 uV rms
+     - 347 uV rms
+     - 716 nV/rtHz
 
-At tt the loop amplifier gives 37 % of the noise power, the buffer 36 %, the phit generator 14 %,
-the reference 7 % and the sensor's array 6 %. The largest single sources are the rhigh nulling
-resistors of the buffer (92 uV) and of the loop amplifier (76 uV), then the PMOS fold sources of
-both amplifiers (about 60 uV each).
+At tt the loop amplifier gives 36 % of the noise power, the buffer 35 %, the phit generator 14 %,
+the reference 9 % and the sensor's array 7 %. The largest single sources are the rhigh nulling
+resistors of the buffer (92 uV) and of the loop amplifier (76 uV), then an NMOS of the reference
+(65 uV) and the PMOS fold sources of both amplifiers (60 and 62 uV).
 
 Most of it lies above 100 Hz, where the two loops' bandwidth shapes it.
 
@@ -832,12 +833,13 @@ signoff/core.toml` in .ci/run on commit 0398601.
 signoff/pending lists what is open. The planted fault startup_divert_narrow (the comparator's sense
 mirror a tenth of its width) is not caught: the weak mirror trips once the kick has driven the loop
 above its settled current, the hysteresis then holds the kick off, and the macro reads correctly at
-every corner (start_us 13.4 to 18.4 us, signoff sim of bench startup on a patched copy of commit
-aadbdd7). The faults startup_sense_gp_only and startup_release_early are caught by row startup.
-Outside CI, the power-down case of bench vddloss stops with "timestep too small" at the crossing
-ss_cold_high (make crossings on commit ac7c965), so rows vdd_loss and pd_vdd_loss have no value
-there (design failure notes, section 36). A stall of the analog-OK detector's block deck under
-mismatch, outside CI, is not yet mended. Bench startup also holds the reference at its zero state
+every corner (start_us 13.4 to 18.3 us and one rise of RUN_H in each start, the fault's run in
+.ci/run on commit 0398601, each corner ending within its point budget). The faults
+startup_sense_gp_only and startup_release_early are caught by row startup. Outside CI, the power-down case of bench vddphase stopped with "timestep too small" at sf_cold
+(make figures on commit 0398601) as the VDD detector's trigger flipped, so that bench has no
+figures at that corner (design failure notes, section 42). The same case of bench vddloss, which
+had stopped at the crossing ss_cold_high on an earlier release, ran at every crossing on this one. A
+stall of the analog-OK detector's block deck under mismatch, outside CI, is not yet mended. Bench startup also holds the reference at its zero state
 until 2 us after START ends, so that the sink comes up with the gate still high, and prints the
 time from letting it go until VOUT is within 1 mV (late_sink_us). The loop recovers at every
 corner, within the range of the other start-up cases.

@@ -484,3 +484,16 @@ for more than 12 minutes at each crossing without ending, where the same deck wi
 took 53 s (5708 points) at ff_hot_low; bench vddphase's power-down case crawled in make figures as
 well. The source was taken out, and bench wakeup reads VDD's current at the supply itself, which
 adds the four gates that model the sequencer's outputs.
+
+## 42 The VDD detector's slow power-down flip stalled bench vddphase at sf_cold
+
+In make figures on commit 0398601, the power-down case of bench vddphase stopped at sf_cold with
+"timestep too small" at 549 us, 463 us after VDD was lost, with "trouble with node trim0". That is
+the moment at which the VDD detector's starved trigger flips in power-down (vddok_fall_powerdown_us
+is 215 to 454 us at the other four corners), and trim0 is the first shifter input that the flip
+forces. It is the stall of sections 34 and 36 moved to another deck: the same case of bench vddloss
+ran to its end at the five corners in .ci/run and at the five crossings in make crossings on the
+same commit, where it had stopped at ss_cold_high on commit ac7c965. The trigger flips over
+hundreds of microseconds at a fraction of a nanoampere by design, to keep the power-down charge
+small, so the flip itself is not changed in this release. The case stays open in signoff/pending,
+and bench vddphase has no figures at sf_cold.

@@ -3,7 +3,7 @@
 
 The first table gives each row of the specification and of the project's own configuration with
 its worst figure over the five corners, from `signoff run signoff/majvtx.toml` on commit
-ac7c965. Every bench simulated the drawn core cells (mvx_array,
+0398601. Every bench simulated the drawn core cells (mvx_array,
 mvx_pair, mvx_phit) from the netlist extracted from their layout, and the other cells from their
 schematics with estimated wire loads. The error_sigma row is the sigma of 50 fixed-seed mismatch
 samples at tt. The sign-off tool words each of these rows as met "on the schematic", because
@@ -21,51 +21,51 @@ mvx_ref, mvx_ls, mvx_vddok, mvx_sw and mvx_aok have no layout.
 | function_tt | at least -20, at most 20 | -1.6438 | mV | tt | met | extracted core |
 | gain | at least 0.98, at most 1.02 | 0.99535 | V/V | ff_hot | met | extracted core |
 | idda_active | at most 20 | 9.4048 | uA | tt | met | extracted core |
-| idda_pd | at most 100 | 7.361 | nA | ff_hot | met | extracted core |
-| model | at most 3 | 0.21754 | mV | ff_hot | met | extracted core and model |
-| model_vdda | at most 3 | 0.62656 | mV | fs_hot | met | extracted core and model |
+| idda_pd | at most 100 | 7.3612 | nA | ff_hot | met | extracted core |
+| model | at most 3 | 0.21755 | mV | ff_hot | met | extracted core and model |
+| model_vdda | at most 3 | 0.62657 | mV | fs_hot | met | extracted core and model |
 | pair_headroom | at least 0 | 567.76 | mV | fs_hot | met | extracted core |
 | pd_grounded | at most 1 | 0.0013672 | mV | ff_hot | met | extracted core |
 | pd_vdd_loss | at most 100 | 54.938 | nA | ff_hot | met | extracted core |
 | pd_vref | at most 1 | 0.00028562 | mV | ff_hot | met | extracted core |
-| pm_buffer | at least 55 | 64.489 | deg | ff_hot | met | extracted core |
-| pm_buffer_dosed | at least 55 | 64.346 | deg | ff_hot | met | extracted core |
-| pm_iref | at least -2, at most 2 | 2.9143e-05 | % | sf_cold | met | extracted core |
-| pm_loop | at least 55 | 67.468 | deg | ff_hot | met | extracted core |
+| pm_buffer | at least 55 | 64.614 | deg | ff_hot | met | extracted core |
+| pm_buffer_dosed | at least 55 | 64.391 | deg | ff_hot | met | extracted core |
+| pm_iref | at least -2, at most 2 | 2.7766e-05 | % | sf_cold | met | extracted core |
+| pm_loop | at least 55 | 67.467 | deg | ff_hot | met | extracted core |
 | pm_loop_dosed | at least 55 | 67.112 | deg | ff_hot | met | extracted core |
 | ready_after_settle | at least 0 | 23.543 | us | ff_hot | met | extracted core |
 | reset | at most 0 | 0 |  | tt | met | model and RTL |
-| sample_recovery | at most 10 | 5.9619 | us | ss_cold | met | extracted core |
+| sample_recovery | at most 10 | 5.9804 | us | ss_cold | met | extracted core |
 | sequencer | at most 0 | 0 |  | tt | met | model and RTL |
 | startup | at most 30 | 17.296 | us | ss_cold | met | extracted core |
 | startup_mismatch | at most 30 | 14.916 | us | fs_hot sample 16 | met | extracted core |
 | startup_once | at least 1, at most 1 | 1 |  | tt | met | extracted core |
 | trim_error | at least -5, at most 5 | -1.3779 | mV | ff_hot | met (stretch) | extracted core |
 | vdd_loss | at most 10 | 5.2829 | us | fs_hot | met | extracted core |
-| vdda_late | at most 1 | 8.771e-07 | mV | ff_hot | met | extracted core |
+| vdda_late | at most 1 | 8.4083e-07 | mV | ss_cold | met | extracted core |
 | wakeup | at most 50 | 23.659 | us | ff_hot | met | extracted core |
 | wakeup_codes | at least 0 | 28.397 | us | ss_cold | met | extracted core |
 
 ## Crossings
 
 Each block's shortest bench ran once outside CI at five crossings of the specification's ranges,
-by `make crossings` (benches/crossings.toml) on commit ac7c965: ss_cold_high (ss, -20 C, VDDA 3.6 V, VDD 1.32 V,
+by `make crossings` (benches/crossings.toml) on commit 0398601: ss_cold_high (ss, -20 C, VDDA 3.6 V, VDD 1.32 V,
 wcs passives), ff_hot_low (ff, 85 C, VDDA 3.0 V, VDD 1.08 V, bcs), ss_bcs (ss transistors with bcs
 passives, -20 C, 3.0 V, 1.08 V), ff_wcs (ff transistors with wcs passives, 85 C, 3.6 V,
 1.32 V) and sf_hot_mixed (sf, 85 C, VDDA 3.0 V, VDD 1.32 V, review case RV9). The table gives
 each row's worst figure over the five. Rows missed or not measured at a
-crossing: vdd_loss (vddloss), pd_vdd_loss (vddloss).
+crossing: none.
 
 | Bench | Row | Limit | Worst | Unit | Crossing | State |
 |---|---|---|---|---|---|---|
 | error | error | at least -20, at most 20 | -3.373 | mV | sf_hot_mixed | met |
 | pm | pm_loop | at least 55 | 67.13 | deg | ff_hot_low | met |
-| pm | pm_buffer | at least 55 | 64.06 | deg | ff_hot_low | met |
-| pm | pm_iref | at least -2, at most 2 | 1.299e-05 | % | ff_wcs | met |
+| pm | pm_buffer | at least 55 | 64.17 | deg | ff_hot_low | met |
+| pm | pm_iref | at least -2, at most 2 | -3.764e-05 | % | ss_cold_high | met |
 | pm | pm_loop_dosed | at least 55 | 66.94 | deg | ff_hot_low | met |
-| pm | pm_buffer_dosed | at least 55 | 64.14 | deg | ff_hot_low | met |
-| sample | sample_recovery | at most 10 | 6.508 | us | ss_cold_high | met |
-| startup | startup | at most 30 | 16.18 | us | ss_cold_high | met |
+| pm | pm_buffer_dosed | at least 55 | 64.15 | deg | ff_hot_low | met |
+| sample | sample_recovery | at most 10 | 6.48 | us | ss_cold_high | met |
+| startup | startup | at most 30 | 16.12 | us | ss_cold_high | met |
 | startup | startup_once | at least 1, at most 1 | 1 |  | ss_cold_high | met |
-| vddloss | vdd_loss |  |  |  |  | not measured |
-| vddloss | pd_vdd_loss |  |  |  |  | not measured |
+| vddloss | vdd_loss | at most 10 | 4.985 | us | ff_hot_low | met |
+| vddloss | pd_vdd_loss | at most 100 | 59.71 | nA | ff_wcs | met |
