@@ -19,16 +19,20 @@ set_output_delay -clock clk -min 0                          [all_outputs]
 
 #------------------------------------------------------------------ enable
 # EN clears every flop asynchronously and its release needs no timing,
-# because only the first synchroniser stage can see D differ from its
-# reset value. The bound keeps the clear net short and buffered.
+# because only the first stage of each synchroniser can see D differ from
+# its reset value. The bound keeps the clear net short and buffered.
 set_input_delay -clock clk 0 [get_ports en]
 set_max_delay 10 -ignore_clock_latency -from [get_ports en]
 set_false_path -hold -from [get_ports en]
 
 #------------------------------------------------------------------ analog ok
-# ANALOG_OK comes from the VDDA domain at any time and feeds only the first
-# stage of its own synchroniser, so it needs no hold check. Its wire gets
-# the same 10 ns bound as EN's clear.
+# ANALOG_OK comes from the VDDA domain at any time. With EN it clears the
+# reading's flops (ok_sync, count, ready) asynchronously, and the clear is
+# released only while ANALOG_OK is high, when each of them but ok_sync[0]
+# has D equal to its reset value. The release therefore needs no removal
+# check and the input no hold check. The 10 ns bound holds the clear net up
+# to the flops' RESET_B pins, so READY falls within it and one clear-to-Q
+# delay of ANALOG_OK.
 set_input_delay -clock clk 0 [get_ports analog_ok]
 set_max_delay 10 -ignore_clock_latency -from [get_ports analog_ok]
 set_false_path -hold -from [get_ports analog_ok]

@@ -24,8 +24,10 @@ module seq_monitor #(
     int      edges;
     realtime edge_time [0:MAX_EDGES-1];
     logic    sampled   [0:MAX_EDGES-1];
-    realtime changed, en_fall;
-    bit      en_was_low;
+    bit      dipped    [0:MAX_EDGES-1];
+    realtime changed, en_fall, ok_fall;
+    bit      en_was_low, low_since_edge;
+    logic    [1:0] slow_before;
 
     // Edges of the last reading, for the stimulus' own checks
     int      start_rise_edge, start_fall_edge, ready_rise_edge, ready_fall_edge;
@@ -65,25 +67,27 @@ module seq_monitor #(
     // Prediction from the samples of ANALOG_OK
     // ------------------------------------------------------------------------
 
-    // A sample taken on edge k reaches the logic after edge k + 1, so the
-    // count's first edge is k + 2, and never before edge 4, the first with
-    // SENSOR_RELEASE high ahead of it.
+    // ANALOG_OK low at any time clears the count and READY at once. The
+    // first edge after it is high again loads the synchroniser, which
+    // reaches the logic after the next edge, so the count's first edge is
+    // two later, and never before edge 4, the first with SENSOR_RELEASE
+    // high ahead of it.
 
-    // First edge of the unbroken run of high samples that holds edge_number,
-    // or 0 when ANALOG_OK was low or unsampled there
+    // First edge of the run of ANALOG_OK high without a break that holds
+    // edge_number, or 0 when ANALOG_OK was low or unsampled there
     function automatic int run_start(input int edge_number);
         int first;
         if (edge_number < 1 || sampled[edge_number] !== 1'b1)
             return 0;
         first = edge_number;
-        while (first > 1 && sampled[first - 1] === 1'b1)
+        while (first > 1 && !dipped[first] && sampled[first - 1] === 1'b1)
             first--;
         return first;
     endfunction
 
     function automatic int first_counted(input int edge_number);
         int first;
-        first = run_start(edge_number - 2);
+        first = run_start(edge_number);
         if (first == 0)
             return 0;
         return first + 2 > 4 ? first + 2 : 4;
@@ -99,28 +103,39 @@ module seq_monitor #(
         return total < READY_CYCLES - 3 ? total : READY_CYCLES - 3;
     endfunction
 
+    // Count as edge_number samples it, cleared by a low since the edge before
+    function automatic int count_before(input int edge_number);
+        return dipped[edge_number] ? 0 : counted(edge_number - 1);
+    endfunction
+
     function automatic logic [2:0] expected();
         int first;
         if (en !== 1'b1)
             return 3'b000;
         first = first_counted(edges);
         return {edges >= 3,
-                edges >= 4 && counted(edges - 1) == 0,
-                first != 0 && edges >= first + READY_CYCLES - 4};
+                edges >= 4 && count_before(edges) == 0,
+                !low_since_edge && first != 0 && edges >= first + READY_CYCLES - 4};
     endfunction
 
     // ------------------------------------------------------------------------
     // Monitors
     // ------------------------------------------------------------------------
 
-    // CLK rises since EN rose, with ANALOG_OK as each one saw it
+    // CLK rises since EN rose, with ANALOG_OK as each one saw it and
+    // whether it was low at any time since the edge before
     always @(posedge en) begin
         edges           = 0;
+        low_since_edge  = analog_ok !== 1'b1;
         start_rise_edge = 0;
         start_fall_edge = 0;
         ready_rise_edge = 0;
         ready_fall_edge = 0;
     end
+
+    always @(analog_ok)
+        if (analog_ok !== 1'b1)
+            low_since_edge = 1'b1;
 
     always @(posedge clk)
         if (en === 1'b1) begin
@@ -128,16 +143,23 @@ module seq_monitor #(
             if (edges < MAX_EDGES) begin
                 edge_time[edges] = $realtime;
                 sampled[edges]   = analog_ok;
+                dipped[edges]    = low_since_edge || analog_ok !== 1'b1;
             end else begin
                 check(1'b0, "reading longer than the testbench records");
             end
+            low_since_edge = analog_ok !== 1'b1;
         end
 
+    // Outside a CLK rise and EN's fall, only READY may change, and only
+    // to low in the time step in which ANALOG_OK falls
     always @(sensor_release or start or ready) begin
         changed = $realtime;
         if (en_was_low)
-            check($realtime == en_fall || (en === 1'b1 && $realtime == edge_time[edges]),
-                  "outputs change only on a CLK rise or as EN falls");
+            check($realtime == en_fall || (en === 1'b1 && $realtime == edge_time[edges])
+                  || ($realtime == ok_fall && ready === 1'b0
+                      && {sensor_release, start} === slow_before),
+                  "outputs change only on a CLK rise, as EN falls, or READY as ANALOG_OK falls");
+        slow_before = {sensor_release, start};
     end
 
     always @(posedge start)
@@ -155,9 +177,10 @@ module seq_monitor #(
             check({sensor_release, start, ready} === expected(),
                   $sformatf("outputs %b, expected %b", {sensor_release, start, ready}, expected()));
 
-    // Known value 1 ps after every CLK and EN edge. Icarus 13 gives 1 from
-    // $isunknown of a concatenation, so the reduction XOR is tested instead.
-    always @(clk or en) begin
+    // Known value 1 ps after every CLK, EN and ANALOG_OK edge. Icarus 13
+    // gives 1 from $isunknown of a concatenation, so the reduction XOR is
+    // tested instead.
+    always @(clk or en or analog_ok) begin
         #0.001;
         if (en_was_low && ^{sensor_release, start, ready} === 1'bx) begin
             unknown++;
@@ -186,6 +209,20 @@ module seq_monitor #(
         check({sensor_release, start, ready} === 3'b000,
               $sformatf("EN low clears every output, got %b", {sensor_release, start, ready}));
         check(previous === 3'b000 || changed == en_fall, "outputs clear in EN's own time step");
+    end
+
+    // READY cleared 1 ps after ANALOG_OK falls, with or without CLK, and
+    // changed at the very time of the fall
+    always @(negedge analog_ok) begin : ok_clear
+        logic previous;
+
+        ok_fall  = $realtime;
+        previous = ready;
+        #0.001;
+        if (en_was_low && en === 1'b1) begin
+            check(ready === 1'b0, $sformatf("ANALOG_OK low clears READY, got %b", ready));
+            check(previous !== 1'b1 || changed == ok_fall, "READY clears in ANALOG_OK's own time step");
+        end
     end
 
 endmodule
@@ -372,7 +409,8 @@ module tb_mvx_seq;
         expect_edge(nominal.ready_rise_edge, NEVER, "READY rises");
         disable_en(450, 3);
 
-        // ANALOG_OK drops before READY, sampled low on edges 30 to 39
+        // ANALOG_OK drops before READY, between edges 29 and 30, and is
+        // high again from edge 40
         analog_ok = 1'b1;
         enable(300);
         until_edge(29);
@@ -380,14 +418,15 @@ module tb_mvx_seq;
         until_edge(39);
         #(400) analog_ok = 1'b1;
         until_edge(90);
-        expect_edge(nominal.start_rise_edge, 33, "START rises again");
+        expect_edge(nominal.start_rise_edge, 30, "START rises again");
         expect_edge(nominal.start_fall_edge, start_fall(40), "START falls again");
         expect_edge(nominal.ready_rise_edge, ready_rise(40, 45), "READY rises");
-        expect_short(shortened.ready_fall_edge, 32, "READY falls");
+        expect_short(shortened.ready_fall_edge, 29, "READY falls");
         expect_short(shortened.ready_rise_edge, ready_rise(40, 12), "READY rises again");
         disable_en(250, 3);
 
-        // ANALOG_OK drops after READY, sampled low on edges 60 to 69
+        // ANALOG_OK drops after READY, between edges 59 and 60, and is high
+        // again from edge 70
         analog_ok = 1'b1;
         enable(700);
         until_edge(59);
@@ -395,26 +434,51 @@ module tb_mvx_seq;
         until_edge(69);
         #(150) analog_ok = 1'b1;
         until_edge(120);
-        expect_edge(nominal.ready_fall_edge, 62, "READY falls");
-        expect_edge(nominal.start_rise_edge, 63, "START rises again");
+        expect_edge(nominal.ready_fall_edge, 59, "READY falls");
+        expect_edge(nominal.start_rise_edge, 60, "START rises again");
         expect_edge(nominal.start_fall_edge, start_fall(70), "START falls again");
         expect_edge(nominal.ready_rise_edge, ready_rise(70, 45), "READY rises again");
         disable_en(250, 3);
 
-        // Short low glitches after READY: one between CLK rises, one
-        // across the rise of edge 61
+        // A 300 ns low glitch between the rises of edges 50 and 51 clears
+        // READY at once, and READY returns only after the synchroniser and
+        // the whole count from edge 51
         analog_ok = 1'b1;
         enable(100);
-        fork
-            dip_ok(50, 200, 300);
-            dip_ok(60, 850, 300);
-        join
-        until_edge(120);
-        expect_edge(nominal.ready_fall_edge, 63, "READY falls");
-        expect_edge(nominal.start_rise_edge, 64, "START rises again");
-        expect_edge(nominal.start_fall_edge, start_fall(62), "START falls again");
-        expect_edge(nominal.ready_rise_edge, ready_rise(62, 45), "READY rises again");
+        dip_ok(50, 200, 300);
+        until_edge(100);
+        expect_edge(nominal.ready_fall_edge, 50, "READY falls");
+        expect_edge(nominal.start_rise_edge, 51, "START rises again");
+        expect_edge(nominal.start_fall_edge, start_fall(51), "START falls again");
+        expect_edge(nominal.ready_rise_edge, ready_rise(51, 45), "READY rises again");
+        expect_short(shortened.ready_rise_edge, ready_rise(51, 12), "READY rises again");
+
+        // The same across the rise of edge 101, which samples it low
+        dip_ok(100, 850, 300);
+        until_edge(160);
+        expect_edge(nominal.ready_fall_edge, 100, "READY falls");
+        expect_edge(nominal.start_rise_edge, 101, "START rises again");
+        expect_edge(nominal.start_fall_edge, start_fall(102), "START falls again");
+        expect_edge(nominal.ready_rise_edge, ready_rise(102, 45), "READY rises again");
         disable_en(650, 3);
+
+        // ANALOG_OK low for 1 us while CLK is stopped after READY: READY
+        // clears with no CLK edge, and the reading starts again from the
+        // first rise after CLK returns
+        analog_ok = 1'b1;
+        enable(300);
+        until_edge(50);
+        clock_on = 1'b0;
+        #(2 * PERIOD) analog_ok = 1'b0;
+        #(PERIOD) analog_ok = 1'b1;
+        #(PERIOD) clock_on = 1'b1;
+        until_edge(110);
+        expect_edge(nominal.ready_fall_edge, 50, "READY falls with CLK stopped");
+        expect_edge(nominal.start_rise_edge, 51, "START rises again");
+        expect_edge(nominal.start_fall_edge, start_fall(51), "START falls again");
+        expect_edge(nominal.ready_rise_edge, ready_rise(51, 45), "READY rises again");
+        expect_short(shortened.ready_rise_edge, ready_rise(51, 12), "READY rises again");
+        disable_en(250, 3);
 
         // Short high glitch across the rise of edge 20 while START holds,
         // then ANALOG_OK for good from edge 40
