@@ -60,7 +60,13 @@ NODES = {"VDDA": "vdda", "VDD": "vdd", "VSS": "0", "RELEASE": "rel", "START": "s
 NODES.update({f"TRIM{bit}": f"trim{bit}" for bit in range(6)})
 
 PARAMETERS = ("VOS_V", "GAIN", "K_VDDA", "VDDA_NOM_V", "SLOPE_N", "TEMP_C", "T_OK_US",
-              "T_SETTLE_US", "IDDA_ACTIVE_A", "IDDA_PD_A")
+              "T_SETTLE_US", "IDDA_ACTIVE_A", "IDDA_PD_A", "VDDA_RISE_V", "VDDA_FALL_V",
+              "SLOPE_MV_US")
+
+# The supply monitor's trips and slope threshold are not measured by these
+# runs. Every corner's file carries these placeholders until they are.
+MONITOR = {"VDDA_RISE_V": 2.88, "VDDA_FALL_V": 2.84, "SLOPE_MV_US": 1.0}
+MONITOR_SOURCE = "placeholders, not measured at this corner"
 
 
 def vfbo(shift_mv):
@@ -222,6 +228,7 @@ def parameters(corner, fresh, dosed, supply, t_ok_us):
         "T_SETTLE_US": max(fresh["settle_us"], dosed["settle_us"]),
         "IDDA_ACTIVE_A": max(fresh["idda_active"], dosed["idda_active"]),
         "IDDA_PD_A": max(fresh["idda_pd"], dosed["idda_pd"]),
+        **MONITOR,
     }
 
 
@@ -234,6 +241,7 @@ def write_parameters(corner, params, ok_source):
         handle.write(f"# corner {corner.name}: VDDA {corner.vdda} V, VDD {corner.vdd} V,"
                      f" {corner.temp} C\n")
         handle.write(f"# T_OK_US: {ok_source}\n")
+        handle.write(f"# {', '.join(MONITOR)}: {MONITOR_SOURCE}\n")
         for name in PARAMETERS:
             handle.write(f"{name:<14}= {params[name]:.9g}\n")
     return path

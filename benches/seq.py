@@ -26,7 +26,7 @@ FLAG = re.compile(r"^(ERROR|WARNING): \S*mvx_model\.sv:\d+: -?\d+\.\d+ us: \S.*,
 SCOPE = re.compile(r"^\s+Time: \d+\s+Scope: [\w.$]+$")
 OUTCOME = {
     "ERROR": ("VOUT and READY are invalid until EN falls with both supplies in range",),
-    "WARNING": ("VOUT is invalid, READY falls and the reading starts again once VDDA is back",
+    "WARNING": ("VOUT is invalid until VDDA is back in its range",
                 "the model reads its unknown bits as 0",
                 "VOUT moves while READY stays high"),
 }

@@ -70,6 +70,7 @@ module seq_reset_tb;
     // ========================================================================
 
     bit [OUTPUTS-1:0] still_unknown;
+    bit               ready_unknown;
     int               unknown_outputs;
 
     initial begin
@@ -99,6 +100,21 @@ module seq_reset_tb;
         join_none
         repeat (4) @(posedge clk);
 
+        // ANALOG_OK low alone clears the sequencer's READY with EN still
+        // unknown, sampled 1 ps after it falls and after each later CLK
+        // rise, and then goes unknown again
+        ready_unknown = 0;
+        #(PERIOD / 3) analog_ok = 1'b0;
+        #0.001;
+        ready_unknown |= bit_unknown(seq_ready);
+        repeat (SAMPLES - 1) begin
+            @(posedge clk);
+            #0.001;
+            ready_unknown |= bit_unknown(seq_ready);
+        end
+        analog_ok = 1'bx;
+        repeat (2) @(posedge clk);
+
         // Reset, sampled 1 ps after EN falls and after each later CLK rise.
         // ANALOG_OK stays unknown, since EN low alone must clear.
         #(PERIOD / 3) en = 1'b0;
@@ -112,6 +128,11 @@ module seq_reset_tb;
         end
 
         unknown_outputs = 0;
+        if (ready_unknown) begin
+            unknown_outputs++;
+            $display("FAIL %0.3fus reset mvx_seq.ready unknown after ANALOG_OK low",
+                     $realtime / 1000.0);
+        end
         for (int index = OUTPUTS - 1; index >= 0; index--)
             if (still_unknown[index]) begin
                 unknown_outputs++;

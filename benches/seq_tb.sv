@@ -24,6 +24,14 @@ module seq_tb;
     localparam real     T_OK_US       = 12.4;
     localparam real     T_SETTLE_US   = 9.0;
 
+    // Supply monitor. The slope term's averaging time is short enough that
+    // after every fast step below T_OK_US sets when ANALOG_OK returns.
+    localparam real     VDDA_RISE_V   = 2.88;
+    localparam real     VDDA_FALL_V   = 2.84;
+    localparam real     SLOPE_MV_US   = 1.0;
+    localparam real     SLOPE_TAU_US  = 1.0;
+    localparam realtime MODEL_STEP    = 50.0;
+
     localparam int      READY_CYCLES  = 45;
     localparam int      RELEASE_EDGE  = 3;
     localparam realtime PERIOD        = 1000.0;
@@ -41,7 +49,9 @@ module seq_tb;
     localparam real     VDDA_ON       = 3.3;
     localparam real     VDDA_LOW      = 3.0;
     localparam real     VDDA_HIGH     = 3.6;
-    localparam real     VDDA_DIP      = 2.9;
+    localparam real     VDDA_DIP      = 2.8;
+    localparam real     VDDA_BAND     = 2.86;
+    localparam real     VDDA_RAMPED   = 3.5;
     localparam real     VDDA_OVER     = 3.8;
     localparam real     VDD_ON        = 1.2;
 
@@ -61,6 +71,10 @@ module seq_tb;
         .VDDA_NOM_V    (VDDA_NOM_V),
         .T_OK_US       (T_OK_US),
         .T_SETTLE_US   (T_SETTLE_US),
+        .VDDA_RISE_V   (VDDA_RISE_V),
+        .VDDA_FALL_V   (VDDA_FALL_V),
+        .SLOPE_MV_US   (SLOPE_MV_US),
+        .SLOPE_TAU_US  (SLOPE_TAU_US),
         .IDDA_ACTIVE_A (IDDA_ACTIVE_A),
         .IDDA_PD_A     (IDDA_PD_A),
         .READY_CYCLES  (READY_CYCLES)
@@ -167,10 +181,12 @@ module seq_tb;
     int      edges;
     realtime edge_rise;
     int      ready_rises, ready_fell_edge;
+    realtime ready_fell_at;
     int      ready_edge = READY_EDGE;
     logic    ready_before = 1'b0;
     bit      unknown_allowed = 1'b1;
     bit      ready_may_fall = 1'b0;
+    bit      vdda_moving = 1'b0;
 
     // CLK rises since EN rose
     always @(posedge en)
@@ -190,6 +206,7 @@ module seq_tb;
                             ready_edge, edges));
         end else if (ready === 1'b0 && ready_before === 1'b1) begin
             ready_fell_edge = edges;
+            ready_fell_at   = $realtime;
             check(en === 1'b0 || ready_may_fall, "READY falls only with EN or the analog");
         end
         ready_before = ready;
@@ -197,11 +214,11 @@ module seq_tb;
 
     // While EN is high VOUT sits at VSS until the analog runs, at VDDA
     // while START holds, and then falls to its final value. Every change is
-    // checked, so a zero-width step counts too.
+    // checked, so a zero-width step counts too, except while VDDA ramps.
     real vout_before = 0.0;
 
     always @(vout) begin
-        if (!unknown_allowed && en === 1'b1)
+        if (!unknown_allowed && !vdda_moving && en === 1'b1)
             check(vout == 0.0 || vout == vdda
                   || (vout <= vout_before && vout >= expected_vout() - VOUT_BAND),
                   $sformatf("VOUT at VSS, at VDDA or falling from %.6f V to %.6f V, stepped to %.6f V",
@@ -352,18 +369,21 @@ module seq_tb;
         async_delay();
     endtask
 
-    // VDDA below its range for WIDTH with EN high: VOUT unknown, READY
-    // still as the sequencer holds it, then VOUT at VSS until the analog
+    // VDDA below its range and the falling trip for WIDTH with EN high:
+    // VOUT unknown and READY low at once, then VOUT at VSS until the analog
     // runs again. Returns the CLK rise that samples ANALOG_OK again.
+    realtime dipped_at;
+
     task automatic vdda_dip(input realtime width, output int ok_edge);
         realtime back;
         unknown_allowed = 1'b1;
         expect_message("warning", "VDDA below its range with EN high");
-        vdda = VDDA_DIP;
+        vdda      = VDDA_DIP;
+        dipped_at = $realtime;
         #0.001;
         check(is_nan(vout) && is_nan(idda), $sformatf("VOUT and IDDA unknown as VDDA dips, got %g V, %g A",
                                                       vout, idda));
-        check(ready === 1'b0 || ready === 1'b1, $sformatf("READY known as VDDA dips, got %b", ready));
+        check(ready === 1'b0, $sformatf("READY low at once as VDDA dips, got %b", ready));
         #(width - 0.001);
         vdda = VDDA_ON;
         back = $realtime;
@@ -375,15 +395,40 @@ module seq_tb;
         ok_edge = ok_edge_at(back + 1000.0 * T_OK_US);
     endtask
 
-    // READY stays high on the two CLK rises from dip_edge, the first after
-    // VDDA left its range, while VOUT is not valid, and falls on the third
-    task automatic watch_ready_fall(input int dip_edge);
-        while (edges < dip_edge + 2) begin
+    // READY fell as VDDA dipped and stays low on the CLK rises after it
+    task automatic watch_ready_fall(input int rises);
+        check(ready_fell_at == dipped_at, "READY falls in the time step in which VDDA dips");
+        repeat (rises) begin
             @(posedge clk);
             #0.001;
-            check(ready === (edges < dip_edge + 2),
-                  $sformatf("READY %b on rise %0d after the dip", ready, edges - dip_edge + 1));
+            check(ready === 1'b0, $sformatf("READY %b after the dip", ready));
             check(vout == 0.0, $sformatf("VOUT at VSS after the dip, got %g V", vout));
+        end
+    endtask
+
+    // CLK rise on which the sequencer first samples the model's ANALOG_OK
+    // high, waiting for it at most MAX_RISES
+    task automatic wait_analog_ok(input int max_rises, output int ok_edge);
+        int rises;
+        rises = 0;
+        while (dut.analog_ok !== 1'b1 && rises < max_rises) begin
+            @(posedge clk or posedge dut.analog_ok);
+            if (dut.analog_ok !== 1'b1)
+                rises++;
+        end
+        check(dut.analog_ok === 1'b1, $sformatf("ANALOG_OK back within %0d CLK rises", max_rises));
+        ok_edge = ok_edge_at($realtime);
+    endtask
+
+    // READY low on every CLK rise before ok_edge + READY_CYCLES - 2 and
+    // high from it on, up to rise LAST
+    task automatic follow_ready(input int ok_edge, input int last);
+        ready_edge = ok_edge + READY_CYCLES - 2;
+        while (edges < last) begin
+            @(posedge clk);
+            #0.001;
+            check(ready === (edges >= ready_edge),
+                  $sformatf("READY %b after CLK edge %0d, rising on %0d", ready, edges, ready_edge));
         end
     endtask
 
@@ -392,7 +437,7 @@ module seq_tb;
     // ========================================================================
 
     int      ok_edge, dip_edge;
-    realtime ok_time;
+    realtime ok_time, moved_at;
 
     initial begin
         vdda      = 0.0;
@@ -518,17 +563,15 @@ module seq_tb;
         follow(edges + 1, ok_edge + READY_CYCLES - 2, ok_edge);
         hold_ready(3);
 
-        // VDDA below its range after READY: READY falls two to three CLK
-        // rises after the dip and holds VDDA's unknown reading until then
+        // VDDA below its range after READY: READY falls as VDDA dips,
+        // with no CLK edge
         label = "f_vdda_dip_after_ready";
         async_delay();
         ready_may_fall = 1'b1;
         dip_edge = edges + 1;
         vdda_dip(4_000.0, ok_edge);
         check(edges == dip_edge + 3, $sformatf("4 us dip over rises %0d to %0d", dip_edge, edges));
-        check(ready_fell_edge == dip_edge + 2,
-              $sformatf("READY falls on rise %0d, the third of the dip, fell on %0d",
-                        dip_edge + 2, ready_fell_edge));
+        check(ready_fell_at == dipped_at, "READY falls in the time step in which VDDA dips");
         ready_may_fall = 1'b0;
         follow(edges + 1, ok_edge + READY_CYCLES - 2, ok_edge);
         hold_ready(3);
@@ -538,9 +581,8 @@ module seq_tb;
         @(posedge clk);
         #(200.0);
         ready_may_fall = 1'b1;
-        dip_edge = edges + 1;
         vdda_dip(300.0, ok_edge);
-        watch_ready_fall(dip_edge);
+        watch_ready_fall(3);
         ready_may_fall = 1'b0;
         follow(edges + 1, ok_edge + READY_CYCLES - 2, ok_edge);
         hold_ready(3);
@@ -548,8 +590,8 @@ module seq_tb;
         disable_en("after READY");
         watch_power_down(3, "after the dips");
 
-        // EN rises with VDDA below its range, and the analog starts once
-        // VDDA is in range
+        // EN rises with VDDA below its range and the monitor's trips, and
+        // the analog starts once VDDA is back
         label = "f_vdda_late";
         vdda = VDDA_DIP;
         #(5 * PERIOD);
@@ -574,6 +616,95 @@ module seq_tb;
         async_delay();
         disable_en("after READY");
         watch_power_down(3, "after the late VDDA");
+
+        // ------------------------------------------------------------ g
+        // A fast step into the band between the monitor's trips: the slope
+        // term alone holds ANALOG_OK low, for about 6 us, and READY returns
+        // with VDDA still in the band
+        label = "g_hysteresis";
+        reading();
+        hold_ready(2);
+        async_delay();
+        unknown_allowed = 1'b1;
+        ready_may_fall  = 1'b1;
+        expect_message("warning", "VDDA below its range with EN high");
+        vdda     = VDDA_BAND;
+        moved_at = $realtime;
+        #(MODEL_STEP);
+        check(ready === 1'b0, $sformatf("READY low within one model step of the fast step, got %b",
+                                        ready));
+        wait_analog_ok(20, ok_edge);
+        check($realtime - moved_at > 5_000.0 && $realtime - moved_at < 8_000.0,
+              $sformatf("slope term holds ANALOG_OK low for %0.3f us after a 440 mV step",
+                        ($realtime - moved_at) / 1000.0));
+        ready_may_fall = 1'b0;
+        follow_ready(ok_edge, ok_edge + READY_CYCLES + 2);
+
+        // A slow fall at 0.5 mV/us keeps READY high down to the falling
+        // trip and clears it as VDDA crosses it
+        ready_may_fall = 1'b1;
+        while (vdda >= VDDA_FALL_V) begin
+            check(ready === 1'b1, $sformatf("READY high at %.5f V, above the falling trip", vdda));
+            #(100.0) vdda -= 0.05e-3;
+        end
+        moved_at = $realtime;
+        #0.001;
+        check(ready === 1'b0 && ready_fell_at == moved_at,
+              $sformatf("READY falls as VDDA crosses the falling trip, got %b", ready));
+        ready_may_fall = 1'b0;
+
+        // A slow rise keeps ANALOG_OK low up to the rising trip, and the
+        // reference is counted again from it
+        while (vdda < VDDA_RISE_V) begin
+            check(dut.analog_ok === 1'b0 && ready === 1'b0,
+                  $sformatf("ANALOG_OK %b and READY %b at %.5f V, below the rising trip",
+                            dut.analog_ok, ready, vdda));
+            #(100.0) vdda += 0.05e-3;
+        end
+        ok_edge = ok_edge_at($realtime + 1000.0 * T_OK_US);
+        follow_ready(ok_edge, ok_edge + READY_CYCLES + 2);
+        async_delay();
+        disable_en("in the band between the trips");
+        vdda = VDDA_ON;
+        unknown_allowed = 1'b0;
+        watch_power_down(3, "after the band");
+
+        // A 10 mV/us ramp after READY: the slope term clears READY within
+        // 1 us, and the reading starts again once VDDA is still
+        label = "g_slope";
+        reading();
+        hold_ready(2);
+        async_delay();
+        ready_may_fall = 1'b1;
+        vdda_moving    = 1'b1;
+        for (int step = 1; vdda < VDDA_RAMPED; step++) begin
+            #(100.0) vdda = VDDA_ON + 1.0e-3 * step;
+            if (step == 10)
+                check(ready === 1'b0, $sformatf("READY low 1 us into a 10 mV/us ramp, got %b", ready));
+        end
+        vdda_moving = 1'b0;
+        moved_at    = $realtime;
+        wait_analog_ok(10, ok_edge);
+        check($realtime - moved_at < 3_000.0,
+              $sformatf("ANALOG_OK back %0.3f us after the ramp ends", ($realtime - moved_at) / 1000.0));
+        ready_may_fall = 1'b0;
+        follow_ready(ok_edge, ok_edge + READY_CYCLES - 2);
+        check_ready_valid("after the ramp");
+
+        // A ramp down at 0.3 mV/us, below the slope threshold, leaves READY
+        // high and VOUT within its band
+        for (int step = 1; step <= 1000; step++) begin
+            #(100.0) vdda = VDDA_RAMPED - 0.03e-3 * step;
+            if (step % 10 == 0)
+                check(ready === 1'b1 && vout_valid(),
+                      $sformatf("READY %b and VOUT %.6f V for %.6f V while VDDA ramps slowly",
+                                ready, vout, expected_vout()));
+        end
+        hold_ready(3);
+        async_delay();
+        disable_en("after the ramps");
+        vdda = VDDA_ON;
+        watch_power_down(3, "after the ramps");
 
         // ------------------------------------------------------------ d
         // VDD lost after READY, EN falls while VDD is off

@@ -24,12 +24,21 @@ module mvx_model #(
     parameter real T_OK_US       = 3.02883,
     parameter real T_SETTLE_US   = 8.07415,
 
+    // Supply monitor: rising and falling trips of VDDA, and the VDDA slope
+    // above which ANALOG_OK is held low
+    parameter real VDDA_RISE_V   = 2.88,
+    parameter real VDDA_FALL_V   = 2.84,
+    parameter real SLOPE_MV_US   = 1.0,
+
     // VDDA current
     parameter real IDDA_ACTIVE_A = 9.42999e-06,
     parameter real IDDA_PD_A     = 5.30558e-09,
 
     // Output update step while VOUT settles
     parameter real STEP_NS       = 50.0,
+
+    // Averaging time of the monitor's slope term
+    parameter real SLOPE_TAU_US  = 1.0,
 
     parameter int  READY_CYCLES  = 45
 ) (
@@ -80,8 +89,11 @@ module mvx_model #(
     real t_settle_us   = T_SETTLE_US;
     real idda_active_a = IDDA_ACTIVE_A;
     real idda_pd_a     = IDDA_PD_A;
+    real vdda_rise_v   = VDDA_RISE_V;
+    real vdda_fall_v   = VDDA_FALL_V;
+    real slope_mv_us   = SLOPE_MV_US;
 
-    localparam int PARAMETERS = 10;
+    localparam int PARAMETERS = 13;
 
     // Icarus cannot take a case statement on a string, hence the chain
     function automatic int parameter_index(input string name);
@@ -95,6 +107,9 @@ module mvx_model #(
         if (name == "T_SETTLE_US")   return 7;
         if (name == "IDDA_ACTIVE_A") return 8;
         if (name == "IDDA_PD_A")     return 9;
+        if (name == "VDDA_RISE_V")   return 10;
+        if (name == "VDDA_FALL_V")   return 11;
+        if (name == "SLOPE_MV_US")   return 12;
         return PARAMETERS;
     endfunction
 
@@ -136,6 +151,9 @@ module mvx_model #(
                 7:       t_settle_us   = value;
                 8:       idda_active_a = value;
                 9:       idda_pd_a     = value;
+                10:      vdda_rise_v   = value;
+                11:      vdda_fall_v   = value;
+                12:      slope_mv_us   = value;
                 default: $fatal(1, "%s line %0d: unknown parameter %s", path, line_number, name);
             endcase
             if (seen[index])
@@ -149,6 +167,9 @@ module mvx_model #(
             $fatal(1, "%s: %0d of %0d parameters missing", path, PARAMETERS - found, PARAMETERS);
         if (gain <= 0.0 || t_ok_us < 0.0 || t_settle_us <= 0.0 || slope_n <= 0.0)
             $fatal(1, "%s: GAIN, SLOPE_N and T_SETTLE_US must be positive, T_OK_US not negative",
+                   path);
+        if (vdda_fall_v > vdda_rise_v || slope_mv_us <= 0.0)
+            $fatal(1, "%s: VDDA_FALL_V must not exceed VDDA_RISE_V, and SLOPE_MV_US must be positive",
                    path);
     endtask
 
@@ -253,10 +274,10 @@ module mvx_model #(
         else if (en === 1'b0 && vdd_ok && vdda_ok)
             violated = 1'b0;
 
-        // VDDA below its range with EN high stops the analog, which the
-        // sequencer sees through ANALOG_OK
+        // VDDA below its range with EN high leaves VOUT undefined, while
+        // READY follows the supply monitor through ANALOG_OK
         if (en === 1'b1 && !vdda_ok && !violated && !vdda_warned)
-            $warning("%0.3f us: VDDA = %0.3f V with EN high, so VOUT is invalid, READY falls and the reading starts again once VDDA is back",
+            $warning("%0.3f us: VDDA = %0.3f V with EN high, so VOUT is invalid until VDDA is back in its range",
                      $realtime / 1000.0, vdda);
         vdda_warned = en === 1'b1 && !vdda_ok;
     end
@@ -314,29 +335,72 @@ module mvx_model #(
 `endif
 
     // ========================================================================
+    // Supply monitor
+    // ========================================================================
+
+    // The monitor is off in power-down and starts with RELEASE, its output
+    // low. Its level has hysteresis: high from the rising trip up, and low
+    // again only below the falling trip.
+    logic level_ok;
+
+    always begin
+        if (sensor_release !== 1'b1)
+            level_ok = 1'b0;
+        else if (vdda >= vdda_rise_v)
+            level_ok = 1'b1;
+        else if (vdda < vdda_fall_v)
+            level_ok = 1'b0;
+        @(sensor_release or vdda or vdda_rise_v or vdda_fall_v);
+    end
+
+    // Slope term: dVDDA/dt in mV/us, averaged exponentially over
+    // SLOPE_TAU_US, must stay within SLOPE_MV_US either way. It is taken
+    // every STEP_NS, half a step off the CLK grid, so that the synchroniser
+    // never samples ANALOG_OK in the time step in which it changes.
+    real  slope_mv_per_us;
+    logic still;
+
+    always begin : slope_term
+        real previous_v, decay;
+        slope_mv_per_us = 0.0;
+        still           = 1'b1;
+        wait (sensor_release === 1'b1);
+        previous_v = vdda;
+        decay      = $exp(-STEP_NS / (1000.0 * SLOPE_TAU_US));
+        #(STEP_NS / 2.0);
+        while (sensor_release === 1'b1) begin
+            slope_mv_per_us = decay * slope_mv_per_us
+                              + (1.0 - decay) * 1.0e6 * (vdda - previous_v) / STEP_NS;
+            previous_v      = vdda;
+            still           = slope_mv_per_us <= slope_mv_us && slope_mv_per_us >= -slope_mv_us;
+            #(STEP_NS);
+        end
+    end
+
+    // ========================================================================
     // Analog ok
     // ========================================================================
 
-    // The reference runs T_OK_US after RELEASE, counted again from VDDA's
-    // return when VDDA left its range, since the model cannot tell a dip
-    // that the reference rides out from one that stops it. The time is
-    // taken in steps of STEP_NS.
+    // The reference runs T_OK_US after RELEASE, counted again from the
+    // monitor's return when VDDA fell below the falling trip, since the
+    // model cannot tell a dip that the reference rides out from one that
+    // stops it. The time is taken in steps of STEP_NS.
     logic    reference_running;
     realtime armed_at;
 
     always begin
         reference_running = 1'b0;
-        wait (sensor_release === 1'b1 && vdda_ok);
+        wait (sensor_release === 1'b1 && level_ok);
         armed_at = $realtime;
-        while (sensor_release === 1'b1 && vdda_ok && $realtime - armed_at < 1000.0 * t_ok_us)
+        while (sensor_release === 1'b1 && level_ok && $realtime - armed_at < 1000.0 * t_ok_us)
             #(STEP_NS);
-        if (sensor_release === 1'b1 && vdda_ok) begin
+        if (sensor_release === 1'b1 && level_ok) begin
             reference_running = 1'b1;
-            wait (sensor_release !== 1'b1 || !vdda_ok);
+            wait (sensor_release !== 1'b1 || !level_ok);
         end
     end
 
-    assign analog_ok = vdda_ok && reference_running;
+    assign analog_ok = level_ok && still && reference_running;
 
     // ========================================================================
     // Output
@@ -359,16 +423,16 @@ module mvx_model #(
     // constant, set so that it is within 1 mV T_SETTLE_US later.
     always begin : settle
         real gap, tau_ns;
-        if (sensor_release === 1'b1 && analog_ok && start === 1'b0) begin
+        if (sensor_release === 1'b1 && reference_running && start === 1'b0) begin
             gap    = reading > target ? reading - target : target - reading;
             tau_ns = 1000.0 * t_settle_us / $ln(gap > 2.0 * SETTLE_BAND ? gap / SETTLE_BAND : 2.0);
-            while (sensor_release === 1'b1 && analog_ok && start === 1'b0) begin
+            while (sensor_release === 1'b1 && reference_running && start === 1'b0) begin
                 reading = target + (reading - target) * $exp(-STEP_NS / tau_ns);
                 #(STEP_NS);
             end
         end else begin
-            reading = sensor_release === 1'b1 && analog_ok ? vdda : 0.0;
-            @(sensor_release or analog_ok or start or vdda);
+            reading = sensor_release === 1'b1 && reference_running ? vdda : 0.0;
+            @(sensor_release or reference_running or start or vdda);
         end
     end
 
@@ -384,7 +448,7 @@ module mvx_model #(
         end else if (sensor_release !== 1'b1) begin
             vout = 0.0;
             idda = vdda > 0.0 ? idda_pd_a : 0.0;
-        end else if (!analog_ok) begin
+        end else if (!reference_running) begin
             vout = 0.0;
             idda = idda_active_a;
         end else if (start === 1'b1) begin
