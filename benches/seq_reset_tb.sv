@@ -103,7 +103,7 @@ module seq_reset_tb;
         // ANALOG_OK low alone clears the sequencer's READY with EN still
         // unknown, sampled 1 ps after it falls and after each later CLK
         // rise, and then goes unknown again
-        ready_unknown = 0;
+        ready_unknown = 1'b0;
         #(PERIOD / 3) analog_ok = 1'b0;
         #0.001;
         ready_unknown |= bit_unknown(seq_ready);
