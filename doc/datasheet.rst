@@ -183,14 +183,16 @@ sampled high on edge k.
      - edge 3
      - with EN, at once
    * - START
-     - edge 4, and again 3 edges after ANALOG_OK is first sampled low
+     - edge 4, and again on the first edge after ANALOG_OK falls (or the next)
      - edge k + 3, not before edge 5
    * - READY
      - edge k + 43, not before edge 45
-     - with EN, at once, or 2 edges after ANALOG_OK is first sampled low
+     - with EN or with ANALOG_OK, at once
 
-READY stays high for 2 to 3 CLK periods after ANALOG_OK falls, while VOUT is no longer valid. An
-ADC that converts on READY alone must allow for that window.
+ANALOG_OK low clears READY, the settling count and the synchroniser without a clock, within a
+flop's clear-to-Q delay, so READY is never high while the analog part reports that it is not
+running. READY sets only through the synchroniser and the whole count, so a low pulse of
+ANALOG_OK of any length restarts the reading at START.
 
 The timing diagram below is taken from the wakeup bench at tt (extracted core, fresh threshold),
 drawn by doc/plots.py from make sim on commit 0398601.
@@ -278,13 +280,13 @@ bench vddalate checks VDDA arriving late on the transistors.
        sampled high. VOUT has settled by then (row vdda_late, for 10 us ramps that end 15 us after
        EN and about 10 us before READY would otherwise rise).
    * - ANALOG_OK low before READY
-     - The count is cleared and START rises again 3 edges after the first low sample. READY rises
-       43 edges after ANALOG_OK is sampled high again.
+     - The count is cleared at once and START rises again on the next edge. READY rises 43 edges
+       after ANALOG_OK is sampled high again.
    * - ANALOG_OK low after READY
-     - READY falls 2 edges after the first low sample and START rises an edge later. The reading
-       then starts again as above.
+     - READY falls at once and START rises on the next edge. The reading then starts again as
+       above.
    * - ANALOG_OK low between two CLK edges
-     - No effect.
+     - The same as a longer low: READY falls and the reading starts again.
    * - CLK stopped with EN high before READY
      - READY stays low. VOUT keeps settling, or stays at VDDA while START holds. The count resumes
        with CLK.
@@ -518,8 +520,11 @@ The model follows the equations below, where RELEASE and START are the sequencer
 - Settled output: VDDA - VOUT = VOS_V + GAIN (\|VT\| + dV_trim) + K_VDDA (VDDA - VDDA_NOM_V).
 - Trim: dV_trim = SLOPE_N phit (F(if) - F(3)), where F is the UICM relation of the sensor at
   VDS = phit and if is the forward level at which the sensor carries 1.54 IS (50 + code) / 82.
-- ANALOG_OK: high T_OK_US after RELEASE while VDDA is in range, low at once when VDDA leaves its
-  range or RELEASE falls. After VDDA returns, T_OK_US is counted again.
+- ANALOG_OK: the supply monitor's level is high once VDDA rises above VDDA_RISE_V and low once it
+  falls below VDDA_FALL_V. Its slope term holds ANALOG_OK low while the rate of VDDA, averaged over
+  SLOPE_TAU_US (1 us), exceeds SLOPE_MV_US in either direction. ANALOG_OK is high T_OK_US after
+  RELEASE while the level is high and the slope term allows it, and low at once otherwise or when
+  RELEASE falls. After VDDA falls below VDDA_FALL_V, T_OK_US is counted again.
 - Approach: VOUT is at VSS in power-down and until ANALOG_OK rises, and at VDDA while START holds
   after that. From START's fall it approaches its settled value with one time constant, set so
   that it is within 1 mV T_SETTLE_US later.
@@ -617,15 +622,20 @@ readings of bench model from their own line.
 
 rtl/mvx_seq.sv holds the wake-up sequencer. It has a two-flop synchroniser on EN and another on
 ANALOG_OK, RELEASE, START, and a settling count to READY that advances only while the
-synchronised ANALOG_OK is high. EN low clears it all at once. It goes through the kit's stock
+synchronised ANALOG_OK is high. EN low clears it all at once, and ANALOG_OK low clears the
+synchroniser on ANALOG_OK, the count and READY at once. It goes through the kit's stock
 OpenROAD flow by flow/run.py, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
 corners repaired together, and is then timed at each corner alone with its routed parasitics and a
 5 % derate on cells and nets.
 
 EN is asynchronous. Its clear is held to 10 ns and its release needs no timing, because at EN's
 rise only the first synchroniser stage can see its input differ from its reset value. ANALOG_OK
-comes from the VDDA domain at any time and feeds only the first stage of its own synchroniser. It
-is held to the same 10 ns bound and has no hold check. The flow fails if any input lacks a delay or
+comes from the VDDA domain at any time. Together with EN it clears the reading's flops, and the
+clear is released only while ANALOG_OK is high, when every one of them but the first stage of its
+synchroniser has D equal to its reset value. It is held to the same 10 ns bound and has no hold
+or removal check. A low pulse on ANALOG_OK shorter than the flops' minimum clear width could clear
+some of them and not others. mvx_aok's output edges take tens of nanoseconds, but no bench looks
+for such a pulse (section 12). The flow fails if any input lacks a delay or
 any endpoint is unconstrained. The routed block's timing is listed below, from bench flow run
 alone (signoff sim) on the sequencer of this release.
 
