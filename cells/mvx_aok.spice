@@ -109,27 +109,27 @@ xi2    LVB     LV      VSS     VSS     sg13_hv_nmos w=0.3u  l=10u   $ as xi1
 *------------------------------------------------------------------ slope detector
 * CS carries C dV/dt of VDDA into the diode MA, biased at I0. FR falls
 * once MA carries 1.5 I0 and FF rises once it carries 0.5 I0, so about
-* 1 mV/us either way. R is tied to NB, whose diode has MA's current
-* density, until RUN_H and the level are both high. The core overshoots
+* 1 mV/us either way. Every source is a stack of one PMOS unit off PG and
+* every NMOS a count of one unit, so each ratio is a count and holds over
+* corners. The flag sources run at 7.5 and 10 I0, so a 0.5 V/us edge swings
+* a flag within a few hundred ns. R is tied to NB, whose fingers carry
+* I0 each, until RUN_H and the level are both high. The core overshoots
 * as it starts, and R then follows NB back down, so it starts at its
 * settled level.
-xcs    VDDA    R       cap_cmim w=45u l=45u                         $ 3 pF, 3 nA at 1 mV/us
-xma    R       R       VSS     VSS     sg13_hv_nmos w=1u    l=10u   $ diode at I0, the density of xnd
-xmb    FR      R       VSS     VSS     sg13_hv_nmos w=0.7u  l=10u   $ two thirds of xma
-xmc    FF      R       VSS     VSS     sg13_hv_nmos w=20u   l=10u ng=4  $ twenty times xma, against ten times I0
-xs0a   S0A     PG      VDDA    VDDA    sg13_hv_pmos w=0.15u l=10u   $ I0, about 5.5 nA in three
-xs0b   S0B     PG      S0A     VDDA    sg13_hv_pmos w=0.15u l=10u   $ as xs0a
-xs0c   R       PG      S0B     VDDA    sg13_hv_pmos w=0.15u l=10u   $ as xs0a
-xs1a   S1A     PG      VDDA    VDDA    sg13_hv_pmos w=0.15u l=10u   $ as xs0a
-xs1b   S1B     PG      S1A     VDDA    sg13_hv_pmos w=0.15u l=10u   $ as xs0a
-xs1c   FR      PG      S1B     VDDA    sg13_hv_pmos w=0.15u l=10u   $ as xs0a
-xs2a   S2A     PG      VDDA    VDDA    sg13_hv_pmos w=6u    l=10u   $ near ten times xs0a, whose narrow width gives it more than its share
-xs2b   S2B     PG      S2A     VDDA    sg13_hv_pmos w=6u    l=10u   $ as xs2a
-xs2c   FF      PG      S2B     VDDA    sg13_hv_pmos w=6u    l=10u   $ as xs2a
+xcs    VDDA    R       cap_cmim w=48.6u l=48.6u                     $ 3.5 pF, 3.5 nA at 1 mV/us
+xma    R       R       VSS     VSS     sg13_hv_nmos w=1u    l=10u   $ diode, one unit, the finger of xnd
+xmb    FR      R       VSS     VSS     sg13_hv_nmos w=5u    l=10u ng=5  $ five units, against 7.5 I0
+xmc    FF      R       VSS     VSS     sg13_hv_nmos w=20u   l=10u ng=20 $ twenty units, against 10 I0
+xs0a   S0A     PG      VDDA    VDDA    sg13_hv_pmos w=0.5u  l=10u   $ I0, five units in series, 6 nA like a finger of xnd
+xs0b   S0B     PG      S0A     VDDA    sg13_hv_pmos w=0.5u  l=10u   $ as xs0a
+xs0c   S0C     PG      S0B     VDDA    sg13_hv_pmos w=0.5u  l=10u   $ as xs0a
+xs0d   S0D     PG      S0C     VDDA    sg13_hv_pmos w=0.5u  l=10u   $ as xs0a
+xs0e   R       PG      S0D     VDDA    sg13_hv_pmos w=0.5u  l=10u   $ as xs0a
+xs1a   S1A     PG      VDDA    VDDA    sg13_hv_pmos w=1.5u  l=10u ng=3  $ 7.5 I0, three units wide and two long
+xs1b   FR      PG      S1A     VDDA    sg13_hv_pmos w=1.5u  l=10u ng=3  $ as xs1a
+xs2    FF      PG      VDDA    VDDA    sg13_hv_pmos w=1u    l=10u ng=2  $ 10 I0, two units
 xsp    R       ENB     NB      VSS     sg13_hv_nmos w=0.3u  l=0.5u  $ switch, ties R to NB until RUN_H
 xsl    R       LVB     NB      VSS     sg13_hv_nmos w=0.3u  l=0.5u  $ switch, and while the level is low
-xcfr   FR      VSS     cap_cmim w=3u l=3u                           $ 14 fF
-xcff   FF      VSS     cap_cmim w=1.5u l=1.5u                       $ 3 fF
 
 *------------------------------------------------------------------ power-down
 xo1    PG      REL_H   VDDA    VDDA    sg13_hv_pmos w=0.5u  l=0.5u  $ small, it only holds a gate line at a rail
@@ -145,17 +145,17 @@ xo7    FF      REL_H   VDDA    VDDA    sg13_hv_pmos w=0.5u  l=0.5u  $ as xo1, fa
 * falling. Y falls with G, EN and VDDA not rising.
 xg1    G1      LVB     VDDA    VDDA    sg13_hv_pmos w=0.3u  l=10u   $ NOR, long, a slow input crossing draws little
 xg2    G2      KS      G1      VDDA    sg13_hv_pmos w=0.3u  l=10u   $ as xg1
-xg3    G       FF      G2      VDDA    sg13_hv_pmos w=0.3u  l=10u   $ as xg1
+xg3    G       FF      G2      VDDA    sg13_hv_pmos w=0.3u  l=0.5u  $ short, FF carries tens of nA and swings fast
 xg4    G       LVB     VSS     VSS     sg13_hv_nmos w=0.3u  l=10u   $ as xg1
 xg5    G       KS      VSS     VSS     sg13_hv_nmos w=0.3u  l=10u   $ as xg1
-xg6    G       FF      VSS     VSS     sg13_hv_nmos w=0.3u  l=10u   $ as xg1
+xg6    G       FF      VSS     VSS     sg13_hv_nmos w=0.3u  l=0.5u  $ as xg3
 xcg    G       VSS     cap_cmim w=1.5u l=1.5u                       $ 3 fF, G starts low
 xy1    Y       G       VDDA    VDDA    sg13_hv_pmos w=0.3u  l=10u   $ NAND, as xg1
 xy2    Y       EN      VDDA    VDDA    sg13_hv_pmos w=0.3u  l=10u   $ as xg1
-xy3    Y       FR      VDDA    VDDA    sg13_hv_pmos w=0.3u  l=10u   $ as xg1
+xy3    Y       FR      VDDA    VDDA    sg13_hv_pmos w=0.3u  l=0.5u  $ as xg3
 xy4    Y       G       Y1      VSS     sg13_hv_nmos w=0.3u  l=10u   $ as xg1
 xy5    Y1      EN      Y2      VSS     sg13_hv_nmos w=0.3u  l=10u   $ as xg1
-xy6    Y2      FR      VSS     VSS     sg13_hv_nmos w=0.3u  l=10u   $ as xg1
+xy6    Y2      FR      VSS     VSS     sg13_hv_nmos w=0.3u  l=0.5u  $ as xg3
 xcy    VDDA    Y       cap_cmim w=1.5u l=1.5u                       $ 3 fF to VDDA, Y starts high
 
 *------------------------------------------------------------------ VDDA-side output

@@ -87,6 +87,7 @@ meas tran aok_hold3  min v(aok)     from=4240u to=4285u
 
 * dip, restart at the corner's VDDA, power-down
 meas tran aok_dip    min v(aok)     from=4290u to=4292u
+meas tran t_dip      when v(aok)=$&vhalf fall=1 from=4290u to=4295u
 meas tran t_ok       when v(aok)=$&vhalf rise=1 from=4450u to=4600u
 meas tran idda_pd    avg i(vsa)     from=4620u to=4650u
 meas tran aok_pd     max v(aok)     from=4605u to=4700u
@@ -99,6 +100,7 @@ let slope_fall_mv_per_us = 5e-3*(t_slope_f*1e6 - 3690)
 compose slope_a values slope_rise_mv_per_us slope_fall_mv_per_us
 let slope_mv_per_us      = vecmax(slope_a)
 let start_us             = t_ok*1e6 - 4450
+let dip_us               = t_dip*1e6 - 4290
 compose low_a values aok_ramp aok_dip aok_pd
 let aok_low_mv           = vecmax(low_a)*1e3
 compose high_a values aok_hold aok_hold2 aok_hold3
@@ -106,7 +108,7 @@ let aok_high_v           = vecmin(high_a)
 let idda_rel_ua          = abs(idda_rel)*1e6
 let idda_pd_na           = abs(idda_pd)*1e9
 print rising_trip_v falling_trip_v hysteresis_mv
-print slope_rise_mv_per_us slope_fall_mv_per_us slope_mv_per_us start_us
+print slope_rise_mv_per_us slope_fall_mv_per_us slope_mv_per_us start_us dip_us
 print aok_low_mv aok_high_v idda_rel_ua idda_pd_na
 .endc
 .end
