@@ -108,8 +108,9 @@ xi2    LVB     LV      VSS     VSS     sg13_hv_nmos w=0.3u  l=10u   $ as xi1
 
 *------------------------------------------------------------------ slope detector
 * CS carries C dV/dt of VDDA into the diode MA, biased at I0. FR falls
-* once MA carries 1.5 I0 and FF rises once it carries 0.5 I0, so about
-* 1 mV/us either way. Every source is a stack of one PMOS unit off PG and
+* once MA carries 1.5 I0 and FF rises once it carries 0.56 I0, so about
+* 1 mV/us either way. FF's point sits above half, because the falling
+* threshold came out a fifth higher than the rising one at one half. Every source is a stack of one PMOS unit off PG and
 * every NMOS a count of one unit, so each ratio is a count and holds over
 * corners. The flag sources run at 7.5 and 10 I0, so a 0.5 V/us edge swings
 * a flag within a few hundred ns. R is tied to NB, whose fingers carry
@@ -119,7 +120,7 @@ xi2    LVB     LV      VSS     VSS     sg13_hv_nmos w=0.3u  l=10u   $ as xi1
 xcs    VDDA    R       cap_cmim w=48.6u l=48.6u                     $ 3.5 pF, 3.5 nA at 1 mV/us
 xma    R       R       VSS     VSS     sg13_hv_nmos w=1u    l=10u   $ diode, one unit, the finger of xnd
 xmb    FR      R       VSS     VSS     sg13_hv_nmos w=5u    l=10u ng=5  $ five units, against 7.5 I0
-xmc    FF      R       VSS     VSS     sg13_hv_nmos w=20u   l=10u ng=20 $ twenty units, against 10 I0
+xmc    FF      R       VSS     VSS     sg13_hv_nmos w=18u   l=10u ng=18 $ eighteen units, against 10 I0
 xs0a   S0A     PG      VDDA    VDDA    sg13_hv_pmos w=0.5u  l=10u   $ I0, five units in series, 6 nA like a finger of xnd
 xs0b   S0B     PG      S0A     VDDA    sg13_hv_pmos w=0.5u  l=10u   $ as xs0a
 xs0c   S0C     PG      S0B     VDDA    sg13_hv_pmos w=0.5u  l=10u   $ as xs0a

@@ -7,6 +7,10 @@ mvx_aok block testbench
 
 .csparam vdda_v={vdd} vdd_v={vdd_dig}
 
+* The macro's trtol. At the default of 7 the steps grew to 2 us, and the
+* run stalled where a flag crossed a gate (sf_cold, ff_hot).
+.options trtol=1
+
 *------------------------------------------------------------------ supplies
 * VDD comes up first. VDDA ramps from 0 V at 10 mV/us with the monitor
 * released, then sweeps 2.6 to 3.1 V and back at 0.4 mV/us for the trips.
