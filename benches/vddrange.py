@@ -16,12 +16,13 @@ DIP_BASE = 3.3
 COUNT_DIP = 2.6
 READY_DIP = 2.8
 HELD = 2.9
+FLAT = 0.25e-3
 
 # READY's fall is timed from VDDA crossing this level, the highest falling
 # trip that the supply monitor's budget allows
 TRIP = 2.97
 
-#------------------------------------------------------------------ rates and spans, us
+#------------------------------------------------------------------ rates, V/us, and spans, us
 FAST_SLOPE = 10e-3
 SLOW_SLOPE = 1e-3
 DIP_EDGE = 1.0
@@ -32,20 +33,21 @@ HOLD = 110.0
 EN_GAP = 5.0
 SETTLED_US = 170.0
 SETTLE_SPAN = 10.0
-FLAT = 0.25e-3
 
 #------------------------------------------------------------------ cases, us
 # The dips after READY start this far after a CLK rising edge
 DIP_PHASES = (("early", 0.1), ("late", 0.6))
 DIP_SPAN = 95.0
 
-# The dips of the settling count start this far after START falls
+# The dips of the settling count start this far after START falls, in a
+# reading that EN holds for the span given
 COUNT_DIPS = (("count10", 10.0, 140.0), ("count36", 36.0, 150.0))
 
-# Point budgets, about three times a clean run's points
+# Point budgets, about three times a clean run's points (12400 and 20848 at
+# ss_cold and 58901 at ff_hot, the most over the corners in signoff sim)
 POINTS_DIPS = 40000
 POINTS_COUNT = 60000
-POINTS_RAMPS = 150000
+POINTS_RAMPS = 180000
 
 
 def pwl(points):
