@@ -14,7 +14,7 @@ mvx_aok block testbench
 *------------------------------------------------------------------ supplies
 * VDD comes up first. VDDA ramps from 0 V at 10 mV/us with the monitor
 * released, then sweeps 2.6 to 3.1 V and back at 0.4 mV/us for the trips.
-* From 3.0 V it then rises 0.4 V on a ramp that speeds up by 5 mV/us each
+* From 3.0 V it then rises 0.625 V on a ramp that speeds up by 5 mV/us each
 * ms, holds, and falls the same way, which finds the slope threshold in
 * each direction. A 200 mV dip at 0.5 V/us follows, then a restart and
 * power-down at the corner's VDDA.
@@ -22,8 +22,8 @@ vddd   vddd   0      pwl(0 0  1u 0  2u {vdd_dig})
 vbase  base   0      pwl(0 0  5u 0  265u 2.6  1515u 3.1  1600u 3.1  2850u 2.6  2890u 3.0
 +                            4290u 3.0  4290.4u 2.8  4290.8u 3.0  4300u 3.0  4310u {vdd}
 +                            4660u {vdd}  4670u 0)
-bvdda  vdda   0      v = v(base) + 2.5e6*pow(min(max(time-3090e-6, 0), 400e-6), 2)
-+                            - 2.5e6*pow(min(max(time-3690e-6, 0), 400e-6), 2)
+bvdda  vdda   0      v = v(base) + 2.5e6*pow(min(max(time-3090e-6, 0), 500e-6), 2)
++                            - 2.5e6*pow(min(max(time-3690e-6, 0), 500e-6), 2)
 vsa    vdda   vcell  0
 vsd    vddd   dcell  0
 
@@ -84,27 +84,43 @@ meas tran idda_rel   avg i(vsa)     from=3040u to=3085u
 meas tran aok_hold   min v(aok)     from=3040u to=3085u
 
 * accelerating ramps, rate 5 mV/us per ms from their start
-meas tran t_slope_r  when v(aok)=$&vhalf fall=1 from=3090u to=3490u
 meas tran aok_hold2  min v(aok)     from=3640u to=3685u
-meas tran t_slope_f  when v(aok)=$&vhalf fall=1 from=3690u to=4090u
 meas tran aok_hold3  min v(aok)     from=4240u to=4285u
 
 * dip, restart at the corner's VDDA, power-down
 meas tran aok_dip    min v(aok)     from=4290u to=4292u
-meas tran t_dip      when v(aok)=$&vhalf fall=1 from=4290u to=4295u
 meas tran t_ok       when v(aok)=$&vhalf rise=1 from=4450u to=4600u
 meas tran idda_pd    avg i(vsa)     from=4620u to=4650u
 meas tran aok_pd     max v(aok)     from=4605u to=4700u
 
+* A slope or dip edge is timed only where OK was high before it, so that
+* an OK still low from the step before leaves the trips' figures standing
+if aok_hold > vhalf
+  meas tran t_slope_r  when v(aok)=$&vhalf fall=1 from=3090u to=3590u
+  let slope_rise_mv_per_us = 5e-3*(t_slope_r*1e6 - 3090)
+  print slope_rise_mv_per_us
+else
+  echo "note: OK low before the rising ramp, its slope threshold not timed"
+end
+if aok_hold2 > vhalf
+  meas tran t_slope_f  when v(aok)=$&vhalf fall=1 from=3690u to=4190u
+  let slope_fall_mv_per_us = 5e-3*(t_slope_f*1e6 - 3690)
+  print slope_fall_mv_per_us
+else
+  echo "note: OK low before the falling ramp, its slope threshold not timed"
+end
+if aok_hold3 > vhalf
+  meas tran t_dip      when v(aok)=$&vhalf fall=1 from=4290u to=4295u
+  let dip_us = t_dip*1e6 - 4290
+  print dip_us
+else
+  echo "note: OK low before the dip, its catch not timed"
+end
+
 let rising_trip_v        = rise_trip
 let falling_trip_v       = fall_trip
 let hysteresis_mv        = (rise_trip - fall_trip)*1e3
-let slope_rise_mv_per_us = 5e-3*(t_slope_r*1e6 - 3090)
-let slope_fall_mv_per_us = 5e-3*(t_slope_f*1e6 - 3690)
-compose slope_a values slope_rise_mv_per_us slope_fall_mv_per_us
-let slope_mv_per_us      = vecmax(slope_a)
 let start_us             = t_ok*1e6 - 4450
-let dip_us               = t_dip*1e6 - 4290
 compose low_a values aok_ramp aok_dip aok_pd
 let aok_low_mv           = vecmax(low_a)*1e3
 compose high_a values aok_hold aok_hold2 aok_hold3
@@ -112,7 +128,7 @@ let aok_high_v           = vecmin(high_a)
 let idda_rel_ua          = abs(idda_rel)*1e6
 let idda_pd_na           = abs(idda_pd)*1e9
 print rising_trip_v falling_trip_v hysteresis_mv
-print slope_rise_mv_per_us slope_fall_mv_per_us slope_mv_per_us start_us dip_us
+print start_us
 print aok_low_mv aok_high_v idda_rel_ua idda_pd_na
 .endc
 .end
