@@ -101,9 +101,10 @@ linearity:
 	$(PYTHON) model/linearity.py build/signoff/majvtx/spec/model "$$(head -1 build/results.commit)" doc/linearity
 
 # The model's parameter files in model/params, from the five corners of
-# bench model in the last sign-off run
+# benches model and monitor in the last sign-off run
 model-params:
-	$(PYTHON) model/params.py "$$(head -1 build/results.commit)" build/signoff/majvtx/spec/model
+	$(PYTHON) model/params.py "$$(head -1 build/results.commit)" build/signoff/majvtx/spec/monitor \
+	  build/signoff/majvtx/spec/model
 
 # Each block's shortest bench at the crossings of the specification's
 # ranges, outside CI; the logs are the record for doc/results.md.

@@ -64,9 +64,9 @@ PARAMETERS = ("VOS_V", "GAIN", "K_VDDA", "VDDA_NOM_V", "SLOPE_N", "TEMP_C", "T_O
               "SLOPE_MV_US")
 
 # The supply monitor's trips and slope threshold are not measured by these
-# runs. Every corner's file carries these placeholders until they are.
+# runs. model/params.py replaces these stand-ins with bench monitor's figures.
 MONITOR = {"VDDA_RISE_V": 2.88, "VDDA_FALL_V": 2.84, "SLOPE_MV_US": 1.0}
-MONITOR_SOURCE = "placeholders, not measured at this corner"
+MONITOR_SOURCE = "stand-ins, not measured by this bench"
 
 
 def vfbo(shift_mv):

@@ -2,14 +2,17 @@
 # params.py  the model's corner files from bench model's runs
 #----------------------------------------------------------------------
 """Copies the parameter file that bench model wrote at each of the five
-corners into model/params/CORNER.txt, adding a line that names the commit.
+corners into model/params/CORNER.txt, adding a line that names the commit,
+and takes the supply monitor's trips and slope threshold from bench monitor.
 
-    python3 model/params.py COMMIT FOLDER [FOLDER ...]
+    python3 model/params.py COMMIT MONITOR FOLDER [FOLDER ...]
 
-Each FOLDER is a run's spec/model folder, with one folder a corner, so the
-corners may come from one sign-off run or from one signoff sim run each.
+MONITOR is a run's spec/monitor folder and each FOLDER a run's spec/model
+folder, with one folder a corner, so the corners may come from one sign-off
+run or from one signoff sim run each.
 """
 import os
+import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -26,11 +29,28 @@ def find(folders, corner):
     return found[0]
 
 
+def monitor(folder, corner):
+    """Trips and the mean of both slope thresholds from bench monitor's log."""
+    path = os.path.join(folder, corner, "run.log")
+    if not os.path.isfile(path):
+        raise SystemExit(f"missing {path}")
+    with open(path) as handle:
+        found = dict(re.findall(r"^(\w+)\s+=\s+(\S+)$", handle.read(), re.M))
+    names = ("rising_trip_v", "falling_trip_v", "slope_rise_mv_per_us", "slope_fall_mv_per_us")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SystemExit(f"{path} lacks {', '.join(missing)}")
+    value = {name: float(found[name]) for name in names}
+    return {"VDDA_RISE_V": value["rising_trip_v"], "VDDA_FALL_V": value["falling_trip_v"],
+            "SLOPE_MV_US": (value["slope_rise_mv_per_us"] + value["slope_fall_mv_per_us"]) / 2}
+
+
 def main():
-    if len(sys.argv) < 3:
+    if len(sys.argv) < 4:
         raise SystemExit(__doc__)
-    commit, folders = sys.argv[1], sys.argv[2:]
+    commit, monitor_folder, folders = sys.argv[1], sys.argv[2], sys.argv[3:]
     sources = {corner: find(folders, corner) for corner in CORNERS}
+    trips = {corner: monitor(monitor_folder, corner) for corner in CORNERS}
 
     os.makedirs(TARGET, exist_ok=True)
     for corner, source in sources.items():
@@ -38,9 +58,12 @@ def main():
             lines = handle.readlines()
         if not lines or not lines[0].startswith(GENERATOR):
             raise SystemExit(f"{source} is not a file of bench model")
-        note = f"# copied by model/params.py from bench model's run at {corner} on commit {commit}\n"
+        note = (f"# copied by model/params.py from bench model's run at {corner} on commit {commit},\n"
+                f"# VDDA_RISE_V, VDDA_FALL_V and SLOPE_MV_US (the mean of both directions) from bench monitor's run there\n")
+        body = [line for line in lines[1:] if not line.startswith(("# VDDA_RISE_V", *trips[corner]))]
+        extra = [f"{name:<13} = {value:.6g}\n" for name, value in trips[corner].items()]
         with open(os.path.join(TARGET, corner + ".txt"), "w") as handle:
-            handle.writelines([lines[0], note] + lines[1:])
+            handle.writelines([lines[0], note] + body + extra)
         print(f"{corner}: {source}")
 
 
