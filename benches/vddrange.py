@@ -173,11 +173,12 @@ def ramps_run(corner):
 
 #------------------------------------------------------------------ figures
 
-def case_figures(corner, data, begin_us, end_us):
+def case_figures(corner, data, begin_us, end_us, reference=None):
     """READY's rises against the settled VDDA - VOUT, and the lowest VDDA with READY high.
 
     The settled value is the mean of the case's last 10 us, which must be
-    flat within 0.25 mV.
+    flat within 0.25 mV. Where VDDA at READY differs from VDDA at the case's
+    end, reference(VDDA) gives the settled value at the VDDA of READY.
     """
     time = data["time"]
     half = corner.vdd / 2
@@ -201,11 +202,30 @@ def case_figures(corner, data, begin_us, end_us):
     for k in index:
         fraction = (half - data["v(ready)"][k - 1]) / (data["v(ready)"][k] - data["v(ready)"][k - 1])
         at_ready = difference[k - 1] + fraction * (difference[k] - difference[k - 1])
-        errors.append(abs(at_ready - settled))
+        vdda = data["v(vdda)"][k - 1] + fraction * (data["v(vdda)"][k] - data["v(vdda)"][k - 1])
+        errors.append(abs(at_ready - (settled if reference is None else reference(vdda))))
     if errors:
         result["ready_error_mv"] = 1e3 * max(errors)
         result["ready_rises_n"] = float(len(errors))
     return result
+
+
+def settled_value(data, begin_us, end_us):
+    """Mean VDDA - VOUT over a case's last 10 us."""
+    time = data["time"]
+    tail = (time >= 1e-6 * (end_us - SETTLE_SPAN)) & (time <= 1e-6 * end_us)
+    return float(np.mean((data["v(vdda)"] - data["v(vout)"])[tail]))
+
+
+def ramp_coefficient(corner, data, cases):
+    """d(VDDA - VOUT)/dVDDA on the slow ramp with READY high, 0 where READY rose at its top."""
+    begin, end = [(begin, end) for label, begin, end in cases if label == "ramp_slow"][0]
+    time, vdda = data["time"], data["v(vdda)"]
+    on_ramp = ((time >= 1e-6 * begin) & (time <= 1e-6 * end) & (data["v(ready)"] > corner.vdd / 2)
+               & (vdda < corner.vdda - 0.005))
+    if np.ptp(vdda[on_ramp], initial=0.0) < 0.02:
+        return 0.0
+    return float(np.polyfit(vdda[on_ramp], (vdda - data["v(vout)"])[on_ramp], 1)[0])
 
 
 def ready_fall(corner, data, begin_us, end_us):
@@ -239,9 +259,16 @@ def measure(corner):
     for label, begin, end in cases:
         runs[label] = case_figures(corner, data, begin, end)
 
+    # A READY that rises on the slow ramp below the corner's VDDA is judged
+    # against the settled value at its own VDDA. The reading's VDDA
+    # coefficient is the slope of VDDA - VOUT against VDDA along the rest of
+    # that ramp with READY high, where the ramp's lag is constant.
     data, cases = ramps_run(corner)
+    coefficient = ramp_coefficient(corner, data, cases)
+    end_value = settled_value(data, *[(begin, end) for label, begin, end in cases if label == "ramp_slow"][0])
+    reference = lambda vdda: end_value - coefficient * (corner.vdda - vdda)
     for label, begin, end in cases:
-        runs[label] = case_figures(corner, data, begin, end)
+        runs[label] = case_figures(corner, data, begin, end, None if label == "held" else reference)
 
     errors = [run["ready_error_mv"] for run in runs.values() if "ready_error_mv" in run]
     lows = [run["vdda_ready_min_v"] for run in runs.values() if "vdda_ready_min_v" in run]
@@ -251,6 +278,7 @@ def measure(corner):
     bench.emit("vdda_ready_min_v", min(lows))
     bench.emit("ready_fall_us", max(run["ready_fall_us"] for run in runs.values() if "ready_fall_us" in run))
     bench.emit("count_offset_us", offset)
+    bench.emit("vdda_coefficient_mv_per_v", 1e3 * coefficient)
     bench.emit_runs(runs)
 
 

@@ -315,6 +315,25 @@ or run that covers it.
        kick_after_ready_us); bench wakeup's idd_active_ua and idd_pd_na; the seq bench's case i;
        the block deck of mvx_vddok at the five corners for the margin (rel_margin_mv); make
        figures for noise, vddup, supply and vddphase.
+   * - RV22
+     - ANALOG_OK tripped far below VDDA's range. The VGS-stack detector rose at 2.41 to 2.81 V
+       over corners and mismatch and fell 90 to 160 mV lower, so READY rose with VDDA at 2.6 V
+       and VOUT 729 mV off, rose on a 10 mV/us ramp with VDDA - VOUT 4.95 mV off, and stayed
+       high through a dip to 2.8 V with VDDA - VOUT up to 288 mV off. ANALOG_OK also pulsed high
+       at 2.08 V on a ramp from 0 V.
+     - high
+     - mvx_aok became a supply monitor: a bandgap core on the vertical PNP, an rhigh divider
+       switched off in power-down, a comparator with about 40 mV of hysteresis, and a slope
+       detector (3.5 pF into a diode, with a current window of equal units) that holds
+       ANALOG_OK low while VDDA moves faster than about 1 mV/us either way. READY now falls at
+       once with ANALOG_OK and sets only through the synchroniser. The lowest VDDA at which a
+       reading holds within 1 mV on a 1 mV/us fall was measured first, 2.797 V at the crossing
+       ff_wcs (2.763 V over the five corners), and is the lower bound of both trips.
+     - Bench vddrange at every corner with the project's rows ready_error, vdda_ready_min and
+       ready_fall; bench monitor (the cell's block deck) with rows monitor_rise and
+       monitor_fall at every corner and on 10 mismatch samples at ff_hot; the planted fault
+       monitor_divider_long, caught by row monitor_fall; the sequencer's testbench and reset
+       test, and the seq bench's cases of the model's trips and slope term.
    * - RV23
      - The start-up comparator had no hysteresis and KS waited at VSS, so RUN_H rose at the
        release, fell and rose again in every wake-up, ANALOG_OK pulsed for 0.3 to 0.5 us, and with
@@ -327,6 +346,16 @@ or run that covers it.
      - The project's row startup_once on bench startup at every corner: RUN_H rises exactly once
        in each start (cold, restart, and after GC is pulled up). Point budgets end bench
        startup's transients by count.
+   * - RV24
+     - The detector's block deck was biased by a 20 nA stand-in, so its thresholds differed
+       from the macro's by up to 134 mV, and about 1 in 60 of its mismatch runs stopped with
+       "timestep too small".
+     - medium
+     - The monitor runs from its own bandgap core, so its trips do not depend on the
+       reference's current. The deck runs at the macro's truncation tolerance, and the PNP
+       emitters carry 14 fF each (design failure notes, section 44).
+     - Bench monitor at the five corners and 10 samples at ff_hot in the sign-off. One of those
+       samples still stops at the deck's second release (signoff/pending).
 
 4 Departures from the plan
 ==========================

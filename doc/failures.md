@@ -497,3 +497,42 @@ same commit, where it had stopped at ss_cold_high on commit ac7c965. The trigger
 hundreds of microseconds at a fraction of a nanoampere by design, to keep the power-down charge
 small, so the flip itself is not changed in this release. The case stays open in signoff/pending,
 and bench vddphase has no figures at sf_cold.
+
+## 43 A false OK after a ramp from 0 V
+
+In the first scratch block deck of the supply monitor at tt, the bandgap core sat near a tenth of
+its current (VBG about 0.56 V) during a 10 mV/us VDDA ramp from 0 V, and as it restarted at the
+ramp's end VBG passed below the divider's tap, so the monitor gave OK at 2.62 V. An NMOS input
+pair had the same effect while VBG overshot to 3.2 V at the start, because its output could not
+fall below the tail. The comparator now has a PMOS pair, so a high VBG reads as a low level, and
+the start-up node's pull-down is a long device, so a copy of IB kicks the core again and holds
+the output low while the core carries less than 40 % of its current.
+
+## 44 The PNP emitters stalled the monitor's deck
+
+The block deck of the supply monitor stopped with "timestep too small" at xq1 in power-down (tt),
+because the PNP emitters carry only a few femtofarads, and at sf_cold at 3423 us with the time
+step at 2.5e-18 s while a slope flag crossed the long input of the output NAND. 14 fF on each
+emitter, short gates on the flag inputs and the macro's truncation tolerance of 1 in the deck
+made the five corners run. One of ten mismatch samples at ff_hot (seed 0, sample 5) still stops
+at the deck's second release (4400 us, node xdut.k2); vntol=1e-5 moved such a stall to another
+sample and was not kept. It stays in signoff/pending.
+
+## 45 The slope window moved with the corner
+
+The first slope detector set its window with 0.15 um wide current sources against 6 um ones, so
+the narrow-width effect moved the ratio with the corner: at fs_hot the falling flag fired on the
+0.4 mV/us sweep and stuck, at ff_hot OK stayed low with VDDA still, and at ss_cold a 200 mV dip at
+0.5 V/us was missed because the flag was charged by about 5 nA into 45 fF. The window is now built
+of one PMOS unit and one NMOS unit, every ratio a count of units, with the flag sources at 7.5 and
+10 times I0 and short gates on the flag inputs. The thresholds are 0.67 to 1.64 mV/us over the
+five corners and the dip is caught within 0.31 to 0.43 us.
+
+## 46 The READY error counted the reading's own VDDA coefficient
+
+Bench vddrange first compared VDDA - VOUT at each READY rise with its value settled at the end of
+the case. On the 1 mV/us ramp at ff_hot, READY rose with VDDA at 2.966 V, and the ramp went on to
+3.6 V, so the comparison took in the reading's VDDA coefficient (4.3 mV/V) over 0.63 V and gave
+2.37 mV. A READY on a ramp is now judged against the settled value at its own VDDA: the value at
+the ramp's end less the coefficient, fitted along the rest of the slow ramp with READY high, times
+the VDDA still to come. The same data give 0.36 mV, of which the ramp's lag is most.
