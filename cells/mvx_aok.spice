@@ -83,6 +83,12 @@ xkc    K1      KS      K2      VSS     sg13_hv_nmos w=0.15u l=10u   $ as xka
 xkd    K2      KS      K3      VSS     sg13_hv_nmos w=0.15u l=10u   $ as xka
 xke    K3      KS      K4      VSS     sg13_hv_nmos w=0.15u l=10u   $ as xka
 xkb    K4      REL_H   VSS     VSS     sg13_hv_nmos w=0.3u  l=0.5u  $ switch, no kick in power-down
+* The kick stack's inner nodes float once xkb opens at power-down, and with
+* only junction on them the step collapsed there (ff_hot mismatch)
+xck1   K1      VSS     cap_cmim w=1.5u l=1.5u                       $ 3 fF
+xck2   K2      VSS     cap_cmim w=1.5u l=1.5u                       $ 3 fF
+xck3   K3      VSS     cap_cmim w=1.5u l=1.5u                       $ 3 fF
+xck4   K4      VSS     cap_cmim w=1.5u l=1.5u                       $ 3 fF
 
 *------------------------------------------------------------------ divider
 * RH is shorted while the level is low, which raises the rising trip

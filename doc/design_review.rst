@@ -353,9 +353,10 @@ or run that covers it.
      - medium
      - The monitor runs from its own bandgap core, so its trips do not depend on the
        reference's current. The deck runs at the macro's truncation tolerance, and the PNP
-       emitters carry 14 fF each (design failure notes, section 44).
-     - Bench monitor at the five corners and 10 samples at ff_hot in the sign-off. One of those
-       samples still stops at the deck's second release (signoff/pending).
+       emitters and the kick stack's inner nodes carry small capacitors (design failure notes,
+       section 44).
+     - Bench monitor at the five corners and 10 samples at ff_hot in the sign-off, each in one
+       attempt.
 
 4 Departures from the plan
 ==========================

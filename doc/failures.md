@@ -514,9 +514,10 @@ The block deck of the supply monitor stopped with "timestep too small" at xq1 in
 because the PNP emitters carry only a few femtofarads, and at sf_cold at 3423 us with the time
 step at 2.5e-18 s while a slope flag crossed the long input of the output NAND. 14 fF on each
 emitter, short gates on the flag inputs and the macro's truncation tolerance of 1 in the deck
-made the five corners run. One of ten mismatch samples at ff_hot (seed 0, sample 5) still stops
-at the deck's second release (4400 us, node xdut.k2); vntol=1e-5 moved such a stall to another
-sample and was not kept. It stays in signoff/pending.
+made the five corners run. One of ten mismatch samples at ff_hot (seed 0, sample 5) then still
+stopped at the deck's second release (4400 us, node xdut.k2), where the kick stack's inner nodes
+float as its switch opens; vntol=1e-5 had only moved such a stall to another sample. 3 fF on each
+of those four nodes let all ten samples run (signoff sim of bench monitor, ff_hot, seed 0).
 
 ## 45 The slope window moved with the corner
 
