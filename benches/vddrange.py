@@ -223,7 +223,7 @@ def ramp_coefficient(corner, data, cases):
     time, vdda = data["time"], data["v(vdda)"]
     on_ramp = ((time >= 1e-6 * begin) & (time <= 1e-6 * end) & (data["v(ready)"] > corner.vdd / 2)
                & (vdda < corner.vdda - 0.005))
-    if np.ptp(vdda[on_ramp], initial=0.0) < 0.02:
+    if np.count_nonzero(on_ramp) < 2 or np.ptp(vdda[on_ramp]) < 0.02:
         return 0.0
     return float(np.polyfit(vdda[on_ramp], (vdda - data["v(vout)"])[on_ramp], 1)[0])
 

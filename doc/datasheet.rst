@@ -367,6 +367,92 @@ below is bench supply at tt from make sim on commit 0398601, drawn by doc/plots.
      - 6.26 us
      - -0.24 mV
 
+4.6 Supply range
+----------------
+
+mvx_aok holds ANALOG_OK, and with it READY, low unless VDDA is inside its range and still. Its
+supply monitor compares VDDA, divided by an rhigh divider that is off in power-down, with a
+bandgap core on the vertical PNP, through a comparator whose hysteresis is a step of the divider.
+A slope detector (3.5 pF from VDDA into a diode at a few nanoamperes, with a current window built
+of equal units) holds the output low while VDDA moves faster than about 1 mV/us either way, so
+the settling count starts only on a still supply and a fast dip is caught at any level. The core
+starts at each release, and a start-up check holds the output low while it carries less than 40 %
+of its current. ANALOG_OK is the monitor's output and the reference's RUN_H, shifted to VDD with no
+latch. The monitor draws 0.66 to 1.62 uA from VDDA while released and under 1 nA in power-down.
+
+Both trips lie between the lowest VDDA at which a reading holds within 1 mV and 2.97 V, so the
+macro reads from 3.0 V. That lowest VDDA was measured with the macro settled at 3.0 V and VDDA
+falling at 1 mV/us: 2.797 V at the crossing ff_wcs and 2.763 V over the five corners (scratch
+bench on wakeup's deck, signoff sim on commit 0398601). The table gives the monitor's figures
+from its block deck (bench monitor, signoff sim at the five corners on commit 325b92c, schematic):
+both trips on a 0.4 mV/us sweep, the slope thresholds on a ramp that speeds up by 5 mV/us each
+millisecond, and the time from release to OK. On 10 mismatch samples at ff_hot, the corner of the
+highest trips, the rising trip was 2.901 to 2.932 V and the falling trip 2.862 to 2.893 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - rising trip
+     - falling trip
+     - hysteresis
+     - slope, rising
+     - slope, falling
+     - release to OK
+     - current
+   * - tt
+     - 2.898 V
+     - 2.856 V
+     - 43 mV
+     - 0.93 mV/us
+     - 1.02 mV/us
+     - 12.4 us
+     - 0.98 uA
+   * - ss_cold
+     - 2.885 V
+     - 2.839 V
+     - 46 mV
+     - 0.67 mV/us
+     - 0.77 mV/us
+     - 20.5 us
+     - 0.66 uA
+   * - ff_hot
+     - 2.916 V
+     - 2.877 V
+     - 39 mV
+     - 1.56 mV/us
+     - 1.64 mV/us
+     - 8.2 us
+     - 1.62 uA
+   * - sf_cold
+     - 2.898 V
+     - 2.854 V
+     - 44 mV
+     - 0.79 mV/us
+     - 0.89 mV/us
+     - 11.5 us
+     - 0.82 uA
+   * - fs_hot
+     - 2.898 V
+     - 2.857 V
+     - 41 mV
+     - 1.14 mV/us
+     - 1.23 mV/us
+     - 15.7 us
+     - 1.22 uA
+
+A 200 mV dip at 0.5 V/us pulls ANALOG_OK low within 0.31 to 0.43 us, and READY falls with it.
+Bench vddrange runs the whole macro through ramps from 2.4 V at 10 and 1 mV/us, dips to 2.6 V
+10 and 36 us into the count, dips to 2.8 V after READY at two CLK phases and a wake-up with VDDA
+held at 2.9 V, each from a settled reading, and its rows ready_error, vdda_ready_min and
+ready_fall are in section 5. READY either stays low or rises with VDDA - VOUT within 1 mV of its
+settled value at that VDDA. With VDDA held between the trips, READY rises where the rising trip
+lies below that VDDA, as at 2.9 V at tt.
+
+After VDDA has fallen for hundreds of microseconds faster than the slope threshold, the slope
+detector's node recovers at about 1 mV/us, so ANALOG_OK stays low for up to 170 us after VDDA
+stops (ss_cold, after a 0.4 V fall). READY is then late, never early (section 12).
+
 5 Characteristics
 =================
 
