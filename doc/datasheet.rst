@@ -161,13 +161,12 @@ amplifier's output stage off and pulls the amplifier's bias on, so that the loop
 the gate down by \|VT\| when START ends.
 
 START stays high until the analog part reports that it runs. mvx_aok drives the sequencer's input
-ANALOG_OK high while VDDA is above its detector's threshold and the reference's comparator sees
-the reference running, and brings that signal down to VDD level. ANALOG_OK passes its own two-flop
+ANALOG_OK high while its supply monitor sees VDDA inside its range and still (section 4.6) and
+the reference's comparator sees the reference running, and brings that signal down to VDD level. ANALOG_OK passes its own two-flop
 synchroniser, and the settling count advances only while the synchronised signal is high. If
 ANALOG_OK is first sampled high on edge k, START falls on edge k + 3 and READY rises on edge
-k + 43. Because the reference is off in power-down, ANALOG_OK rises only after RELEASE, 3.0 us
-later at tt and 2.1 to 5.5 us later over the five corners (bench model, t_ok_us), so READY rises
-47 to 52 us after EN (bench wakeup, fresh and shifted sensor). READY stays high until EN falls or
+k + 43. Because the reference and the monitor are off in power-down, ANALOG_OK rises only after
+RELEASE, TOK_TEXT READY stays high until EN falls or
 the analog stops. EN falling returns the macro to power-down at once.
 
 The edges are listed below, counted in CLK rising edges after EN rises, with ANALOG_OK first
@@ -674,6 +673,9 @@ corner, as listed below.
      - the UICM fit and the corner
    * - T_OK_US
      - a run with START held, RELEASE to ANALOG_OK above VDD / 2
+   * - VDDA_RISE_V, VDDA_FALL_V, SLOPE_MV_US
+     - not bench model's: `make model-params` takes the supply monitor's trips and the mean of
+       its two slope thresholds from bench monitor in the same run
    * - T_SETTLE_US
      - the 0 and 300 mV runs with START falling where the sequencer places it, START's fall to
        VOUT within 1 mV, the larger
@@ -852,6 +854,16 @@ cells, and prints its figures as `name = value`. The benches are listed below.
      - whole macro with the sequencer, VDD falling to 0 over 5 us half a cycle after RELEASE,
        START, START's end and READY, and with EN low, after a reading with no loss that gives the
        edges (make figures)
+   * - vddrange
+     - whole macro with the sequencer, three transients that each start from a settled reading:
+       dips to 2.8 V after READY at two CLK phases, dips to 2.6 V 10 and 36 us into the count, and
+       ramps from 2.4 V at 10 and 1 mV/us followed by a wake-up with VDDA held at 2.9 V (rows
+       ready_error, vdda_ready_min, ready_fall)
+   * - monitor
+     - the plain block deck of mvx_aok: VDDA from 0 V at 10 mV/us, a 0.4 mV/us sweep from 2.6 to
+       3.1 V and back for both trips, accelerating ramps for the slope thresholds, a 200 mV dip
+       at 0.5 V/us, a restart and power-down; also on 10 mismatch samples at ff_hot (rows
+       monitor_rise, monitor_fall and their mismatch rows)
 
 Dose is emulated by setting the kit's sg13g2_hv_pmos_vfbo to 0.7201, which shifts every
 sg13_hv_pmos alike by about 0.30 V. The imposed shift is the change of the sensor's fitted \|VT\|.
@@ -887,6 +899,10 @@ fail.
    * - seq_ok_ignored
      - the sequencer counts its settling cycles whatever ANALOG_OK says
      - row vdda_late
+   * - monitor_divider_long
+     - the supply monitor's lower divider arm drawn 2300 um long in place of 2025 um, so both
+       trips fall by about 200 mV
+     - row monitor_fall
    * - uicm_double_is
      - the UICM fit doubles IS
      - test_recovers_is
@@ -934,8 +950,11 @@ every corner (start_us 13.4 to 18.3 us and one rise of RUN_H in each start, the 
 startup_sense_gp_only and startup_release_early are caught by row startup. Outside CI, the power-down case of bench vddphase stopped with "timestep too small" at sf_cold
 (make figures on commit 0398601) as the VDD detector's trigger flipped, so that bench has no
 figures at that corner (design failure notes, section 42). The same case of bench vddloss, which
-had stopped at the crossing ss_cold_high on an earlier release, ran at every crossing on this one. A
-stall of the analog-OK detector's block deck under mismatch, outside CI, is not yet mended. Bench startup also holds the reference at its zero state
+had stopped at the crossing ss_cold_high on an earlier release, ran at every crossing on this one. After
+VDDA has fallen for hundreds of microseconds faster than the supply monitor's slope threshold,
+ANALOG_OK recovers slowly (section 4.6), so READY comes late. ANALOG_OK now clears READY without a
+clock, and no bench drives a low pulse on it shorter than the flops' minimum clear width, which
+could clear READY and leave the count at its end (section 8). Bench startup also holds the reference at its zero state
 until 2 us after START ends, so that the sink comes up with the gate still high, and prints the
 time from letting it go until VOUT is within 1 mV (late_sink_us). The loop recovers at every
 corner, within the range of the other start-up cases.

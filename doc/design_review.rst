@@ -370,6 +370,16 @@ limit or the architecture's blocks.
 
    * - Departure
      - Reason
+   * - The supply monitor's core takes 8 to 20 us from release to OK (block deck, five corners),
+       not the 4 us of the plan, and its slope thresholds spread from 0.67 to 1.64 mV/us.
+     - The time goes into precharging the slope detector's 3.5 pF and into the bandgap core's
+       settling after its kick; a lighter kick sense ended the kick before the slope node was
+       precharged, and ss_cold then never came up. The spread follows the core's PTAT current.
+       READY is later by the difference, within row wakeup, and the slope term still catches
+       every dip and ramp of bench vddrange (design failure notes, sections 43 to 45).
+   * - Bench monitor is mvx_aok's block deck run in the sign-off, not under make blocks only.
+     - Its rows hold the trips at every corner and on mismatch, and the planted fault of the
+       monitor is caught there in seconds, where bench vddrange takes 9 minutes a corner.
    * - mvx_array holds four more units, a replica of the PTAT diode, with its drain on port DR.
      - The output mirrors first hung on the reference loop's own NMOS diode, about 11 pF, and the
        loop took 25 us to settle after its kick. The replica takes them out of the loop

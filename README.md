@@ -162,7 +162,7 @@ The other targets are listed below. `JOBS=N` limits the cores that `signoff sim`
 | `make model-params` | copies bench model's five corner files from the last sign-off run into model/params/ | 1 s |
 | `make crossings` | each block's shortest bench at the five crossings of the specification's ranges | 18 min with JOBS=2, beside other runs (commit 0398601) |
 | `make figures` | the benches with no row (noise, vddup, supply, vddphase) at the five corners, for the datasheet | 17 min with JOBS=2, beside other runs (commit 0398601) |
-| `make blocks` | the plain decks of the level shifter, the sensor switches, the VDD detector and the analog-OK detector at tt | 1 min |
+| `make blocks` | the plain decks of the level shifter, the sensor switches, the VDD detector and the supply monitor at tt | 1 min |
 | `make plots` | the datasheet's curves at tt, from benches wakeup, model and supply | about 5 min |
 
 make test took 28 min 4 s in .ci/run on a clean clone of commit 0398601, with an empty HOME, on
