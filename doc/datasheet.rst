@@ -166,7 +166,9 @@ the reference's comparator sees the reference running, and brings that signal do
 synchroniser, and the settling count advances only while the synchronised signal is high. If
 ANALOG_OK is first sampled high on edge k, START falls on edge k + 3 and READY rises on edge
 k + 43. Because the reference and the monitor are off in power-down, ANALOG_OK rises only after
-RELEASE, TOK_TEXT READY stays high until EN falls or
+RELEASE, 12.4 us later at tt and 8.2 to 20.7 us later over the five corners (bench model,
+t_ok_us), so READY rises 54 to 66 us after EN (bench wakeup, fresh and shifted sensor, in the
+sign-off run named in section 5). READY stays high until EN falls or
 the analog stops. EN falling returns the macro to power-down at once.
 
 The edges are listed below, counted in CLK rising edges after EN rises, with ANALOG_OK first
@@ -206,9 +208,9 @@ to VDDA and a 1 kOhm switch, VOUT is back within 1 mV after the time sample_reco
 so the ADC's acquisition must last at least that long after its switch closes. VOUT is first pulled
 towards the precharge level, and the buffer then overshoots on the way back. The table below gives
 the largest excursions of VOUT from its settled value (bench sample in the sign-off run of .ci/run
-on commit 0398601, extracted core). The bench runs the whole macro with the sequencer's RTL, and a
-flop clocked by CLK closes the switch on the first CLK rise after READY, 1.02 us after
-READY rose at every corner (kick_after_ready_us).
+on commit 256a2be, extracted core). The bench runs the whole macro with the sequencer's RTL, and a
+flop clocked by CLK closes the switch on the first CLK rise after READY, 1.02 to 1.02 us after
+READY rose (kick_after_ready_us).
 
 .. list-table::
    :header-rows: 1
@@ -251,10 +253,10 @@ READY rose at every corner (kick_after_ready_us).
    * - fs_hot
      - 2055 mV
      - 152 mV
-     - 3.22 us
+     - 3.21 us
      - 522 mV
      - 41 mV
-     - 0.43 us
+     - 0.47 us
 
 4.4 Special sequences
 ---------------------
@@ -456,7 +458,7 @@ stops (ss_cold, after a 0.4 V fall). READY is then late, never early (section 12
 =================
 
 The table gives each row with its limit and the worst figure over the five corners of section 6,
-from the sign-off run of .ci/run on a clean clone of commit 0398601 with an empty HOME (every bench
+from the sign-off run of .ci/run on a clean clone of commit 256a2be with an empty HOME (every bench
 of section 10 that a row uses, at each corner, error with 50 fixed-seed mismatch samples at tt,
 startup with 20 at fs_hot). The drawn core cells were simulated from their extracted netlists and
 the other cells from their schematics with estimated wire loads. The rows pd_vref, pm_iref,
@@ -898,7 +900,7 @@ fail.
      - row sequencer
    * - seq_ok_ignored
      - the sequencer counts its settling cycles whatever ANALOG_OK says
-     - row vdda_late
+     - row sequencer (row vdda_late fails as well)
    * - monitor_divider_long
      - the supply monitor's lower divider arm drawn 2300 um long in place of 2025 um, so both
        trips fall by about 200 mV
@@ -923,7 +925,7 @@ at the centre of one row, each reference stack split half to each side, and dumm
 mvx_pair places its two devices as halves in the order A B B A between dummies, and mvx_phit
 interleaves its three linear and five diode units between dummies. The drawn cells pass the kit's
 DRC and match their schematics in LVS. Their areas below are the figures of `signoff run
-signoff/core.toml` in .ci/run on commit 0398601.
+signoff/core.toml` in .ci/run on commit 256a2be.
 
 .. list-table::
    :header-rows: 1
@@ -945,8 +947,8 @@ signoff/core.toml` in .ci/run on commit 0398601.
 signoff/pending lists what is open. The planted fault startup_divert_narrow (the comparator's sense
 mirror a tenth of its width) is not caught: the weak mirror trips once the kick has driven the loop
 above its settled current, the hysteresis then holds the kick off, and the macro reads correctly at
-every corner (start_us 13.4 to 18.3 us and one rise of RUN_H in each start, the fault's run in
-.ci/run on commit 0398601, each corner ending within its point budget). The faults
+every corner (start_us 13.5 to 18.3 us and one rise of RUN_H in each start, the fault's run in
+.ci/run on commit 256a2be, each corner ending within its point budget). The faults
 startup_sense_gp_only and startup_release_early are caught by row startup. Outside CI, the power-down case of bench vddphase stopped with "timestep too small" at sf_cold
 (make figures on commit 0398601) as the VDD detector's trigger flipped, so that bench has no
 figures at that corner (design failure notes, section 42). The same case of bench vddloss, which

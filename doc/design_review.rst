@@ -262,7 +262,9 @@ or run that covers it.
        clears its count while the synchronised ANALOG_OK is low.
      - Bench vddalate at every corner with the project's row vdda_late (VOUT at READY within 1 mV
        of its settled value, for ramps ending 15 us and 35 us after EN), and the planted fault
-       seq_ok_ignored, caught by that row. The sequencer's testbench, the seq bench and the reset
+       seq_ok_ignored, which fails that row (1978 mV at tt in a scratch run of the patched
+       commit 16e02a0) and is caught in the sign-off by row sequencer, whose bench runs in
+       seconds. The sequencer's testbench, the seq bench and the reset
        test cover ANALOG_OK on the RTL and the model, and the flow constrains it.
    * - RV11
      - The VDDA peak when VDD is lost was stated for one phase only.

@@ -3,7 +3,7 @@
 
 The first table gives each row of the specification and of the project's own configuration with
 its worst figure over the five corners, from `signoff run signoff/majvtx.toml` on commit
-0398601. Every bench simulated the drawn core cells (mvx_array,
+256a2be. Every bench simulated the drawn core cells (mvx_array,
 mvx_pair, mvx_phit) from the netlist extracted from their layout, and the other cells from their
 schematics with estimated wire loads. The error_sigma row is the sigma of 50 fixed-seed mismatch
 samples at tt. The sign-off tool words each of these rows as met "on the schematic", because
@@ -15,36 +15,43 @@ mvx_ref, mvx_ls, mvx_vddok, mvx_sw and mvx_aok have no layout.
 | error | at least -20, at most 20 | -3.3663 | mV | fs_hot | met | extracted core |
 | error_sigma | at most 5 | 2.8424 | mV | tt, sigma of 50 samples | met | extracted core |
 | flow_clean | at most 0 | 0 |  | tt | met | routed sequencer |
-| flow_hold | at least 0 | 0.1589 | ns | tt | met | routed sequencer |
-| flow_setup | at least 0 | 9.0865 | ns | tt | met | routed sequencer |
+| flow_hold | at least 0 | 0.1271 | ns | tt | met | routed sequencer |
+| flow_setup | at least 0 | 8.9298 | ns | tt | met | routed sequencer |
 | function | at least -20, at most 20 | -3.9577 | mV | fs_hot | met | extracted core |
 | function_tt | at least -20, at most 20 | -1.6438 | mV | tt | met | extracted core |
 | gain | at least 0.98, at most 1.02 | 0.99535 | V/V | ff_hot | met | extracted core |
-| idda_active | at most 20 | 9.4048 | uA | tt | met | extracted core |
-| idda_pd | at most 100 | 7.3612 | nA | ff_hot | met | extracted core |
+| idda_active | at most 20 | 10.197 | uA | tt | met | extracted core |
+| idda_pd | at most 100 | 7.6284 | nA | ff_hot | met | extracted core |
 | model | at most 3 | 0.21755 | mV | ff_hot | met | extracted core and model |
 | model_vdda | at most 3 | 0.62657 | mV | fs_hot | met | extracted core and model |
+| monitor_fall | at least 2.797, at most 2.97 | 2.8391 | V | ss_cold | met | extracted core |
+| monitor_fall_mismatch | at least 2.797, at most 2.97 | 2.862 | V | ff_hot sample 4 | met | extracted core |
+| monitor_rise | at least 2.797, at most 2.97 | 2.916 | V | ff_hot | met | extracted core |
+| monitor_rise_mismatch | at least 2.797, at most 2.97 | 2.9319 | V | ff_hot sample 9 | met | extracted core |
 | pair_headroom | at least 0 | 567.76 | mV | fs_hot | met | extracted core |
 | pd_grounded | at most 1 | 0.0013672 | mV | ff_hot | met | extracted core |
-| pd_vdd_loss | at most 100 | 54.938 | nA | ff_hot | met | extracted core |
-| pd_vref | at most 1 | 0.00028562 | mV | ff_hot | met | extracted core |
+| pd_vdd_loss | at most 100 | 55.124 | nA | ff_hot | met | extracted core |
+| pd_vref | at most 1 | 0.00028457 | mV | ff_hot | met | extracted core |
 | pm_buffer | at least 55 | 64.614 | deg | ff_hot | met | extracted core |
-| pm_buffer_dosed | at least 55 | 64.391 | deg | ff_hot | met | extracted core |
-| pm_iref | at least -2, at most 2 | 2.7766e-05 | % | sf_cold | met | extracted core |
+| pm_buffer_dosed | at least 55 | 64.34 | deg | ff_hot | met | extracted core |
+| pm_iref | at least -2, at most 2 | 3.0158e-05 | % | sf_cold | met | extracted core |
 | pm_loop | at least 55 | 67.467 | deg | ff_hot | met | extracted core |
-| pm_loop_dosed | at least 55 | 67.112 | deg | ff_hot | met | extracted core |
-| ready_after_settle | at least 0 | 23.543 | us | ff_hot | met | extracted core |
+| pm_loop_dosed | at least 55 | 67.113 | deg | ff_hot | met | extracted core |
+| ready_after_settle | at least 0 | 20.004 | us | ff_hot | met | extracted core |
+| ready_error | at most 1 | 0.55165 | mV | fs_hot | met | extracted core |
+| ready_fall | at most 2 | -0.1829 | us | ss_cold | met | extracted core |
 | reset | at most 0 | 0 |  | tt | met | model and RTL |
 | sample_recovery | at most 10 | 5.9804 | us | ss_cold | met | extracted core |
 | sequencer | at most 0 | 0 |  | tt | met | model and RTL |
-| startup | at most 30 | 17.296 | us | ss_cold | met | extracted core |
-| startup_mismatch | at most 30 | 14.916 | us | fs_hot sample 16 | met | extracted core |
+| startup | at most 30 | 17.166 | us | ss_cold | met | extracted core |
+| startup_mismatch | at most 30 | 14.863 | us | fs_hot sample 12 | met | extracted core |
 | startup_once | at least 1, at most 1 | 1 |  | tt | met | extracted core |
 | trim_error | at least -5, at most 5 | -1.3779 | mV | ff_hot | met (stretch) | extracted core |
-| vdd_loss | at most 10 | 5.2829 | us | fs_hot | met | extracted core |
-| vdda_late | at most 1 | 8.4083e-07 | mV | ss_cold | met | extracted core |
-| wakeup | at most 50 | 23.659 | us | ff_hot | met | extracted core |
-| wakeup_codes | at least 0 | 28.397 | us | ss_cold | met | extracted core |
+| vdd_loss | at most 10 | 5.2833 | us | fs_hot | met | extracted core |
+| vdda_late | at most 1 | 1.5513e-06 | mV | ff_hot | met | extracted core |
+| vdda_ready_min | at least 2.797 | 2.9 | V | tt | met | extracted core |
+| wakeup | at most 50 | 34.907 | us | ss_cold | met | extracted core |
+| wakeup_codes | at least 0 | 30.704 | us | ss_cold | met | extracted core |
 
 ## Crossings
 
@@ -59,6 +66,8 @@ crossing: none.
 | Bench | Row | Limit | Worst | Unit | Crossing | State |
 |---|---|---|---|---|---|---|
 | error | error | at least -20, at most 20 | -3.373 | mV | sf_hot_mixed | met |
+| monitor | monitor_rise | at least 2.797, at most 2.97 | 2.916 | V | ff_hot_low | met |
+| monitor | monitor_fall | at least 2.797, at most 2.97 | 2.839 | V | ss_cold_high | met |
 | pm | pm_loop | at least 55 | 67.13 | deg | ff_hot_low | met |
 | pm | pm_buffer | at least 55 | 64.17 | deg | ff_hot_low | met |
 | pm | pm_iref | at least -2, at most 2 | -3.764e-05 | % | ss_cold_high | met |
