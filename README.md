@@ -48,25 +48,25 @@ What a user of the macro gets today, and what is not built yet:
 | Top-level layout, LEF abstract, Liberty view, post-layout reading of the whole macro | not yet | |
 
 The drawn core cells take 10 144 um2: mvx_array 6976 um2, mvx_pair 1425 um2 and mvx_phit
-1742 um2, as signoff/core.toml measured them in .ci/run on commit 0398601. The routed sequencer's
-cells take 1094 um2 at 26 % utilisation (bench flow, same run). The other analog cells are not
+1742 um2, as signoff/core.toml measured them in .ci/run on commit 256a2be. The routed sequencer's
+cells take 1036 um2 at 27 % utilisation (bench flow, same run). The other analog cells are not
 drawn yet, so the macro has no area figure.
 
 ## Supplies
 
-The macro draws its VDDA current in the reference, the loop amplifier and the follower, and its VDD
-current only in the level shifters' inputs, the detectors' VDD-side stages and the sequencer. The
-table gives the worst over the five corners of the sign-off run in .ci/run on commit 0398601
-(bench wakeup, extracted core), except for the sequencer's power, which is the flow's report at
-its slow corner with a 1 MHz CLK.
+The macro draws its VDDA current in the reference, the loop amplifier, the follower and the supply
+monitor, and its VDD current only in the level shifters' inputs, the detectors' VDD-side stages and
+the sequencer. The table gives the worst over the five corners of the sign-off run in .ci/run on
+commit 256a2be (bench wakeup, extracted core), except for the sequencer's power, which is the
+flow's report at its slow corner with a 1 MHz CLK.
 
 | Supply | Figure | Typical | Worst | Corner |
 |---|---|---|---|---|
-| VDDA | active, while READY is high | 9.40 uA | 11.67 uA | ff_hot |
-| VDDA | power-down, EN low | 2.78 nA | 7.36 nA | ff_hot |
+| VDDA | active, while READY is high | 10.20 uA | 13.12 uA | ff_hot |
+| VDDA | power-down, EN low | 2.89 nA | 7.63 nA | ff_hot |
 | VDD | analog part and the sequencer's output gates, active | 0.62 nA | 36.0 nA | ff_hot |
 | VDD | the same, power-down | 0.62 nA | 34.7 nA | ff_hot |
-| VDD | sequencer, 1 MHz CLK (flow's report_power) | | 0.79 uW | flow's slow corner |
+| VDD | sequencer, 1 MHz CLK (flow's report_power) | | 1.00 uW | flow's slow corner |
 
 
 ## Results
@@ -76,7 +76,7 @@ doc/results.py from a sign-off run, whose commit it names, and doc/results.md ad
 of the specification's ranges and the records made outside CI. Every bench simulated the drawn
 core cells from their extracted netlists. The model, sequencer and reset rows come from the
 real-number model with the sequencer's RTL in Icarus, and the flow rows from the routed
-sequencer. That run was .ci/run on a clean clone of commit 0398601 with an empty HOME, in which
+sequencer. That run was .ci/run on a clean clone of commit 256a2be with an empty HOME, in which
 signoff/core.toml ended SIGNOFF PASS and every row of signoff/majvtx.toml was met. One planted
 fault, startup_divert_narrow, is not caught, because the start-up comparator's hysteresis
 tolerates it, and it and the other open items are in signoff/pending.
@@ -151,7 +151,7 @@ The two commands below cover normal work. The times are for a machine of 8 cores
 | Command | What it does | Time |
 |---|---|---|
 | `make sim` | runs every bench of signoff/majvtx.toml at the typical corner in one `signoff sim` call, with no mismatch samples, and fails at the end if any bench failed | 6 min |
-| `make test` | what CI runs: lint, the sequencer's testbench, the Python tests, the layout, both `signoff run`s and the pending list | 28 min |
+| `make test` | what CI runs: lint, the sequencer's testbench, the Python tests, the layout, both `signoff run`s and the pending list | 42 min |
 
 make sim writes its logs, decks, waveforms and figures to build/signoff/majvtx.sim/spec/BENCH/tt,
 with values.csv and table.md beside them. It took 5 min 48 s on 8 idle cores on commit 0398601,
@@ -164,7 +164,7 @@ The other targets are listed below. `JOBS=N` limits the cores that `signoff sim`
 | `make layout` | draws the core's GDS under build/layout/ | 1 s |
 | `make lint` | lints the model and the sequencer with Verilator, as integrators do | 1 s |
 | `make flow` | runs the sequencer through the kit's stock OpenROAD flow under build/flow/ | 1 min |
-| `make results` | runs the sign-off and writes doc/results.md, doc/results.rst, this README's table, the model's dose linearity and its corner files from it | about 25 min |
+| `make results` | runs the sign-off and writes doc/results.md, doc/results.rst, this README's table, the model's dose linearity and its corner files from it | about 40 min |
 | `make linearity` | the model's full dose linearity from the last sign-off run, into doc/linearity.md and doc/linearity.rst | 10 s |
 | `make model-params` | copies bench model's five corner files from the last sign-off run into model/params/ | 1 s |
 | `make crossings` | each block's shortest bench at the five crossings of the specification's ranges | 18 min with JOBS=2, beside other runs (commit 0398601) |
@@ -172,28 +172,34 @@ The other targets are listed below. `JOBS=N` limits the cores that `signoff sim`
 | `make blocks` | the plain decks of the level shifter, the sensor switches, the VDD detector and the supply monitor at tt | 1 min |
 | `make plots` | the datasheet's curves at tt, from benches wakeup, model and supply | about 5 min |
 
-make test took 28 min 4 s in .ci/run on a clean clone of commit 0398601, with an empty HOME, on
+make test took 41 min 48 s in .ci/run on a clean clone of commit 256a2be, with an empty HOME, on
 8 otherwise idle cores. signoff/core.toml took under a minute, the spec check of
-signoff/majvtx.toml 19.4 min and its planted faults 8.1 min, 199 core-minutes in all. Every transient runs
-on the KLU solver with a point budget. The ten longest jobs of that run were these.
+signoff/majvtx.toml 32.3 min and its planted faults 9.2 min, 282 core-minutes in all. Every
+transient runs on the KLU solver with a point budget. The ten longest jobs of that run were these.
 
 | Job | Corner | Time |
 |---|---|---|
-| bench model | ss_cold | 5.2 min |
-| bench model | sf_cold | 5.0 min |
-| bench model | tt | 4.8 min |
-| bench model | ff_hot | 4.4 min |
-| bench model | fs_hot | 3.9 min |
-| fault seq_ok_ignored, bench vddalate | ss_cold | 3.5 min |
-| fault seq_ok_ignored, bench vddalate | ff_hot | 3.2 min |
-| fault seq_ok_ignored, bench vddalate | sf_cold | 3.1 min |
-| fault seq_ok_ignored, bench vddalate | fs_hot | 3.0 min |
-| bench pm | sf_cold | 3.0 min |
+| bench vddrange | sf_cold | 9.8 min |
+| bench vddrange | ff_hot | 9.2 min |
+| bench vddrange | tt | 9.0 min |
+| bench vddrange | ss_cold | 8.8 min |
+| bench vddrange | fs_hot | 7.8 min |
+| bench pm | fs_hot | 7.6 min |
+| bench pm | ff_hot | 6.1 min |
+| bench model | ss_cold | 5.7 min |
+| bench model | sf_cold | 5.6 min |
+| bench model | tt | 5.1 min |
 
-The benches that took the most core time were startup (33 core-min over its five corners), model
-(23), error with its 50 mismatch samples (19), vddloss (11), trim (11), pm (10) and wakeup (10).
-The faults' tail is seq_ok_ignored, whose row vdda_late runs bench vddalate at the five corners
-(15 core-min, 8 min from its first deck to its last). A job's time is the span from its deck's header to its last log.
+The run is over the 30 minutes aimed at, and the spec check holds it there: its benches take about
+230 core-minutes, which fill 8 cores for about 29 minutes. Bench vddrange, the supply cases of the supply monitor, adds 45
+core-minutes, because its ramps from 2.4 V at 1 mV/us and the wake-ups around them are 1.5 ms of
+whole-macro transient a corner. Bench pm took 19 core-minutes against 10 on commit 0398601,
+because its operating points, pinned from a settled transient, now need a second or third solver
+at most corners. The other benches that took the most core time were startup (40 core-min), model
+(26), error with its 50 mismatch samples (21) and vddloss (14). The faults' tail in that run was
+seq_ok_ignored on bench vddalate (17 core-min); the fault now aims at row sequencer, whose bench
+runs in seconds. On commit 0398601, before the supply monitor, the same run took 28 min 4 s. A
+job's time is the span from its deck's header to its last log.
 
 The microcontroller's own simulations use model/mvx_model.sv with rtl/mvx_seq.sv and a corner's
 parameter file from model/params, given as +mvx_params=FILE (datasheet, section 7). The datasheet is doc/datasheet.rst, the design review table doc/design_review.rst,
