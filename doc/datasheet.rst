@@ -460,8 +460,8 @@ stops (ss_cold, after a 0.4 V fall). READY is then late, never early (section 12
 The table gives each row with its limit and the worst figure over the five corners of section 6,
 from the sign-off run of .ci/run on a clean clone of commit 256a2be with an empty HOME (every bench
 of section 10 that a row uses, at each corner, error with 50 fixed-seed mismatch samples at tt,
-startup with 20 at fs_hot, monitor with 10 at ff_hot). The drawn core cells were simulated from their extracted netlists and
-the other cells from their schematics with estimated wire loads. The rows pd_vref, pm_iref,
+startup with 20 at fs_hot, monitor with 10 at ff_hot). The drawn core cells were simulated from
+their extracted netlists and the other cells from their schematics with estimated wire loads. The rows pd_vref, pm_iref,
 pm_loop_dosed, pm_buffer_dosed, pair_headroom, wakeup_codes, sample_recovery, vdd_loss,
 pd_vdd_loss, startup_mismatch, startup_once, vdda_late, model_vdda, ready_error, vdda_ready_min,
 ready_fall, monitor_rise, monitor_fall and the monitor's mismatch rows are the project's own. The
