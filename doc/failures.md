@@ -537,3 +537,15 @@ the case. On the 1 mV/us ramp at ff_hot, READY rose with VDDA at 2.966 V, and th
 2.37 mV. A READY on a ramp is now judged against the settled value at its own VDDA: the value at
 the ramp's end less the coefficient, fitted along the rest of the slow ramp with READY high, times
 the VDDA still to come. The same data give 0.36 mV, of which the ramp's lag is most.
+
+## 47 CI over 30 minutes again with the supply monitor
+
+.ci/run on a clean clone of commit 256a2be took 41 min 48 s against 28 min 4 s on commit 0398601.
+The spec check grew from 19.4 to 32.3 minutes: bench vddrange adds 45 core-minutes (7.8 to 9.8
+minutes a corner, most of it the 1 mV/us ramp from 2.4 V and the wake-ups around it), and bench
+pm took 19 core-minutes against 10, because the operating points that it pins from a settled
+transient of the macro with the monitor now fail with the default solver at most corners and are
+solved again with KLU or gmin steps. The faults took 9.2 minutes, their tail the fault
+seq_ok_ignored on bench vddalate (17 core-minutes); that fault now aims at row sequencer, which
+fails with it in seconds (16716 failures at tt on a patched copy of this release). Shorter supply
+cases and settled operating points for pm are not yet built, so CI stays above 30 minutes.
