@@ -196,7 +196,7 @@ running. READY sets only through the synchroniser and the whole count, so a low 
 ANALOG_OK of any length restarts the reading at START.
 
 The timing diagram below is taken from the wakeup bench at tt (extracted core, fresh threshold),
-drawn by doc/plots.py from make sim on commit 0398601.
+drawn by doc/plots.py from make sim on commit 256a2be.
 
 .. image:: timing_tt.png
 
@@ -318,7 +318,7 @@ VDDA - VOUT, the time from the step's start until it is back within 1 mV of its 
 and the settled shift. Each direction is the worse of two steps, one each side of the corner's VDDA
 (bench supply at the five corners, make figures on commit 0398601, extracted core). An ADC reading
 taken within about 7 us of a supply step of this size may be off by tens of millivolts. The curve
-below is bench supply at tt from make sim on commit 0398601, drawn by doc/plots.py.
+below is bench supply at tt from make sim on commit 256a2be, drawn by doc/plots.py.
 
 .. image:: supply_tt.png
 
@@ -513,7 +513,7 @@ Further figures at tt from the same run are listed below.
      - vddloss
 
 The plots below are from the wakeup bench at tt on the extracted core, from make sim on commit
-0398601, drawn by doc/plots.py. The first gives VDDA - VOUT - \|VT\| over the first 50 us after
+256a2be, drawn by doc/plots.py. The first gives VDDA - VOUT - \|VT\| over the first 50 us after
 EN with the 1 mV band, and the second the whole reading.
 
 .. image:: settling_tt.png
@@ -696,7 +696,7 @@ difference at six shifts from 25 to 275 mV from which no parameter was taken. Ro
 the difference at a 150 mV shift and a third VDDA, the other end of the range or else its middle.
 The VDDA term is linear, but the transistors' is not (about 4.2 mV/V from 3.3 to 3.6 V and 2.3 mV/V
 from 3.0 to 3.3 V at tt), and that curvature is most of row model_vdda. The plot below shows the
-transfer at tt, from bench model in make sim on commit 0398601.
+transfer at tt, from bench model in make sim on commit 256a2be.
 
 .. image:: transfer_tt.png
 

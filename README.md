@@ -150,12 +150,12 @@ The two commands below cover normal work. The times are for a machine of 8 cores
 
 | Command | What it does | Time |
 |---|---|---|
-| `make sim` | runs every bench of signoff/majvtx.toml at the typical corner in one `signoff sim` call, with no mismatch samples, and fails at the end if any bench failed | 6 min |
+| `make sim` | runs every bench of signoff/majvtx.toml at the typical corner in one `signoff sim` call, with no mismatch samples, and fails at the end if any bench failed | 11 min |
 | `make test` | what CI runs: lint, the sequencer's testbench, the Python tests, the layout, both `signoff run`s and the pending list | 42 min |
 
 make sim writes its logs, decks, waveforms and figures to build/signoff/majvtx.sim/spec/BENCH/tt,
-with values.csv and table.md beside them. It took 5 min 48 s on 8 idle cores on commit 0398601,
-bench model at tt (4.8 min) being the last to end.
+with values.csv and table.md beside them. It took 10 min 55 s on 8 idle cores on commit 256a2be,
+bench vddrange at tt (about 9 min) being the longest (5 min 48 s on commit 0398601, before it).
 
 The other targets are listed below. `JOBS=N` limits the cores that `signoff sim` uses.
 
