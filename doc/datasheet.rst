@@ -385,7 +385,7 @@ Both trips lie between the lowest VDDA at which a reading holds within 1 mV and 
 macro reads from 3.0 V. That lowest VDDA was measured with the macro settled at 3.0 V and VDDA
 falling at 1 mV/us: 2.797 V at the crossing ff_wcs and 2.763 V over the five corners (scratch
 bench on wakeup's deck, signoff sim on commit 0398601). The table gives the monitor's figures
-from its block deck (bench monitor, signoff sim at the five corners on commit 325b92c, schematic):
+from its block deck (bench monitor in the sign-off run named in section 5, schematic):
 both trips on a 0.4 mV/us sweep, the slope thresholds on a ramp that speeds up by 5 mV/us each
 millisecond, and the time from release to OK. On 10 mismatch samples at ff_hot, the corner of the
 highest trips, the rising trip was 2.901 to 2.932 V and the falling trip 2.862 to 2.893 V.
@@ -442,7 +442,10 @@ highest trips, the rising trip was 2.901 to 2.932 V and the falling trip 2.862 t
      - 15.7 us
      - 1.22 uA
 
-A 200 mV dip at 0.5 V/us pulls ANALOG_OK low within 0.31 to 0.43 us, and READY falls with it.
+A 200 mV dip at 0.5 V/us pulls ANALOG_OK low within 0.31 us at ff_hot, and READY falls with it.
+At the other corners the deck's dip came while ANALOG_OK was still low after its falling ramp (see
+below). A scratch run of the deck with a 0.4 V ramp on commit 0740b21 gave 0.31 to 0.43 us at the
+five corners.
 Bench vddrange runs the whole macro through ramps from 2.4 V at 10 and 1 mV/us, dips to 2.6 V
 10 and 36 us into the count, dips to 2.8 V after READY at two CLK phases and a wake-up with VDDA
 held at 2.9 V, each from a settled reading, and its rows ready_error, vdda_ready_min and
