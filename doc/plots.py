@@ -118,7 +118,7 @@ def timing():
     data = load("wakeup_fresh.txt")
     time = 1e6 * data["time"]
     t_en = edge(time, data["v(en)"], 0.6, 70.0)
-    window = (time >= t_en - 3) & (time <= t_en + 50)
+    window = (time >= t_en - 3) & (time <= t_en + 70)
     rows = [("EN", "v(en)"), ("CLK", "v(clk)"), ("RELEASE", "v(release)"),
             ("START", "v(start)"), ("READY", "v(ready)")]
     figure, axis = plt.subplots(figsize=(7, 3.8))
@@ -129,7 +129,7 @@ def timing():
     axis.plot(time[window] - t_en, data["v(vout)"][window] / 3.3 * 1.2 - 0.2, linewidth=1)
     axis.text(-3.5, 0.2, "VOUT", ha="right", fontsize=8)
     axis.set_yticks([])
-    axis.set_xlim(-3, 50)
+    axis.set_xlim(-3, 70)
     axis.set_xlabel("time after EN (us), CLK 1 MHz")
     axis.set_title("Wake-up timing at tt (VOUT scaled, 0 to VDDA)")
     figure.tight_layout()
