@@ -104,12 +104,10 @@ If VDD is lost during a reading, the detector acts faster while the macro is rel
 sensor terminal is back below 1 mV within the time vdd_loss of section 5 after VDD falls below
 1.08 V. VDDA draws a short peak as the sensor's switches change over. The table gives, for VDD
 falling to 0 over 5 us in each phase, the largest VDDA current averaged over 50 ns and over 1 us
-and the time until the sensor is grounded, each the worst of four corners (bench vddphase, make
-figures on commit 0398601, extracted core). At sf_cold the bench's power-down case stopped with
-"timestep too small" as the VDD detector's trigger flipped, 463 us after VDD was lost, so that
-corner has no figures in this release (section 12). The loss half a period after START rises gives
-the largest currents, at ff_hot. Its 1 us figure is no larger than the reading's own: in the same
-bench's reading with no loss, the largest 1 us average of IDDA is 53.9 to 78.5 uA over those four
+and the time until the sensor is grounded, each the worst of the five corners (bench vddphase, make
+figures on commit 26d4042, extracted core). The loss half a period after START rises gives the
+largest currents, at sf_cold. Its 1 us figure is no larger than the reading's own: in the same
+bench's reading with no loss, the largest 1 us average of IDDA is 58.5 to 108.6 uA over the five
 corners.
 
 .. list-table::
@@ -120,21 +118,21 @@ corners.
      - IDDA, 1 us average
      - sensor grounded after
    * - half a CLK period after RELEASE
-     - 122 uA
-     - 17.8 uA
+     - 148 uA
+     - 31.4 uA
      - 4.72 us
    * - half a period after START rises
-     - 222 uA
-     - 85.3 uA
+     - 250 uA
+     - 107.0 uA
      - 5.26 us
    * - half a period after START falls
-     - 125 uA
-     - 29.5 uA
-     - 5.14 us
+     - 154 uA
+     - 30.2 uA
+     - 5.15 us
    * - half a period after READY
-     - 123 uA
-     - 17.6 uA
-     - 5.21 us
+     - 152 uA
+     - 20.4 uA
+     - 5.23 us
    * - EN low
      - 22 uA
      - 1.7 uA
@@ -144,7 +142,7 @@ corners.
 When VDD comes up, the detector frees the eight level shifters at once and VDDA draws a spike of
 1.03 to 1.99 mA for a few nanoseconds, worst at sf_cold, and 2.93 to 3.69 pC within 50 ns of the
 edge (3.24 to 4.18 pC within 1 us), with every trim bit high (bench vddup at the five corners, make
-figures on commit 0398601, extracted core).
+figures on commit 26d4042, extracted core).
 
 4.2 Wake-up
 -----------
@@ -161,15 +159,15 @@ amplifier's output stage off and pulls the amplifier's bias on, so that the loop
 the gate down by \|VT\| when START ends.
 
 START stays high until the analog part reports that it runs. mvx_aok drives the sequencer's input
-ANALOG_OK high while its supply monitor sees VDDA inside its range and still (section 4.6) and
-the reference's comparator sees the reference running, and brings that signal down to VDD level. ANALOG_OK passes its own two-flop
-synchroniser, and the settling count advances only while the synchronised signal is high. If
-ANALOG_OK is first sampled high on edge k, START falls on edge k + 3 and READY rises on edge
-k + 43. Because the reference and the monitor are off in power-down, ANALOG_OK rises only after
-RELEASE, 12.4 us later at tt and 8.2 to 20.7 us later over the five corners (bench model,
-t_ok_us), so READY rises 54 to 66 us after EN (bench wakeup, fresh and shifted sensor, in the
-sign-off run named in section 5). READY stays high until EN falls or
-the analog stops. EN falling returns the macro to power-down at once.
+ANALOG_OK high while its supply monitor sees VDDA inside its range and still (section 4.6) and the
+reference's comparator sees the reference running, and brings that signal down to VDD level.
+ANALOG_OK passes its own two-flop synchroniser, and the settling count advances only while the
+synchronised signal is high. If ANALOG_OK is first sampled high on edge k, START falls on edge k +
+3 and READY rises on edge k + 43. Because the reference and the monitor are off in power-down,
+ANALOG_OK rises only after RELEASE, 12.4 us later at tt and 8.2 to 20.7 us later over the five
+corners (bench model, t_ok_us), so READY rises 54 to 66 us after EN (bench wakeup, fresh and
+shifted sensor, in the sign-off run named in section 5). READY stays high until EN falls or the
+analog stops. EN falling returns the macro to power-down at once.
 
 The edges are listed below, counted in CLK rising edges after EN rises, with ANALOG_OK first
 sampled high on edge k.
@@ -316,7 +314,7 @@ buffer take microseconds to follow, so VDDA - VOUT jumps and then recovers. The 
 VDDA stepped by 100 mV in 1 us with the reading settled and 2 pF on VOUT, the largest change of
 VDDA - VOUT, the time from the step's start until it is back within 1 mV of its new settled value,
 and the settled shift. Each direction is the worse of two steps, one each side of the corner's VDDA
-(bench supply at the five corners, make figures on commit 0398601, extracted core). An ADC reading
+(bench supply at the five corners, make figures on commit 26d4042, extracted core). An ADC reading
 taken within about 7 us of a supply step of this size may be off by tens of millivolts. The curve
 below is bench supply at tt from make sim on commit 256a2be, drawn by doc/plots.py.
 
@@ -334,38 +332,38 @@ below is bench supply at tt from make sim on commit 256a2be, drawn by doc/plots.
      - settled shift
    * - tt
      - +49.3 mV
-     - 5.78 us
+     - 5.75 us
      - +0.34 mV
      - -35.7 mV
-     - 5.91 us
+     - 5.90 us
      - -0.34 mV
    * - ss_cold
      - +51.5 mV
-     - 6.48 us
+     - 6.51 us
      - +0.17 mV
      - -37.5 mV
      - 6.70 us
      - -0.17 mV
    * - ff_hot
-     - +47.0 mV
-     - 5.02 us
+     - +46.9 mV
+     - 5.05 us
      - +0.84 mV
-     - -36.6 mV
-     - 5.16 us
+     - -36.4 mV
+     - 5.18 us
      - -0.84 mV
    * - sf_cold
      - +49.5 mV
-     - 5.53 us
+     - 5.52 us
      - +0.49 mV
      - -34.1 mV
-     - 5.71 us
+     - 5.70 us
      - -0.49 mV
    * - fs_hot
-     - +50.9 mV
-     - 6.13 us
+     - +50.8 mV
+     - 6.09 us
      - +0.24 mV
-     - -39.0 mV
-     - 6.26 us
+     - -38.9 mV
+     - 6.24 us
      - -0.24 mV
 
 4.6 Supply range
@@ -464,12 +462,12 @@ The table gives each row with its limit and the worst figure over the five corne
 from the sign-off run of .ci/run on a clean clone of commit 256a2be with an empty HOME (every bench
 of section 10 that a row uses, at each corner, error with 50 fixed-seed mismatch samples at tt,
 startup with 20 at fs_hot, monitor with 10 at ff_hot). The drawn core cells were simulated from
-their extracted netlists and the other cells from their schematics with estimated wire loads. The rows pd_vref, pm_iref,
-pm_loop_dosed, pm_buffer_dosed, pair_headroom, wakeup_codes, sample_recovery, vdd_loss,
-pd_vdd_loss, startup_mismatch, startup_once, vdda_late, model_vdda, ready_error, vdda_ready_min,
-ready_fall, monitor_rise, monitor_fall and the monitor's mismatch rows are the project's own. The
-model, sequencer, reset and flow rows come from the model, the sequencer's RTL in Icarus and the
-routed sequencer.
+their extracted netlists and the other cells from their schematics with estimated wire loads. The
+rows pd_vref, pm_iref, pm_loop_dosed, pm_buffer_dosed, pair_headroom, wakeup_codes,
+sample_recovery, vdd_loss, pd_vdd_loss, startup_mismatch, startup_once, vdda_late, model_vdda,
+ready_error, vdda_ready_min, ready_fall, monitor_rise, monitor_fall and the monitor's mismatch rows
+are the project's own. The model, sequencer, reset and flow rows come from the model, the
+sequencer's RTL in Icarus and the routed sequencer.
 
 .. include:: results.rst
 
@@ -756,7 +754,10 @@ The worst setup path is the 10 ns bound on EN's clear.
 VOUT's noise is an estimate from .noise, because ngspice has no periodic noise analysis and its
 devices are silent in transient. Bench noise settles the analog core with its 2 pF load, pins that
 operating point with nodesets and integrates VOUT's noise from 1 Hz to 10 MHz. The estimate is
-listed below, from make figures on commit 0398601 (extracted core).
+listed below, from make figures on commit 0398601 (extracted core), before the supply monitor.
+make figures on commit 26d4042 gave the same figures at tt, ss_cold, ff_hot and sf_cold, and at
+fs_hot its settling transient stopped at the operating point (section 12). The bench simulates
+mvx_core, which holds none of the cells changed since.
 
 .. list-table::
    :header-rows: 1
@@ -953,14 +954,14 @@ mirror a tenth of its width) is not caught: the weak mirror trips once the kick 
 above its settled current, the hysteresis then holds the kick off, and the macro reads correctly at
 every corner (start_us 13.5 to 18.3 us and one rise of RUN_H in each start, the fault's run in
 .ci/run on commit 256a2be, each corner ending within its point budget). The faults
-startup_sense_gp_only and startup_release_early are caught by row startup. Outside CI, the power-down case of bench vddphase stopped with "timestep too small" at sf_cold
-(make figures on commit 0398601) as the VDD detector's trigger flipped, so that bench has no
-figures at that corner (design failure notes, section 42). The same case of bench vddloss, which
-had stopped at the crossing ss_cold_high on an earlier release, ran at every crossing on this one. After
-VDDA has fallen for hundreds of microseconds faster than the supply monitor's slope threshold,
-ANALOG_OK recovers slowly (section 4.6), so READY comes late. ANALOG_OK now clears READY without a
-clock, and no bench drives a low pulse on it shorter than the flops' minimum clear width, which
-could clear READY and leave the count at its end (section 8). Bench startup also holds the reference at its zero state
-until 2 us after START ends, so that the sink comes up with the gate still high, and prints the
-time from letting it go until VOUT is within 1 mV (late_sink_us). The loop recovers at every
-corner, within the range of the other start-up cases.
+startup_sense_gp_only and startup_release_early are caught by row startup. Outside CI, bench noise
+stopped at fs_hot in make figures on commit 26d4042: the operating point of its settling transient
+failed with "timestep too small" (design failure notes, section 48). The power-down case of bench
+vddphase, which had stopped at sf_cold on commit 0398601, ran at every corner on commit 26d4042.
+After VDDA has fallen for hundreds of microseconds faster than the supply monitor's slope
+threshold, ANALOG_OK recovers slowly (section 4.6), so READY comes late. ANALOG_OK now clears READY
+without a clock, and no bench drives a low pulse on it shorter than the flops' minimum clear width,
+which could clear READY and leave the count at its end (section 8). Bench startup also holds the
+reference at its zero state until 2 us after START ends, so that the sink comes up with the gate
+still high, and prints the time from letting it go until VOUT is within 1 mV (late_sink_us). The
+loop recovers at every corner, within the range of the other start-up cases.

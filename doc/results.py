@@ -24,7 +24,10 @@ DRAWN = ("mvx_array", "mvx_pair", "mvx_phit")
 SOURCES = {"model": "extracted core and model", "model_vdda": "extracted core and model",
            "sequencer": "model and RTL", "reset": "model and RTL",
            "flow_setup": "routed sequencer", "flow_hold": "routed sequencer",
-           "flow_clean": "routed sequencer"}
+           "flow_clean": "routed sequencer",
+           "monitor_rise": "monitor's schematic", "monitor_fall": "monitor's schematic",
+           "monitor_rise_mismatch": "monitor's schematic",
+           "monitor_fall_mismatch": "monitor's schematic"}
 ROW = re.compile(r"^row (\w+), (met|missed)[^:]*: (\S+) (\S*) ?\((.*)\) at (\w+)")
 UNMEASURED = re.compile(r"^row (\w+), not measured: (.*)$")
 

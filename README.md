@@ -98,10 +98,10 @@ tolerates it, and it and the other open items are in signoff/pending.
 | idda_pd | at most 100 | 7.6284 | nA | ff_hot | met | extracted core |
 | model | at most 3 | 0.21755 | mV | ff_hot | met | extracted core and model |
 | model_vdda | at most 3 | 0.62657 | mV | fs_hot | met | extracted core and model |
-| monitor_fall | at least 2.797, at most 2.97 | 2.8391 | V | ss_cold | met | extracted core |
-| monitor_fall_mismatch | at least 2.797, at most 2.97 | 2.862 | V | ff_hot sample 4 | met | extracted core |
-| monitor_rise | at least 2.797, at most 2.97 | 2.916 | V | ff_hot | met | extracted core |
-| monitor_rise_mismatch | at least 2.797, at most 2.97 | 2.9319 | V | ff_hot sample 9 | met | extracted core |
+| monitor_fall | at least 2.797, at most 2.97 | 2.8391 | V | ss_cold | met | monitor's schematic |
+| monitor_fall_mismatch | at least 2.797, at most 2.97 | 2.862 | V | ff_hot sample 4 | met | monitor's schematic |
+| monitor_rise | at least 2.797, at most 2.97 | 2.916 | V | ff_hot | met | monitor's schematic |
+| monitor_rise_mismatch | at least 2.797, at most 2.97 | 2.9319 | V | ff_hot sample 9 | met | monitor's schematic |
 | pair_headroom | at least 0 | 567.76 | mV | fs_hot | met | extracted core |
 | pd_grounded | at most 1 | 0.0013672 | mV | ff_hot | met | extracted core |
 | pd_vdd_loss | at most 100 | 55.124 | nA | ff_hot | met | extracted core |
@@ -167,8 +167,8 @@ The other targets are listed below. `JOBS=N` limits the cores that `signoff sim`
 | `make results` | runs the sign-off and writes doc/results.md, doc/results.rst, this README's table, the model's dose linearity and its corner files from it | about 40 min |
 | `make linearity` | the model's full dose linearity from the last sign-off run, into doc/linearity.md and doc/linearity.rst | 10 s |
 | `make model-params` | copies bench model's five corner files from the last sign-off run into model/params/ | 1 s |
-| `make crossings` | each block's shortest bench at the five crossings of the specification's ranges | 18 min with JOBS=2, beside other runs (commit 0398601) |
-| `make figures` | the benches with no row (noise, vddup, supply, vddphase) at the five corners, for the datasheet | 17 min with JOBS=2, beside other runs (commit 0398601) |
+| `make crossings` | each block's shortest bench, the supply monitor's deck included, at the five crossings of the specification's ranges | 20 min with JOBS=4, beside make figures (commit 26d4042) |
+| `make figures` | the benches with no row (noise, vddup, supply, vddphase) at the five corners, for the datasheet | 12 min with JOBS=4, beside make crossings (commit 26d4042) |
 | `make blocks` | the plain decks of the level shifter, the sensor switches, the VDD detector and the supply monitor at tt | 1 min |
 | `make plots` | the datasheet's curves at tt, from benches wakeup, model and supply | about 5 min |
 
@@ -191,15 +191,15 @@ transient runs on the KLU solver with a point budget. The ten longest jobs of th
 | bench model | tt | 5.1 min |
 
 The run is over the 30 minutes aimed at, and the spec check holds it there: its benches take about
-230 core-minutes, which fill 8 cores for about 29 minutes. Bench vddrange, the supply cases of the supply monitor, adds 45
-core-minutes, because its ramps from 2.4 V at 1 mV/us and the wake-ups around them are 1.5 ms of
-whole-macro transient a corner. Bench pm took 19 core-minutes against 10 on commit 0398601,
-because its operating points, pinned from a settled transient, now need a second or third solver
-at most corners. The other benches that took the most core time were startup (40 core-min), model
-(26), error with its 50 mismatch samples (21) and vddloss (14). The faults' tail in that run was
-seq_ok_ignored on bench vddalate (17 core-min); the fault now aims at row sequencer, whose bench
-runs in seconds. On commit 0398601, before the supply monitor, the same run took 28 min 4 s. A
-job's time is the span from its deck's header to its last log.
+230 core-minutes, which fill 8 cores for about 29 minutes. Bench vddrange, the supply cases of the
+supply monitor, adds 45 core-minutes, because its ramps from 2.4 V at 1 mV/us and the wake-ups
+around them are 1.5 ms of whole-macro transient a corner. Bench pm took 19 core-minutes against 10
+on commit 0398601, because its operating points, pinned from a settled transient, now need a second
+or third solver at most corners. The other benches that took the most core time were startup (40
+core-min), model (26), error with its 50 mismatch samples (21) and vddloss (14). The faults' tail
+in that run was seq_ok_ignored on bench vddalate (17 core-min); the fault now aims at row
+sequencer, whose bench runs in seconds. On commit 0398601, before the supply monitor, the same run
+took 28 min 4 s. A job's time is the span from its deck's header to its last log.
 
 The microcontroller's own simulations use model/mvx_model.sv with rtl/mvx_seq.sv and a corner's
 parameter file from model/params, given as +mvx_params=FILE (datasheet, section 7). The datasheet is doc/datasheet.rst, the design review table doc/design_review.rst,

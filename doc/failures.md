@@ -495,8 +495,9 @@ forces. It is the stall of sections 34 and 36 moved to another deck: the same ca
 ran to its end at the five corners in .ci/run and at the five crossings in make crossings on the
 same commit, where it had stopped at ss_cold_high on commit ac7c965. The trigger flips over
 hundreds of microseconds at a fraction of a nanoampere by design, to keep the power-down charge
-small, so the flip itself is not changed in this release. The case stays open in signoff/pending,
-and bench vddphase has no figures at sf_cold.
+small, so the flip itself was not changed. In make figures on commit 26d4042, with the supply monitor
+in mvx_aok, the same case ran at every corner, sf_cold included, so its row left signoff/pending.
+What moved it is not shown.
 
 ## 43 A false OK after a ramp from 0 V
 
@@ -549,3 +550,11 @@ solved again with KLU or gmin steps. The faults took 9.2 minutes, their tail the
 seq_ok_ignored on bench vddalate (17 core-minutes); that fault now aims at row sequencer, which
 fails with it in seconds (16716 failures at tt on a patched copy of this release). Shorter supply
 cases and settled operating points for pm are not yet built, so CI stays above 30 minutes.
+
+## 48 Bench noise's settling transient failed its operating point at fs_hot
+
+In make figures on commit 26d4042, bench noise stopped at fs_hot with "Transient op failed,
+timestep too small" in the operating point of its settling transient. The bench simulates
+mvx_core, which holds none of the cells changed since commit 0398601, where the same corner ran,
+and the other four corners gave that commit's figures to the last digit. The cause is not yet
+found, and the case is in signoff/pending.

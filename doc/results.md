@@ -24,10 +24,10 @@ mvx_ref, mvx_ls, mvx_vddok, mvx_sw and mvx_aok have no layout.
 | idda_pd | at most 100 | 7.6284 | nA | ff_hot | met | extracted core |
 | model | at most 3 | 0.21755 | mV | ff_hot | met | extracted core and model |
 | model_vdda | at most 3 | 0.62657 | mV | fs_hot | met | extracted core and model |
-| monitor_fall | at least 2.797, at most 2.97 | 2.8391 | V | ss_cold | met | extracted core |
-| monitor_fall_mismatch | at least 2.797, at most 2.97 | 2.862 | V | ff_hot sample 4 | met | extracted core |
-| monitor_rise | at least 2.797, at most 2.97 | 2.916 | V | ff_hot | met | extracted core |
-| monitor_rise_mismatch | at least 2.797, at most 2.97 | 2.9319 | V | ff_hot sample 9 | met | extracted core |
+| monitor_fall | at least 2.797, at most 2.97 | 2.8391 | V | ss_cold | met | monitor's schematic |
+| monitor_fall_mismatch | at least 2.797, at most 2.97 | 2.862 | V | ff_hot sample 4 | met | monitor's schematic |
+| monitor_rise | at least 2.797, at most 2.97 | 2.916 | V | ff_hot | met | monitor's schematic |
+| monitor_rise_mismatch | at least 2.797, at most 2.97 | 2.9319 | V | ff_hot sample 9 | met | monitor's schematic |
 | pair_headroom | at least 0 | 567.76 | mV | fs_hot | met | extracted core |
 | pd_grounded | at most 1 | 0.0013672 | mV | ff_hot | met | extracted core |
 | pd_vdd_loss | at most 100 | 55.124 | nA | ff_hot | met | extracted core |
@@ -56,7 +56,7 @@ mvx_ref, mvx_ls, mvx_vddok, mvx_sw and mvx_aok have no layout.
 ## Crossings
 
 Each block's shortest bench ran once outside CI at five crossings of the specification's ranges,
-by `make crossings` (benches/crossings.toml) on commit 0398601: ss_cold_high (ss, -20 C, VDDA 3.6 V, VDD 1.32 V,
+by `make crossings` (benches/crossings.toml) on commit 26d4042: ss_cold_high (ss, -20 C, VDDA 3.6 V, VDD 1.32 V,
 wcs passives), ff_hot_low (ff, 85 C, VDDA 3.0 V, VDD 1.08 V, bcs), ss_bcs (ss transistors with bcs
 passives, -20 C, 3.0 V, 1.08 V), ff_wcs (ff transistors with wcs passives, 85 C, 3.6 V,
 1.32 V) and sf_hot_mixed (sf, 85 C, VDDA 3.0 V, VDD 1.32 V, review case RV9). The table gives
@@ -69,12 +69,12 @@ crossing: none.
 | monitor | monitor_rise | at least 2.797, at most 2.97 | 2.916 | V | ff_hot_low | met |
 | monitor | monitor_fall | at least 2.797, at most 2.97 | 2.839 | V | ss_cold_high | met |
 | pm | pm_loop | at least 55 | 67.13 | deg | ff_hot_low | met |
-| pm | pm_buffer | at least 55 | 64.17 | deg | ff_hot_low | met |
-| pm | pm_iref | at least -2, at most 2 | -3.764e-05 | % | ss_cold_high | met |
+| pm | pm_buffer | at least 55 | 64.18 | deg | ff_hot_low | met |
+| pm | pm_iref | at least -2, at most 2 | -3.658e-05 | % | ss_cold_high | met |
 | pm | pm_loop_dosed | at least 55 | 66.94 | deg | ff_hot_low | met |
-| pm | pm_buffer_dosed | at least 55 | 64.15 | deg | ff_hot_low | met |
+| pm | pm_buffer_dosed | at least 55 | 64.14 | deg | ff_hot_low | met |
 | sample | sample_recovery | at most 10 | 6.48 | us | ss_cold_high | met |
-| startup | startup | at most 30 | 16.12 | us | ss_cold_high | met |
+| startup | startup | at most 30 | 16.07 | us | ss_cold_high | met |
 | startup | startup_once | at least 1, at most 1 | 1 |  | ss_cold_high | met |
 | vddloss | vdd_loss | at most 10 | 4.985 | us | ff_hot_low | met |
-| vddloss | pd_vdd_loss | at most 100 | 59.71 | nA | ff_wcs | met |
+| vddloss | pd_vdd_loss | at most 100 | 59.88 | nA | ff_wcs | met |
