@@ -33,29 +33,29 @@ xr2b   R2A     E3      VSS     rhigh w=1u l=1740u                    $ as xr2a
 xq1    VSS     VSS     E1      pnpMPA                               $ unit
 xq3    VSS     VSS     E3      pnpMPA                               $ unit
 xq2a   VSS     VSS     E2      pnpMPA                               $ 24 units
-xq2b   VSS     VSS     E2      pnpMPA
-xq2c   VSS     VSS     E2      pnpMPA
-xq2d   VSS     VSS     E2      pnpMPA
-xq2e   VSS     VSS     E2      pnpMPA
-xq2f   VSS     VSS     E2      pnpMPA
-xq2g   VSS     VSS     E2      pnpMPA
-xq2h   VSS     VSS     E2      pnpMPA
-xq2i   VSS     VSS     E2      pnpMPA
-xq2j   VSS     VSS     E2      pnpMPA
-xq2k   VSS     VSS     E2      pnpMPA
-xq2l   VSS     VSS     E2      pnpMPA
-xq2m   VSS     VSS     E2      pnpMPA
-xq2n   VSS     VSS     E2      pnpMPA
-xq2o   VSS     VSS     E2      pnpMPA
-xq2p   VSS     VSS     E2      pnpMPA
-xq2q   VSS     VSS     E2      pnpMPA
-xq2r   VSS     VSS     E2      pnpMPA
-xq2s   VSS     VSS     E2      pnpMPA
-xq2t   VSS     VSS     E2      pnpMPA
-xq2u   VSS     VSS     E2      pnpMPA
-xq2v   VSS     VSS     E2      pnpMPA
-xq2w   VSS     VSS     E2      pnpMPA
-xq2x   VSS     VSS     E2      pnpMPA
+xq2b   VSS     VSS     E2      pnpMPA                               $ as xq2a
+xq2c   VSS     VSS     E2      pnpMPA                               $ as xq2a
+xq2d   VSS     VSS     E2      pnpMPA                               $ as xq2a
+xq2e   VSS     VSS     E2      pnpMPA                               $ as xq2a
+xq2f   VSS     VSS     E2      pnpMPA                               $ as xq2a
+xq2g   VSS     VSS     E2      pnpMPA                               $ as xq2a
+xq2h   VSS     VSS     E2      pnpMPA                               $ as xq2a
+xq2i   VSS     VSS     E2      pnpMPA                               $ as xq2a
+xq2j   VSS     VSS     E2      pnpMPA                               $ as xq2a
+xq2k   VSS     VSS     E2      pnpMPA                               $ as xq2a
+xq2l   VSS     VSS     E2      pnpMPA                               $ as xq2a
+xq2m   VSS     VSS     E2      pnpMPA                               $ as xq2a
+xq2n   VSS     VSS     E2      pnpMPA                               $ as xq2a
+xq2o   VSS     VSS     E2      pnpMPA                               $ as xq2a
+xq2p   VSS     VSS     E2      pnpMPA                               $ as xq2a
+xq2q   VSS     VSS     E2      pnpMPA                               $ as xq2a
+xq2r   VSS     VSS     E2      pnpMPA                               $ as xq2a
+xq2s   VSS     VSS     E2      pnpMPA                               $ as xq2a
+xq2t   VSS     VSS     E2      pnpMPA                               $ as xq2a
+xq2u   VSS     VSS     E2      pnpMPA                               $ as xq2a
+xq2v   VSS     VSS     E2      pnpMPA                               $ as xq2a
+xq2w   VSS     VSS     E2      pnpMPA                               $ as xq2a
+xq2x   VSS     VSS     E2      pnpMPA                               $ as xq2a
 xcvbg  VBG     VSS     cap_cmim w=5u l=5u                           $ 37 fF, holds VBG against the comparator's gate kick
 * The emitters carry only a few fF of junction. As the loop stops, they
 * fell within one step and stalled the simulator.
