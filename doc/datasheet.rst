@@ -309,14 +309,22 @@ bench vddalate checks VDDA arriving late on the transistors.
 4.5 Supply steps
 ----------------
 
-A step of VDDA while READY is high moves VOUT less than VDDA at first, because the loop and the
-buffer take microseconds to follow, so VDDA - VOUT jumps and then recovers. The table gives, for
-VDDA stepped by 100 mV in 1 us with the reading settled and 2 pF on VOUT, the largest change of
-VDDA - VOUT, the time from the step's start until it is back within 1 mV of its new settled value,
-and the settled shift. Each direction is the worse of two steps, one each side of the corner's VDDA
-(bench supply at the five corners, make figures on commit 26d4042, extracted core). An ADC reading
-taken within about 7 us of a supply step of this size may be off by tens of millivolts. The curve
-below is bench supply at tt from make sim on commit 256a2be, drawn by doc/plots.py.
+A VDDA step of 100 mV in 1 us moves VDDA at 100 mV/us, about 60 times the largest slope threshold
+of the supply monitor (section 4.6). Such a step drops ANALOG_OK through the slope term, so READY
+falls at once and the reading starts again at START, as section 4.4 gives for ANALOG_OK low after
+READY: VOUT is held at VDDA while START holds, and VOUT is valid again only once READY rises, 43
+CLK edges after ANALOG_OK is sampled high again on a still supply. A host that sees READY fall
+waits for READY before it samples VOUT.
+
+The table and the curve below are of the analog part alone, with START held low, which the macro
+does not do while its monitor acts. Bench supply drives mvx_analog from sources with a single 1 us
+START at the wake-up, so the fall of ANALOG_OK reaches nothing and the loop and the buffer are seen
+following the step. The table gives, for VDDA stepped by 100 mV in 1 us with the reading settled
+and 2 pF on VOUT, the largest change of VDDA - VOUT, the time from the step's start until it is
+back within 1 mV of its new settled value, and the settled shift. Each direction is the worse of
+two steps, one each side of the corner's VDDA (bench supply at the five corners, make figures on
+commit 26d4042, extracted core). The curve is bench supply at tt from make sim on commit 256a2be,
+drawn by doc/plots.py.
 
 .. image:: supply_tt.png
 
@@ -618,7 +626,11 @@ The model follows the equations below, where RELEASE and START are the sequencer
   after that. From START's fall it approaches its settled value with one time constant, set so
   that it is within 1 mV T_SETTLE_US later.
 - Current: IDDA_PD_A in power-down, or 0 A while VDDA is not above 0 V, and IDDA_ACTIVE_A from
-  RELEASE on.
+  RELEASE on. IDDA_ACTIVE_A is the macro's current once READY is high. While START holds, HOLD_H
+  pulls the loop amplifier's bias line down, its PMOS mirrors carry several times their design
+  current, and the macro draws several times more: the largest 1 us average of IDDA in a reading
+  is 58.5 to 108.6 uA over the five corners (section 4.1). idda leaves that out, so a host that
+  sums it understates a reading's charge from VDDA.
 
 With EN low, VOUT is 0 V and READY low whatever the supplies, and IDDA is a number. The supply
 rules are listed below. An error marks a misuse that leaves the model undefined, and a warning
@@ -855,8 +867,8 @@ cells, and prints its figures as `name = value`. The benches are listed below.
    * - vddup
      - mvx_analog at trim code 63 as VDD comes up, with a 0.5 ns maximum step (make figures)
    * - supply
-     - mvx_analog settled with 2 pF, then VDDA stepped by +100 and -100 mV in 1 us and back,
-       40 us a step (make figures)
+     - mvx_analog settled with 2 pF and START held low, then VDDA stepped by +100 and -100 mV in
+       1 us and back, 40 us a step (make figures)
    * - vddphase
      - whole macro with the sequencer, VDD falling to 0 over 5 us half a cycle after RELEASE,
        START, START's end and READY, and with EN low, after a reading with no loss that gives the

@@ -359,6 +359,12 @@ or run that covers it.
        section 44).
      - Bench monitor at the five corners and 10 samples at ff_hot in the sign-off, each in one
        attempt.
+   * - RV25
+     - A 100 mV, 1 us VDDA step was said to leave the reading in place; it restarts it. START's
+       current was missing beside the supply figures.
+     - low
+     - Documents corrected.
+     - Bench monitor's slope thresholds; no bench steps the whole macro.
 
 4 Departures from the plan
 ==========================

@@ -30,7 +30,9 @@ module mvx_model #(
     parameter real VDDA_FALL_V   = 2.84,
     parameter real SLOPE_MV_US   = 1.0,
 
-    // VDDA current
+    // VDDA current. IDDA_ACTIVE_A is the current once READY is high and is
+    // held from RELEASE on; the several times larger current while START
+    // holds is not modelled (datasheet, section 7)
     parameter real IDDA_ACTIVE_A = 9.42999e-06,
     parameter real IDDA_PD_A     = 5.30558e-09,
 

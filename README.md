@@ -68,6 +68,13 @@ flow's report at its slow corner with a 1 MHz CLK.
 | VDD | the same, power-down | 0.62 nA | 34.7 nA | ff_hot |
 | VDD | sequencer, 1 MHz CLK (flow's report_power) | | 1.00 uW | flow's slow corner |
 
+The active figure is the specification's active current, IDDA_ACTIVE_A of the model: the current
+once READY is high. While START holds, HOLD_H pulls the loop amplifier's bias line down and its
+PMOS mirrors carry several times their design current, so the macro draws several times more: the
+largest 1 us average of IDDA in a reading is 58.5 to 108.6 uA over the five corners (datasheet,
+section 4.1, bench vddphase, make figures on commit 26d4042). The model's idda holds IDDA_ACTIVE_A
+from RELEASE on and leaves that out, so it understates a reading's charge from VDDA.
+
 
 ## Results
 
