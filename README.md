@@ -211,6 +211,8 @@ took 28 min 4 s. A job's time is the span from its deck's header to its last log
 A second .ci/run on a clean clone of commit 1905f56, with seq_ok_ignored aimed at row sequencer
 and otherwise only documents and figures changed, was green in 39 min 2 s: spec check 31.5 min,
 faults 7.3 min.
+A third, on a clean clone of commit 9509c1f, which changed documents and a model comment only, was
+green in 49 min 32 s: spec check 39.9 min, faults 9.0 min, 308 core-minutes.
 
 The microcontroller's own simulations use model/mvx_model.sv with rtl/mvx_seq.sv and a corner's
 parameter file from model/params, given as +mvx_params=FILE (datasheet, section 7). The datasheet is doc/datasheet.rst, the design review table doc/design_review.rst,
